@@ -1,0 +1,64 @@
+# dervish-trim build and simulation targets
+
+CORNER ?= tt
+VDD ?= 1.2
+TEMP ?= 27
+CONFIG := signoff/dervish.toml
+PYTHON ?= python3
+
+CELLS := th_switch ladder tgmux preamp trimdac strongarm srlatch bias trimref clkgen
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+# process to the configuration's corner whose models it uses; supply and temperature are set apart
+corner_tt := tt
+corner_ss := ss_hot
+corner_ff := ff_cold
+SIM_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
+SIM_AT = --at vdd=$(VDD) --at vddd=$(VDD) --at temp=$(TEMP)
+
+.PHONY: all netlist schematics check-generated tb testmode slice-dc test signoff clean
+
+all: netlist cosim-build
+
+include mk/logic.mk
+
+# schematics and netlists
+schematics:
+	$(PYTHON) cells/trimdac.py
+	$(PYTHON) cells/cellgen.py $(CELLS:%=cells/%.cell)
+	$(PYTHON) spice/adc.py
+
+check-generated: schematics
+	git diff --exit-code -- cells spice
+
+netlist: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, so it gets a home of its own under build/
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist build/xhome/.xschem
+	HOME=$(CURDIR)/build/xhome xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
+	@grep -q '^.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# whole converter on transistors
+tb: netlist cosim-build
+	signoff sim $(CONFIG) ramp --corner $(SIM_CORNER) $(SIM_AT)
+	signoff sim $(CONFIG) sine --corner $(SIM_CORNER) $(SIM_AT)
+
+testmode: netlist cosim-build
+	signoff sim $(CONFIG) testmode --corner $(SIM_CORNER) --at vdd=$(VDD) --at vddd=$(VDD) --at temp=$(TEMP)
+
+slice-dc: netlist
+	signoff sim $(CONFIG) slice_dc --corner tt --at temp=-40 --at temp=27 --at temp=85
+
+# tests of the measurement code and the logic
+test: cosim-build
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory logic-checks
+
+signoff: netlist cosim-build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

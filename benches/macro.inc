@@ -1,0 +1,23 @@
+* macro: dervish (adc and dervish_logic) with supplies, reference, clock and fuses at mid-code
+.include $ROOT/spice/adc.sp
+.include $ROOT/spice/dervish.sp
+
+* supplies and bench reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrefp vrefp 0 0.8
+vrefn vrefn 0 0.6
+
+* clock through 50 ohm with 50 ps edges, first rising edge at tclk0
+vclk clks 0 pulse(0 {vdd} {tclk0-25p} 50p 50p {0.5/fclk-50p} {1/fclk})
+rclk clks clk 50
+
+* reset released before the first edge; the deck drives TEST
+vrst rst_n 0 pwl(0 0 0.5n 0 0.55n {vddd})
+
+* TRIM_FUSE at mid-code 16 on every slice
+vfhi fhi 0 {vddd}
+xmacro vdda 0 vddd 0 vinp vinn vrefp vrefn clk rst_n test
++ 0 0 0 0 fhi 0 0 0 0 fhi 0 0 0 0 fhi 0 0 0
++ 0 fhi 0 0 0 0 fhi 0 0 0 0 fhi 0 0 0 0 fhi
++ d0 d1 d2 d3 d4 d5 d6 done sdo dervish

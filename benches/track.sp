@@ -1,0 +1,162 @@
+* track: track-mode bandwidth of the two th_switch with seven slice loads, clocked by clkgen
+.param vdd=1.2
+.param tck=4n
+.param tedge=50p
+.param lvlp=0.6
+.param lvln=0.8
+.param vstep=10m
+.param tstep={4.5*tck+2n}
+.param tstop={tstep+3n}
+
+* one slice on the hold nodes: tgmux gates in mission mode, preamp pairs, clock pins
+.subckt slice_load VDDA VSSA HP HN RP RN EQ LCK
+XTPN HP VDDA GP VSSA sg13_lv_nmos w=4u l=0.13u ng=2
+XTPP HP VSSA GP VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+XTRPN RP VSSA GP VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+XTRPP RP VDDA GP VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+XTNN HN VDDA GN VSSA sg13_lv_nmos w=4u l=0.13u ng=2
+XTNP HN VSSA GN VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+XTRNN RN VSSA GN VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+XTRNP RN VDDA GN VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+CGP GP VSSA 2f
+CGN GN VSSA 2f
+
+* preamp pairs at 20 uA each, drains crossed
+XAIN OUTN GP TA VSSA sg13_lv_nmos w=6u l=0.5u ng=2
+XAREF OUTP RP TA VSSA sg13_lv_nmos w=6u l=0.5u ng=2
+XBIN OUTP GN TB VSSA sg13_lv_nmos w=6u l=0.5u ng=2
+XBREF OUTN RN TB VSSA sg13_lv_nmos w=6u l=0.5u ng=2
+ITA TA VSSA 40u
+ITB TB VSSA 40u
+RLP VDDA OUTP 6.2k
+RLN VDDA OUTN 6.2k
+COP OUTP VSSA 10f
+CON OUTN VSSA 10f
+
+* equaliser inverter and StrongARM clock gates
+XEQN EQB EQ VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEQP EQB EQ VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XLT VSSA LCK VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+XLR1 VDDA LCK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XLR2 VDDA LCK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XLR3 VDDA LCK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XLR4 VDDA LCK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+.ends slice_load
+
+* supplies and taps
+VDD VDDA 0 {vdd}
+VSS VSSA 0 0
+VTCK TCKV 0 {tck}
+VSTP STEPV 0 {vstep}
+VRP RP 0 {lvlp}
+VRN RN 0 {lvln}
+
+* bench clock: four periods from hold, then parked low so the switches stay in track
+VCK CKSRC 0 PWL(0 {vdd} {0.25*tck} {vdd} {0.25*tck+tedge} 0
++ {0.75*tck} 0 {0.75*tck+tedge} {vdd} {1.25*tck} {vdd} {1.25*tck+tedge} 0
++ {1.75*tck} 0 {1.75*tck+tedge} {vdd} {2.25*tck} {vdd} {2.25*tck+tedge} 0
++ {2.75*tck} 0 {2.75*tck+tedge} {vdd} {3.25*tck} {vdd} {3.25*tck+tedge} 0
++ {3.75*tck} 0 {3.75*tck+tedge} {vdd} {4.25*tck} {vdd} {4.25*tck+tedge} 0)
+RCK CKSRC CLK 50
+
+* inputs through 50 ohm, a 10 mV step on both sides during track
+VINP SRCP 0 PWL(0 {lvlp} {tstep} {lvlp} {tstep+20p} {lvlp+vstep})
+VINN SRCN 0 PWL(0 {lvln} {tstep} {lvln} {tstep+20p} {lvln+vstep})
+RSP SRCP VINP 50
+RSN SRCN VINN 50
+
+XCLK VDDA VSSA CLK CKS CKSB EQ LCK clkgen
+XTHP VDDA VSSA VINP HP CKS CKSB th_switch
+XTHN VDDA VSSA VINN HN CKS CKSB th_switch
+XS1 VDDA VSSA HP HN RP RN EQ LCK slice_load
+XS2 VDDA VSSA HP HN RP RN EQ LCK slice_load
+XS3 VDDA VSSA HP HN RP RN EQ LCK slice_load
+XS4 VDDA VSSA HP HN RP RN EQ LCK slice_load
+XS5 VDDA VSSA HP HN RP RN EQ LCK slice_load
+XS6 VDDA VSSA HP HN RP RN EQ LCK slice_load
+XS7 VDDA VSSA HP HN RP RN EQ LCK slice_load
+
+.options method=gear reltol=1e-4
+.tran 2p {tstop}
+.control
+set num_threads=1
+save v(TCKV) v(STEPV) v(VDDA) v(CLK) v(CKS) v(CKSB) v(EQ) v(LCK) v(xs7.gp) v(xs7.gn)
+run
+
+* clock timing on the last full period
+meas tran tck find v(TCKV) at=0
+meas tran vstep find v(STEPV) at=0
+meas tran vsupply find v(VDDA) at=0
+let half = vsupply/2
+let tr = 3.75*tck
+let tf = 4.25*tck
+let tp = 3.25*tck
+let d_open = -1
+let d_close = -1
+let t_eqoff = -1
+let t_lck = -1
+let t_lckoff = -1
+meas tran d_open trig v(CLK) val=$&half rise=1 td=$&tr targ v(CKSB) val=$&half rise=1 td=$&tr
+meas tran d_close trig v(CLK) val=$&half fall=1 td=$&tf targ v(CKS) val=$&half rise=1 td=$&tf
+meas tran t_eqoff when v(EQ)=$&half fall=1 td=$&tp
+meas tran t_lck trig v(CLK) val=$&half rise=1 td=$&tr targ v(LCK) val=$&half rise=1 td=$&tr
+meas tran t_lckoff trig v(CKS) val=$&half rise=1 td=$&tp targ v(LCK) val=$&half fall=1 td=$&tp
+if d_open < 0 or d_close < 0 or t_eqoff < 0 or t_lck < 0 or t_lckoff < 0
+  echo "error: a clock edge is missing"
+  quit 1
+end
+let clkgen_open_ns = d_open*1e9
+let clkgen_close_ns = d_close*1e9
+let clkgen_hold_ns = (tf - tr + d_close - d_open)*1e9
+let clkgen_eq_margin_ns = (tr - t_eqoff)*1e9
+let clkgen_eq_width_ns = (t_eqoff - tp - d_close)*1e9
+let clkgen_lck_ns = t_lck*1e9
+let clkgen_lck_fall_ns = t_lckoff*1e9
+echo "clkgen_open_ns = $&clkgen_open_ns"
+echo "clkgen_close_ns = $&clkgen_close_ns"
+echo "clkgen_hold_ns = $&clkgen_hold_ns"
+echo "clkgen_eq_margin_ns = $&clkgen_eq_margin_ns"
+echo "clkgen_eq_width_ns = $&clkgen_eq_width_ns"
+echo "clkgen_lck_ns = $&clkgen_lck_ns"
+echo "clkgen_lck_fall_ns = $&clkgen_lck_fall_ns"
+
+* 10-90 % rise at the preamp gate behind the tgmux, both input levels
+let ts = 4.5*tck + 2e-9
+let tb = ts - 10e-12
+let te = ts + 3e-9 - 10e-12
+meas tran p_lo find v(xs7.gp) at=$&tb
+meas tran p_hi find v(xs7.gp) at=$&te
+meas tran n_lo find v(xs7.gn) at=$&tb
+meas tran n_hi find v(xs7.gn) at=$&te
+
+* A step that arrives smaller than half or larger than 1.5 times the applied one is not a track response.
+let p_gain = (p_hi - p_lo)/vstep
+let n_gain = (n_hi - n_lo)/vstep
+if p_gain < 0.5 or p_gain > 1.5 or n_gain < 0.5 or n_gain > 1.5
+  echo "error: step response gain $&p_gain and $&n_gain"
+  quit 1
+end
+let p10 = p_lo + 0.1*(p_hi - p_lo)
+let p90 = p_lo + 0.9*(p_hi - p_lo)
+let n10 = n_lo + 0.1*(n_hi - n_lo)
+let n90 = n_lo + 0.9*(n_hi - n_lo)
+let p_rise = -1
+let n_rise = -1
+meas tran p_rise trig v(xs7.gp) val=$&p10 rise=1 td=$&tb targ v(xs7.gp) val=$&p90 rise=1 td=$&tb
+meas tran n_rise trig v(xs7.gn) val=$&n10 rise=1 td=$&tb targ v(xs7.gn) val=$&n90 rise=1 td=$&tb
+if p_rise <= 0 or n_rise <= 0
+  echo "error: no 10-90 % rise at a preamp gate"
+  quit 1
+end
+let bw_mhz_0p6 = ln(9)/(2*pi*p_rise)/1e6
+let bw_mhz_0p8 = ln(9)/(2*pi*n_rise)/1e6
+if bw_mhz_0p6 < bw_mhz_0p8
+  let bw_mhz = bw_mhz_0p6
+else
+  let bw_mhz = bw_mhz_0p8
+end
+echo "bw_mhz_0p6 = $&bw_mhz_0p6"
+echo "bw_mhz_0p8 = $&bw_mhz_0p8"
+echo "bw_mhz = $&bw_mhz"
+.endc
+.end

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 80 100 80 {}
+L 4 -100 -20 -100 80 {}
+L 4 100 -20 100 80 {}
+T {@symname} -60 85 0 0 0.3 0.3 {}
+T {@name} -60 -40 0 0 0.3 0.3 {}
+B 5 117.5 -2.5 122.5 2.5 {name=VDDA dir=inout}
+L 7 120 0 100 0 {}
+T {VDDA} 95 -5 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=VSSA dir=inout}
+L 7 120 20 100 20 {}
+T {VSSA} 95 15 0 1 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=INP dir=in}
+L 7 -120 0 -100 0 {}
+T {INP} -95 -5 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=INN dir=in}
+L 7 -120 20 -100 20 {}
+T {INN} -95 15 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=LCK dir=in}
+L 7 -120 40 -100 40 {}
+T {LCK} -95 35 0 0 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=QP dir=out}
+L 7 120 40 100 40 {}
+T {QP} 95 35 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=QN dir=out}
+L 7 120 60 100 60 {}
+T {QN} 95 55 0 1 0.2 0.2 {}

@@ -1,0 +1,41 @@
+# Trim logic: Icarus testbenches, reset count and the d_cosim build
+# Included by the main Makefile; also runs alone as make -f mk/logic.mk TARGET.
+
+LOGIC_BUILD ?= build/logic
+LOGIC_RTL := rtl/dervish_logic.sv
+LOGIC_COSIM_RTL := rtl/dervish_cosim.sv
+IVERILOG ?= iverilog
+VVP ?= vvp
+YOSYS ?= yosys
+
+.PHONY: logic-test logic-lint logic-reset logic-reset-check cosim-build cosim-check logic-checks
+
+$(LOGIC_BUILD):
+	mkdir -p $@
+
+$(LOGIC_BUILD)/dervish_logic_tb.vvp: $(LOGIC_RTL) tests/logic/dervish_logic_tb.sv | $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -Wall -s dervish_logic_tb -o $@ $^
+
+# vvp exits non-zero through $$fatal when a check fails
+logic-test: $(LOGIC_BUILD)/dervish_logic_tb.vvp
+	$(VVP) -n $< > $(LOGIC_BUILD)/logic_test.log; status=$$?; cat $(LOGIC_BUILD)/logic_test.log; exit $$status
+
+logic-lint: | $(LOGIC_BUILD)
+	$(YOSYS) -m slang -q -l $(LOGIC_BUILD)/lint.log -p 'read_slang $(LOGIC_RTL); synth -top dervish_logic; check -assert'
+	$(IVERILOG) -g2012 -Wall -o /dev/null $(LOGIC_RTL) $(LOGIC_COSIM_RTL)
+
+logic-reset:
+	bash benches/logic_reset.sh
+
+logic-reset-check:
+	bash tests/logic/reset_check.sh
+
+$(LOGIC_BUILD)/dervish_cosim.vvp: $(LOGIC_COSIM_RTL) $(LOGIC_RTL) | $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -Wall -s dervish_cosim -o $@ $^
+
+cosim-build: $(LOGIC_BUILD)/dervish_cosim.vvp
+
+cosim-check:
+	bash tests/logic/cosim_check.sh
+
+logic-checks: logic-lint logic-test logic-reset-check cosim-check

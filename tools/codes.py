@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Whole-converter figures from a bench's codes.txt: missing codes, bubbles and code error."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+OUTPUTS = [f"v(d{k})" for k in range(7)]
+SIGNALS = ["v(clk)", "v(vinps)", "v(vinns)"] + OUTPUTS
+
+# D is read late in the period, after the decision and before the next one starts
+READ_FRACTION = 0.95
+
+
+def rising_edges(t, clock):
+    """Times where the clock rises through its mid level, interpolated."""
+    if clock.max() - clock.min() < 0.1:
+        raise ValueError("clock does not toggle")
+    mid = 0.5 * (clock.max() + clock.min())
+    below = clock[:-1] < mid
+    above = clock[1:] >= mid
+    index = np.nonzero(below & above)[0]
+    if len(index) < 3:
+        raise ValueError(f"only {len(index)} clock edges")
+    fraction = (mid - clock[index]) / (clock[index + 1] - clock[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def conversions(data, skip):
+    """Pairs of (source difference at each sampling edge, output word of that sample)."""
+    t = data["time"]
+    edges = rising_edges(t, data["v(clk)"])
+    period = float(np.median(np.diff(edges)))
+    edges = edges[skip:]
+    edges = edges[edges + READ_FRACTION * period <= t[-1]]
+    if len(edges) == 0:
+        raise ValueError(f"no sampling edge after skipping {skip}")
+    level = 0.5 * max(float(np.max(data[name])) for name in OUTPUTS)
+    if level < 0.2:
+        raise ValueError("outputs never rise")
+    words = measure.words(t, [data[name] for name in OUTPUTS], edges + READ_FRACTION * period, level)
+    source = measure.sample(t, data["v(vinps)"] - data["v(vinns)"], edges)
+    return source, np.asarray(words)
+
+
+def figures(mode, data, skip):
+    source, words = conversions(data, skip)
+    codes = np.array([measure.code(word) for word in words])
+    result = {"bubbles": measure.bubbles(words)}
+    if mode == "ramp":
+        result["missing_codes"] = measure.missing_codes(words)
+    elif mode == "sine":
+        result["max_code_error_lsb"] = measure.max_code_error(codes, measure.ideal_codes(source))
+    else:
+        raise ValueError(f"unknown mode {mode}")
+    return result, codes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["ramp", "sine"])
+    parser.add_argument("--skip", type=int, default=4, help="warm-up clock edges left out")
+    parser.add_argument("--file", help="wrdata file (default: codes.txt in $SIGNOFF_DIR or here)")
+    args = parser.parse_args(argv)
+    path = Path(args.file) if args.file else Path(os.environ.get("SIGNOFF_DIR", ".")) / "codes.txt"
+    data = measure.read_wrdata(path, SIGNALS)
+    result, codes = figures(args.mode, data, args.skip)
+    print("codes " + " ".join(str(code) for code in codes))
+    for name, value in result.items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
