@@ -17,9 +17,9 @@ corner_ff := ff_cold
 SIM_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 SIM_AT = --at vdd=$(VDD) --at vddd=$(VDD) --at temp=$(TEMP)
 
-.PHONY: all netlist schematics check-generated tb testmode slice-dc test signoff clean
+.PHONY: all netlist schematics check-generated cosim-link tb testmode slice-dc test signoff clean
 
-all: netlist cosim-build
+all: netlist cosim-link
 
 include mk/logic.mk
 
@@ -41,23 +41,30 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+# ngspice lowers the case of the d_cosim file name, so a checkout whose path has capitals
+# reaches its compiled logic through a lowercase twin of that path
+LOWER_ROOT := $(shell echo '$(CURDIR)' | tr A-Z a-z)
+cosim-link: cosim-build
+	@if [ '$(LOWER_ROOT)' != '$(CURDIR)' ]; then \
+	  mkdir -p '$(LOWER_ROOT)/build' && ln -sfn '$(CURDIR)/build/logic' '$(LOWER_ROOT)/build/logic'; fi
+
 # whole converter on transistors
-tb: netlist cosim-build
+tb: netlist cosim-link
 	signoff sim $(CONFIG) ramp --corner $(SIM_CORNER) $(SIM_AT)
 	signoff sim $(CONFIG) sine --corner $(SIM_CORNER) $(SIM_AT)
 
-testmode: netlist cosim-build
+testmode: netlist cosim-link
 	signoff sim $(CONFIG) testmode --corner $(SIM_CORNER) --at vdd=$(VDD) --at vddd=$(VDD) --at temp=$(TEMP)
 
 slice-dc: netlist
 	signoff sim $(CONFIG) slice_dc --corner tt --at temp=-40 --at temp=27 --at temp=85
 
 # tests of the measurement code and the logic
-test: cosim-build
+test: cosim-link
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory logic-checks
 
-signoff: netlist cosim-build
+signoff: netlist cosim-link
 	signoff run $(CONFIG)
 
 clean:

@@ -1,17 +1,16 @@
 * startup: bias current after a fast and a slow supply ramp
-.param vdd=1.2
 .param tfast=10n
 .param tslow=10u
 .param t0=10n
 
-* supplies: 10 ns and 10 us ramps from zero
+* 10 ns and 10 us supply ramps from zero
 VF VDDF 0 PWL(0 0 {t0} 0 {t0+tfast} {vdd})
 VS VDDS 0 PWL(0 0 {t0} 0 {t0+tslow} {vdd})
 VSS VSSA 0 0
 VTF TFAST 0 {t0+tfast}
 VTS TSLOW 0 {t0+tslow}
 
-* each IBN pin into an NMOS diode as in the preamp; pin 0 through an ammeter
+* each IBN pin into an NMOS diode as in the preamp, pin 0 through an ammeter
 .subckt ibn_load VDDA VSSA IBN0 IBN1 IBN2 IBN3 IBN4 IBN5 IBN6 IBN7
 XD0 IBN0 IBN0 VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
 XD1 IBN1 IBN1 VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
@@ -30,7 +29,6 @@ XBS VDDS VSSA S0 S1 S2 S3 S4 S5 S6 S7 bias
 VAS S0 SD 0
 XLS VDDS VSSA SD S1 S2 S3 S4 S5 S6 S7 ibn_load
 
-.options method=gear reltol=1e-4
 .tran 1n {t0+tslow+4u} 0 10n
 .control
 set num_threads=1

@@ -1,5 +1,4 @@
 * track: track-mode bandwidth of the two th_switch with seven slice loads, clocked by clkgen
-.param vdd=1.2
 .param tck=4n
 .param tedge=50p
 .param lvlp=0.6
@@ -8,48 +7,16 @@
 .param tstep={4.5*tck+2n}
 .param tstop={tstep+3n}
 
-* one slice on the hold nodes: tgmux gates in mission mode, preamp pairs, clock pins
-.subckt slice_load VDDA VSSA HP HN RP RN EQ LCK
-XTPN HP VDDA GP VSSA sg13_lv_nmos w=4u l=0.13u ng=2
-XTPP HP VSSA GP VDDA sg13_lv_pmos w=8u l=0.13u ng=2
-XTRPN RP VSSA GP VSSA sg13_lv_nmos w=1u l=0.13u ng=1
-XTRPP RP VDDA GP VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-XTNN HN VDDA GN VSSA sg13_lv_nmos w=4u l=0.13u ng=2
-XTNP HN VSSA GN VDDA sg13_lv_pmos w=8u l=0.13u ng=2
-XTRNN RN VSSA GN VSSA sg13_lv_nmos w=1u l=0.13u ng=1
-XTRNP RN VDDA GN VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-CGP GP VSSA 2f
-CGN GN VSSA 2f
-
-* preamp pairs at 20 uA each, drains crossed
-XAIN OUTN GP TA VSSA sg13_lv_nmos w=6u l=0.5u ng=2
-XAREF OUTP RP TA VSSA sg13_lv_nmos w=6u l=0.5u ng=2
-XBIN OUTP GN TB VSSA sg13_lv_nmos w=6u l=0.5u ng=2
-XBREF OUTN RN TB VSSA sg13_lv_nmos w=6u l=0.5u ng=2
-ITA TA VSSA 40u
-ITB TB VSSA 40u
-RLP VDDA OUTP 6.2k
-RLN VDDA OUTN 6.2k
-COP OUTP VSSA 10f
-CON OUTN VSSA 10f
-
-* equaliser inverter and StrongARM clock gates
-XEQN EQB EQ VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
-XEQP EQB EQ VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-XLT VSSA LCK VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1
-XLR1 VDDA LCK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-XLR2 VDDA LCK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-XLR3 VDDA LCK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-XLR4 VDDA LCK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-.ends slice_load
 
 * supplies and taps
 VDD VDDA 0 {vdd}
 VSS VSSA 0 0
 VTCK TCKV 0 {tck}
 VSTP STEPV 0 {vstep}
-VRP RP 0 {lvlp}
-VRN RN 0 {lvln}
+VREFP VREFP 0 0.8
+VREFN VREFN 0 0.6
+XLAD VREFP VREFN VSSA T1 T2 T3 T4 T5 T6 T7 ladder
+VTEST TEST 0 0
 
 * bench clock: four periods from hold, then parked low so the switches stay in track
 VCK CKSRC 0 PWL(0 {vdd} {0.25*tck} {vdd} {0.25*tck+tedge} 0
@@ -59,24 +26,38 @@ VCK CKSRC 0 PWL(0 {vdd} {0.25*tck} {vdd} {0.25*tck+tedge} 0
 + {3.75*tck} 0 {3.75*tck+tedge} {vdd} {4.25*tck} {vdd} {4.25*tck+tedge} 0)
 RCK CKSRC CLK 50
 
-* inputs through 50 ohm, a 10 mV step on both sides during track
-VINP SRCP 0 PWL(0 {lvlp} {tstep} {lvlp} {tstep+20p} {lvlp+vstep})
-VINN SRCN 0 PWL(0 {lvln} {tstep} {lvln} {tstep+20p} {lvln+vstep})
+* inputs through 50 ohm: P sits at 0.6 V and N at 0.8 V, so one run covers both levels
+VSRCP SRCP 0 PWL(0 {lvlp} {tstep} {lvlp} {tstep+20p} {lvlp+vstep})
+VSRCN SRCN 0 PWL(0 {lvln} {tstep} {lvln} {tstep+20p} {lvln+vstep})
 RSP SRCP VINP 50
 RSN SRCN VINN 50
 
 XCLK VDDA VSSA CLK CKS CKSB EQ LCK clkgen
 XTHP VDDA VSSA VINP HP CKS CKSB th_switch
 XTHN VDDA VSSA VINN HN CKS CKSB th_switch
-XS1 VDDA VSSA HP HN RP RN EQ LCK slice_load
-XS2 VDDA VSSA HP HN RP RN EQ LCK slice_load
-XS3 VDDA VSSA HP HN RP RN EQ LCK slice_load
-XS4 VDDA VSSA HP HN RP RN EQ LCK slice_load
-XS5 VDDA VSSA HP HN RP RN EQ LCK slice_load
-XS6 VDDA VSSA HP HN RP RN EQ LCK slice_load
-XS7 VDDA VSSA HP HN RP RN EQ LCK slice_load
+* seven slices at mid-code, bias currents from the bench
+IB1 VDDA IBN1 10u
+IU1 VDDA IUN1 0.54u
+XS1 VDDA VSSA HP HN T1 T7 TEST EQ LCK IBN1 IUN1 VSSA VSSA VSSA VSSA VDDA D1 slice
+IB2 VDDA IBN2 10u
+IU2 VDDA IUN2 0.54u
+XS2 VDDA VSSA HP HN T2 T6 TEST EQ LCK IBN2 IUN2 VSSA VSSA VSSA VSSA VDDA D2 slice
+IB3 VDDA IBN3 10u
+IU3 VDDA IUN3 0.54u
+XS3 VDDA VSSA HP HN T3 T5 TEST EQ LCK IBN3 IUN3 VSSA VSSA VSSA VSSA VDDA D3 slice
+IB4 VDDA IBN4 10u
+IU4 VDDA IUN4 0.54u
+XS4 VDDA VSSA HP HN T4 T4 TEST EQ LCK IBN4 IUN4 VSSA VSSA VSSA VSSA VDDA D4 slice
+IB5 VDDA IBN5 10u
+IU5 VDDA IUN5 0.54u
+XS5 VDDA VSSA HP HN T5 T3 TEST EQ LCK IBN5 IUN5 VSSA VSSA VSSA VSSA VDDA D5 slice
+IB6 VDDA IBN6 10u
+IU6 VDDA IUN6 0.54u
+XS6 VDDA VSSA HP HN T6 T2 TEST EQ LCK IBN6 IUN6 VSSA VSSA VSSA VSSA VDDA D6 slice
+IB7 VDDA IBN7 10u
+IU7 VDDA IUN7 0.54u
+XS7 VDDA VSSA HP HN T7 T1 TEST EQ LCK IBN7 IUN7 VSSA VSSA VSSA VSSA VDDA D7 slice
 
-.options method=gear reltol=1e-4
 .tran 2p {tstop}
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ from pathlib import Path
 
 KIT = {
     "nmos": ("sg13g2_pr/sg13_lv_nmos.sym", ["d", "g", "s", "b"], [(20, -30), (-20, 0), (20, 30), (20, 0)]),
-    "pmos": ("sg13g2_pr/sg13_lv_pmos.sym", ["d", "g", "s", "b"], [(20, -30), (-20, 0), (20, 30), (20, 0)]),
+    "pmos": ("sg13g2_pr/sg13_lv_pmos.sym", ["d", "g", "s", "b"], [(20, 30), (-20, 0), (20, -30), (20, 0)]),
     "rppd": ("sg13g2_pr/rppd.sym", ["p", "m"], [(0, -30), (0, 30)]),
     "cmim": ("sg13g2_pr/cap_cmim.sym", ["p", "m"], [(0, -30), (0, 30)]),
     "cap": ("capa.sym", ["p", "m"], [(0, -30), (0, 30)]),

@@ -15,15 +15,17 @@ C {opin.sym} -200 100 0 0 {name=p5 lab=EQ}
 C {opin.sym} -200 120 0 0 {name=p6 lab=LCK}
 T {clock input} -200 180 0 0 0.25 0.25 {}
 T {track delay} -200 200 0 0 0.25 0.25 {}
-T {Each delay is an rppd line into a cap_cmim, read by a balanced inverter. RC moves about 20% over corners, a gate chain} -200 220 0 0 0.25 0.25 {}
-T {more than twice that, and a skewed reader would add the threshold shift of Vt against VDDA.} -200 240 0 0 0.25 0.25 {}
-T {switch phases} -200 260 0 0 0.25 0.25 {}
-T {CLK drives the NOR directly, so the sampling edge passes one gate to CKS and two to CKSB.} -200 280 0 0 0.25 0.25 {}
-T {equaliser delay} -200 300 0 0 0.25 0.25 {}
-T {EQ is timed from CKSB, not from CLK, because the gate delay to CKSB at ss_cold would eat the whole pulse.} -200 320 0 0 0.25 0.25 {}
-T {equaliser} -200 340 0 0 0.25 0.25 {}
-T {latch clock} -200 360 0 0 0.25 0.25 {}
-T {The NOR reads the RC node itself, so only one gate adds to the LCK delay and its spread over corners.} -200 380 0 0 0.25 0.25 {}
+T {Each delay is an rppd line into a cap_cmim, read by a balanced inverter. The RC moves about 20%} -200 220 0 0 0.25 0.25 {}
+T {over corners and a gate chain more than twice that. A skewed reader would also add the shift of} -200 240 0 0 0.25 0.25 {}
+T {Vt against VDDA, which is large at ss_cold.} -200 260 0 0 0.25 0.25 {}
+T {switch phases} -200 280 0 0 0.25 0.25 {}
+T {CLK drives the NOR directly, so the sampling edge passes one gate to CKS and two to CKSB.} -200 300 0 0 0.25 0.25 {}
+T {equaliser delay} -200 320 0 0 0.25 0.25 {}
+T {EQ is timed from CKSB, not from CLK, because the gate delay to CKSB at ss_cold would eat} -200 340 0 0 0.25 0.25 {}
+T {the whole pulse.} -200 360 0 0 0.25 0.25 {}
+T {equaliser} -200 380 0 0 0.25 0.25 {}
+T {latch clock} -200 400 0 0 0.25 0.25 {}
+T {The NOR reads the RC node itself, so only one gate adds to the LCK delay and its spread over corners.} -200 420 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MI0N model=sg13_lv_nmos spiceprefix=X w=3u l=0.13u ng=2 m=1 as=1.02p ad=0.57p ps=4.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 -30 0 0 {name=l0 lab=CLKB}
 C {lab_pin.sym} 180 0 0 0 {name=l1 lab=CLK}
@@ -31,9 +33,9 @@ C {lab_pin.sym} 220 30 0 0 {name=l2 lab=VSSA}
 C {lab_pin.sym} 220 0 0 0 {name=l3 lab=VSSA}
 T {feeds two RC lines} 260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MI0P model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 -30 0 0 {name=l4 lab=CLKB}
+C {lab_pin.sym} 620 30 0 0 {name=l4 lab=CLKB}
 C {lab_pin.sym} 580 0 0 0 {name=l5 lab=CLK}
-C {lab_pin.sym} 620 30 0 0 {name=l6 lab=VDDA}
+C {lab_pin.sym} 620 -30 0 0 {name=l6 lab=VDDA}
 C {lab_pin.sym} 620 0 0 0 {name=l7 lab=VDDA}
 T {matches MI0N} 660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=RT model=rppd spiceprefix=X w=0.5u l=9.5u b=0 m=1 body=VSSA}
@@ -51,9 +53,9 @@ C {lab_pin.sym} 1820 30 0 0 {name=l14 lab=VSSA}
 C {lab_pin.sym} 1820 0 0 0 {name=l15 lab=VSSA}
 T {reads the RC node near VDDA/2} 1860 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MT1P model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 -30 0 0 {name=l16 lab=CLKD}
+C {lab_pin.sym} 2220 30 0 0 {name=l16 lab=CLKD}
 C {lab_pin.sym} 2180 0 0 0 {name=l17 lab=TD}
-C {lab_pin.sym} 2220 30 0 0 {name=l18 lab=VDDA}
+C {lab_pin.sym} 2220 -30 0 0 {name=l18 lab=VDDA}
 C {lab_pin.sym} 2220 0 0 0 {name=l19 lab=VDDA}
 T {balanced with MT1N to hold the threshold at mid-supply} 2260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MSA model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -69,15 +71,15 @@ C {lab_pin.sym} 620 230 0 0 {name=l26 lab=VSSA}
 C {lab_pin.sym} 620 200 0 0 {name=l27 lab=VSSA}
 T {holds CKS low until track} 660 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MSC model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=6.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 170 0 0 {name=l28 lab=SX}
+C {lab_pin.sym} 1020 230 0 0 {name=l28 lab=SX}
 C {lab_pin.sym} 980 200 0 0 {name=l29 lab=CLK}
-C {lab_pin.sym} 1020 230 0 0 {name=l30 lab=VDDA}
+C {lab_pin.sym} 1020 170 0 0 {name=l30 lab=VDDA}
 C {lab_pin.sym} 1020 200 0 0 {name=l31 lab=VDDA}
 T {series pull-up, early input} 1060 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MSD model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=6.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 170 0 0 {name=l32 lab=CKS}
+C {lab_pin.sym} 1420 230 0 0 {name=l32 lab=CKS}
 C {lab_pin.sym} 1380 200 0 0 {name=l33 lab=CLKD}
-C {lab_pin.sym} 1420 230 0 0 {name=l34 lab=SX}
+C {lab_pin.sym} 1420 170 0 0 {name=l34 lab=SX}
 C {lab_pin.sym} 1420 200 0 0 {name=l35 lab=VDDA}
 T {series pull-up, late input next to the output} 1460 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MSN model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -87,9 +89,9 @@ C {lab_pin.sym} 1820 230 0 0 {name=l38 lab=VSSA}
 C {lab_pin.sym} 1820 200 0 0 {name=l39 lab=VSSA}
 T {drives both switches} 1860 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 200 0 0 {name=MSP model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 170 0 0 {name=l40 lab=CKSB}
+C {lab_pin.sym} 2220 230 0 0 {name=l40 lab=CKSB}
 C {lab_pin.sym} 2180 200 0 0 {name=l41 lab=CKS}
-C {lab_pin.sym} 2220 230 0 0 {name=l42 lab=VDDA}
+C {lab_pin.sym} 2220 170 0 0 {name=l42 lab=VDDA}
 C {lab_pin.sym} 2220 200 0 0 {name=l43 lab=VDDA}
 T {drives both switches} 2260 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RE model=rppd spiceprefix=X w=0.5u l=5u b=0 m=1 body=VSSA}
@@ -107,9 +109,9 @@ C {lab_pin.sym} 1020 430 0 0 {name=l50 lab=VSSA}
 C {lab_pin.sym} 1020 400 0 0 {name=l51 lab=VSSA}
 T {reads the RC node near VDDA/2} 1060 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=ME1P model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 370 0 0 {name=l52 lab=CKSD}
+C {lab_pin.sym} 1420 430 0 0 {name=l52 lab=CKSD}
 C {lab_pin.sym} 1380 400 0 0 {name=l53 lab=ED}
-C {lab_pin.sym} 1420 430 0 0 {name=l54 lab=VDDA}
+C {lab_pin.sym} 1420 370 0 0 {name=l54 lab=VDDA}
 C {lab_pin.sym} 1420 400 0 0 {name=l55 lab=VDDA}
 T {balanced with ME1N} 1460 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MEA model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -125,21 +127,21 @@ C {lab_pin.sym} 2220 430 0 0 {name=l62 lab=VSSA}
 C {lab_pin.sym} 2220 400 0 0 {name=l63 lab=VSSA}
 T {ends the EQ pulse} 2260 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MEC model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 570 0 0 {name=l64 lab=EX}
+C {lab_pin.sym} 220 630 0 0 {name=l64 lab=EX}
 C {lab_pin.sym} 180 600 0 0 {name=l65 lab=CKSB}
-C {lab_pin.sym} 220 630 0 0 {name=l66 lab=VDDA}
+C {lab_pin.sym} 220 570 0 0 {name=l66 lab=VDDA}
 C {lab_pin.sym} 220 600 0 0 {name=l67 lab=VDDA}
 T {series pull-up for seven EQ inverters and wire, about 35 fF} 260 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MED model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 570 0 0 {name=l68 lab=EQ}
+C {lab_pin.sym} 620 630 0 0 {name=l68 lab=EQ}
 C {lab_pin.sym} 580 600 0 0 {name=l69 lab=CKSD}
-C {lab_pin.sym} 620 630 0 0 {name=l70 lab=EX}
+C {lab_pin.sym} 620 570 0 0 {name=l70 lab=EX}
 C {lab_pin.sym} 620 600 0 0 {name=l71 lab=VDDA}
 T {series pull-up} 660 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RL model=rppd spiceprefix=X w=0.5u l=17u b=0 m=1 body=VSSA}
 C {lab_pin.sym} 1000 570 0 0 {name=l72 lab=CLKB}
 C {lab_pin.sym} 1000 630 0 0 {name=l73 lab=LD}
-T {8.9 kohm, LCK about 0.7 ns after CLK with the NOR gates on LD} 1060 640 0 0 0.2 0.2 {}
+T {8.9 kohm, LCK 0.6 ns after CLK at tt and 0.87 ns at ss_cold} 1060 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CL model=cap_cmim spiceprefix=X w=5u l=5u m=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l74 lab=LD}
 C {lab_pin.sym} 1400 630 0 0 {name=l75 lab=VSSA}
@@ -157,15 +159,15 @@ C {lab_pin.sym} 2220 630 0 0 {name=l82 lab=VSSA}
 C {lab_pin.sym} 2220 600 0 0 {name=l83 lab=VSSA}
 T {drops LCK with the start of track} 2260 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MLC model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=8.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 770 0 0 {name=l84 lab=LX}
+C {lab_pin.sym} 220 830 0 0 {name=l84 lab=LX}
 C {lab_pin.sym} 180 800 0 0 {name=l85 lab=CKS}
-C {lab_pin.sym} 220 830 0 0 {name=l86 lab=VDDA}
+C {lab_pin.sym} 220 770 0 0 {name=l86 lab=VDDA}
 C {lab_pin.sym} 220 800 0 0 {name=l87 lab=VDDA}
 T {series pull-up, seven StrongARM clocks and wire, about 130 fF} 260 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MLD model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=8.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 770 0 0 {name=l88 lab=LCK}
+C {lab_pin.sym} 620 830 0 0 {name=l88 lab=LCK}
 C {lab_pin.sym} 580 800 0 0 {name=l89 lab=LD}
-C {lab_pin.sym} 620 830 0 0 {name=l90 lab=LX}
+C {lab_pin.sym} 620 770 0 0 {name=l90 lab=LX}
 C {lab_pin.sym} 620 800 0 0 {name=l91 lab=VDDA}
 T {series pull-up, late input next to the output} 660 840 0 0 0.2 0.2 {}
 C {capa.sym} 1000 800 0 0 {name=cw_CKS value=8f m=1}

@@ -67,9 +67,9 @@ C {lab_pin.sym} 1000 170 0 0 {name=l30 lab=VDDA}
 C {lab_pin.sym} 1000 230 0 0 {name=l31 lab=OUTN}
 T {matched load} 1060 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MEQ model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 170 0 0 {name=l32 lab=OUTP}
+C {lab_pin.sym} 1420 230 0 0 {name=l32 lab=OUTP}
 C {lab_pin.sym} 1380 200 0 0 {name=l33 lab=EQB}
-C {lab_pin.sym} 1420 230 0 0 {name=l34 lab=OUTN}
+C {lab_pin.sym} 1420 170 0 0 {name=l34 lab=OUTN}
 C {lab_pin.sym} 1420 200 0 0 {name=l35 lab=VDDA}
 T {equaliser, 1 kohm against 6 kohm loads; PMOS since outputs sit near VDDA} 1460 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MIN model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -79,9 +79,9 @@ C {lab_pin.sym} 1820 230 0 0 {name=l38 lab=VSSA}
 C {lab_pin.sym} 1820 200 0 0 {name=l39 lab=VSSA}
 T {local EQ inverter} 1860 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 200 0 0 {name=MIP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 170 0 0 {name=l40 lab=EQB}
+C {lab_pin.sym} 2220 230 0 0 {name=l40 lab=EQB}
 C {lab_pin.sym} 2180 200 0 0 {name=l41 lab=EQ}
-C {lab_pin.sym} 2220 230 0 0 {name=l42 lab=VDDA}
+C {lab_pin.sym} 2220 170 0 0 {name=l42 lab=VDDA}
 C {lab_pin.sym} 2220 200 0 0 {name=l43 lab=VDDA}
 T {local EQ inverter} 2260 240 0 0 0.2 0.2 {}
 C {capa.sym} 200 400 0 0 {name=cw_OUTP value=4f m=1}

@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
-"""Type out cells/trimdac.cell: one instance per DAC unit, so each unit gets its own mismatch draw."""
+"""Type out cells/trimdac.cell: one device per bit cell, 2**bit unit fingers of 1u/4u."""
 from pathlib import Path
 
 UNIT = "w=1u l=4u ng=1"
+
+
+def cell(bit):
+    """A bit cell as one multi-finger device: its mismatch then scales with its area like 2**bit units."""
+    return f"w={2 ** bit}u l=4u ng={2 ** bit}"
 lines = [
     "# trimdac: 5-bit steered current trim, offset binary, plus the test-mode half-code unit",
     "# typed out by cells/trimdac.py",
@@ -12,9 +17,8 @@ lines = [
     f"nmos MU d=IUN g=IUN s=VSSA b=VSSA {UNIT} ; unit diode, takes the 0.54 uA unit from trimref",
 ]
 for bit in range(5):
-    for unit in range(2 ** bit):
-        note = "unit sink, long L for matching at 0.54 uA" if bit == 0 else "unit sink"
-        lines.append(f"nmos MC{bit}_{unit} d=N{bit} g=IUN s=VSSA b=VSSA {UNIT} ; {note}")
+    note = "unit sink, long L for matching at 0.54 uA" if bit == 0 else f"{2 ** bit} unit fingers"
+    lines.append(f"nmos MC{bit} d=N{bit} g=IUN s=VSSA b=VSSA {cell(bit)} ; {note}")
     lines.append(f"nmos MSP{bit} d=OUTP g=TRIM{bit} s=N{bit} b=VSSA w=0.5u l=0.13u ng=1 ; "
                  f"bit {bit} to OUTP raises the threshold")
     lines.append(f"nmos MSN{bit} d=OUTN g=TRIMB{bit} s=N{bit} b=VSSA w=0.5u l=0.13u ng=1 ; bit {bit} to OUTN")

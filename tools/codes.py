@@ -48,6 +48,34 @@ def conversions(data, skip):
     return source, np.asarray(words)
 
 
+def serial_word(t, clock, done, serial, bits=35):
+    """Bits shifted out on SDO: bit i is read just before the i-th clock edge after DONE rises."""
+    edges = rising_edges(t, clock)
+    period = float(np.median(np.diff(edges)))
+    level = 0.5 * float(np.max(done))
+    if level < 0.2:
+        raise ValueError("DONE never rises")
+    rise, _ = measure.first_crossing(t, done, level)
+    if rise is None:
+        raise ValueError("DONE never rises")
+    after = edges[edges > rise]
+    if len(after) < bits:
+        raise ValueError(f"only {len(after)} clock edges after DONE, {bits} bits expected")
+    instants = after[:bits] - 0.05 * period
+    levels = measure.sample(t, serial, instants)
+    undecided = np.flatnonzero(np.abs(levels - level) < 0.4 * level)
+    if undecided.size:
+        raise ValueError(f"SDO is undecided at t={instants[undecided[0]]:.6g} s")
+    return [int(value > level) for value in levels]
+
+
+def slice_codes(bits):
+    """Trim code of each slice from the 35-bit word, slice 1 first and LSB first."""
+    if len(bits) != 35 or any(bit not in (0, 1) for bit in bits):
+        raise ValueError("a trim word has 35 bits of 0 or 1")
+    return [sum(bits[5 * index + bit] << bit for bit in range(5)) for index in range(7)]
+
+
 def figures(mode, data, skip):
     source, words = conversions(data, skip)
     codes = np.array([measure.code(word) for word in words])

@@ -22,6 +22,7 @@ ERROR_MARKS = (
     "is not a valid",
     "simulation(s) aborted",
     "timestep too small",
+    "can not be reused",
 )
 
 # ngspice ends the process on these, which would take every later test with it

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each finding
+below names the case that broke the plan, how the design answers it, and the run that covers it.
+Where the cover comes with later work, the row says so. Rows 19 onwards come from a second
+reading of the plan that was done after the first circuits existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - A signal pair against a reference pair puts both pairs of slices 1 and 7 about 150 mV off
+       balance at their own thresholds, where the slope is a fraction of its balanced value. The
+       trim step referred to the input then grows several times and the outer slices mistrim.
+     - serious
+     - Each input is paired with its own tap (INP with REFP, INN with REFN) and the drains are
+       crossed, so every slice is balanced at its own threshold. ``make slice-dc`` shows the same
+       gain and trim step for slices 1, 4 and 7 (doc/slice_dc.md).
+     - ``make slice-dc`` at -40, 27 and 85 C; trim bench (threshold_error); ramp at every corner
+   * - 2
+     - Thresholds can only be measured through the track-and-hold in mission mode, where TRIM
+       follows TRIM_FUSE, so a bench that drops TEST after the search measures the untrimmed slice.
+     - serious
+     - The trim bench reads SDO, drives TRIM_FUSE with it and measures in the same ngspice session.
+       It compares the TRIM nets with SDO at every decision and fails when they differ.
+     - trim bench; logic quick check that loads the shifted word as fuses
+   * - 3
+     - Seven preamp inputs with their Miller charge make the hold node 450 to 550 fF, so a
+       budget of 300 fF and 880 ohm gives only 330 to 490 MHz at ss.
+     - serious
+     - The node is budgeted from the device sizes, with C_H of 100 fF and the switch sized so that
+       source plus switch stay under 480 ohm. Bandwidth is read at a preamp gate behind its tgmux.
+     - track bench at ss_hot and ss_cold, 0.6 V and 0.8 V levels
+   * - 4
+     - One trim code (3 to 3.5 mV) is larger than the 3 mV agreement limit, and a noiseless
+       transient search and a noisy model search land a code apart for about one slice in six.
+     - serious
+     - Agreement is judged at the transistor run's codes with the model's noise off; the model's
+       own noisy search is reported beside it.
+     - model bench, not built yet (listed in signoff/pending)
+   * - 5
+     - A replica pair of preamp size has 2.5 to 7 mV of offset against a 25 mV segment, so the
+       DAC unit spreads by up to 28% and some dice reach less than 40 mV.
+     - serious
+     - trimref uses 30 um2 replica devices (W/L 19.2u/1.6u, the preamp's W/L of 12) and divides
+       the difference current by 14, which aims the reach at 55 mV.
+     - trim bench, trim_reach_mismatch over five samples
+   * - 6
+     - A resistively loaded preamp at 1.08 V cannot reach a gain of 3 to 4, so a latch allowed
+       8.75 mV of noise at its own input is too noisy.
+     - serious
+     - The gain is planned at about 1.5 to 2 (1.54 at tt in ``make slice-dc``) and the latch is
+       sized for its own noise. A PMOS bleeder stays in reserve.
+     - noise bench at the operating points of slices 1, 4 and 7
+   * - 7
+     - The CPU cost of the trim runs, the transistor count and the repeated searches were
+       under-counted.
+     - serious
+     - The trim bench searches once and measures every supply and temperature point in the same
+       session, bisecting one slice per clock cycle while the transient runs on. The measured cost
+       is in the README.
+     - CPU times recorded for each bench at tt
+   * - 8
+     - The search keeps the highest code below the tap, so it truncates, and a 4-4 vote biases it
+       low. The DAC has no zero code.
+     - moderate
+     - trimdac carries one extra unit that lowers the threshold by half a code in test mode only,
+       so the search rounds to the nearest code.
+     - logic quick checks with offsets on both sides of a rounding boundary, in both orders;
+       trim bench
+   * - 9
+     - The preamp output does not settle between samples, so a full-scale sample leaves memory in
+       the next decision.
+     - moderate
+     - EQ shorts the preamp outputs during track. LCK rises about 0.7 ns after the sampling edge.
+     - decision bench (full-scale opposite sample one cycle before the 1 mV sample); sine at every
+       corner
+   * - 10
+     - At ss_cold both tgmux devices are near threshold for levels around 0.6 V, a dead band in
+       series with the preamp gate.
+     - moderate
+     - The signal gates are 4u/8u and bandwidth is read behind them.
+     - track bench at ss_cold, 0.6 V level
+   * - 11
+     - The boosted gate reaches about 2.1 V at ff_cold with overrange, more than the 1.5 V that an
+       sg13_lv device takes across two terminals.
+     - moderate
+     - A cascode at VDDA in the pull-down of the boosted node.
+     - device-voltage run at ff_cold with 100 mV of overrange, outside CI (doc/failures.md has the
+       figure)
+   * - 12
+     - The slices' TRIM pins were driven by nothing, because the logic sits outside adc.
+     - moderate
+     - adc has TEST and TRIM[34:0]; the macro is adc plus dervish_logic in d_cosim.
+     - every whole-converter bench; trim bench (reach at codes 0 and 31)
+   * - 13
+     - The kit's rppd has a body pin that the ladder lacked.
+     - moderate
+     - The ladder has VSSA as its resistor body.
+     - the ladder netlist
+   * - 14
+     - Latch kickback couples into the shared hold node, and only mission mode sees it, so the
+       trim cannot remove it.
+     - moderate
+     - Kept as a budget line. The preamp sits between the latch and the hold node, and the latch
+       input pair was made small (1.5u/0.13u) after kickback was seen to shift the decision.
+     - trim bench mission-mode thresholds of slices 1 and 7
+   * - 15
+     - Test mode bypasses the track-and-hold, so its signal-dependent pedestal is never trimmed.
+     - moderate
+     - Kept as a budget line.
+     - trim bench thresholds, measured through the track-and-hold
+   * - 16
+     - A majority of eight at 3 mV rms leaves more search noise than budgeted.
+     - moderate
+     - Budgeted at 2 mV rms of comparator noise; the model will report the search scatter.
+     - noise bench; model search, not built yet
+   * - 17
+     - The D buffer was counted twice in the power budget, and a logic that clocks in mission
+       mode is not idle.
+     - moderate
+     - The D buffer is inside srlatch only. The engine holds still in mission mode and the logic
+       sits on VDDD, outside the power figure.
+     - power bench; logic quick check that no engine register moves in mission mode
+   * - 18
+     - Pair B of slices 1 and 7 has its gates at 0.6 V at ss_cold, leaving the tail little
+       headroom.
+     - moderate
+     - Wide tails (8u/1u) with W/L 12 input devices.
+     - ramp and sine at ss_cold; decision bench at slice 1's operating point at ss_cold
+   * - 19
+     - Releasing EQ at the sampling edge kicks the floating hold nodes through the input devices'
+       gate-drain capacitance, all slices the same way, and shifts the outer thresholds in mission
+       mode only.
+     - serious
+     - clkgen releases EQ during track, a short pulse at the start of track, so the source absorbs
+       the charge before the sampling edge.
+     - trim bench mission-mode thresholds of slices 1 and 7 after trim

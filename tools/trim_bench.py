@@ -1,0 +1,316 @@
+#!/usr/bin/env python3
+"""Trim bench: the test-mode search at 1.2 V and 27 C, then thresholds in mission mode.
+
+The search result is taken from SDO and driven back on TRIM_FUSE, as the tester does with the fuses.
+Thresholds are bisected through the track-and-hold, one slice per clock cycle, while the transient runs
+on between cycles (stop, alter, resume).
+
+The compiled logic in d_cosim runs only once in a process, so every supply and temperature point after
+the search is a transient of its own in a fresh ngspice process. The seed keeps the mismatch sample, and
+each process reads back the drawn threshold shifts of the matched devices, which must agree exactly.
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TOOLS = Path(__file__).resolve().parent
+ROOT = TOOLS.parent
+sys.path.insert(0, str(TOOLS))
+import codes  # noqa: E402
+import measure  # noqa: E402
+from ngsession import NgSpice, NgSpiceError  # noqa: E402
+
+PERIOD = 4e-9
+FIRST_EDGE = 2e-9
+SLICES = 7
+LSB = 0.05
+MID_CODE = 16
+COMMON_MODE = 0.7
+
+# edges of the search: TEST is high from the start, SDO is done by edge 90
+SEARCH_EDGES = 92
+SETTLE_EDGES = 3
+
+# bisection windows (mV about the ideal threshold) and steps
+BEFORE = (-40.0, 40.0, 7)
+LOWEST = (-125.0, -15.0, 6)
+HIGHEST = (15.0, 125.0, 6)
+AFTER = (-10.0, 10.0, 4)
+
+CORNERS = [(1.08, -40.0), (1.32, -40.0), (1.08, 85.0), (1.32, 85.0)]
+
+# devices whose drawn threshold shift identifies the mismatch sample
+MATCHED = [f"xmacro.xadc.xs{k}.xpre.{name}" for k in range(1, SLICES + 1) for name in ("xma1", "xma2", "xmb1", "xmb2")]
+MATCHED += ["xmacro.xadc.xtref.xmra", "xmacro.xadc.xtref.xmrb"]
+
+
+def ideal(slice_number):
+    return (slice_number - 4) * LSB
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def deck_lines(header, netlist):
+    """The bench circuit: the macro with DC sources that the session alters between cycles."""
+    macro = (ROOT / "spice" / "dervish.sp").read_text().replace("$ROOT", str(ROOT))
+    fuses = " ".join(f"f{bit}" for bit in range(35))
+    lines = [
+        "* trim bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'adc.sp'}",
+        *macro.splitlines(),
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vrefp vrefp 0 0.8",
+        "vrefn vrefn 0 0.6",
+        f"vclk clks 0 pulse(0 {{vdd}} {FIRST_EDGE - 25e-12} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
+        "rclk clks clk 50",
+        "vrst rst_n 0 pwl(0 0 0.5n 0 0.55n {vddd})",
+        "vtest test 0 {vddd}",
+        f"vinps vinps 0 {COMMON_MODE}",
+        f"vinns vinns 0 {COMMON_MODE}",
+        "rinp vinps vinp 50",
+        "rinn vinns vinn 50",
+    ]
+    lines += [f"vf{bit} f{bit} 0 0" for bit in range(35)]
+    lines += [
+        f"xmacro vdda 0 vddd 0 vinp vinn vrefp vrefn clk rst_n test {fuses}",
+        "+ d0 d1 d2 d3 d4 d5 d6 done sdo dervish",
+        ".end",
+    ]
+    return lines
+
+
+class Session:
+    """One transient that runs from stop to stop, with the sources altered in between."""
+
+    SAVED = ["clk", "done", "sdo"] + [f"d{k}" for k in range(SLICES)] + [f"xmacro.t{bit}" for bit in range(35)]
+
+    def __init__(self, spice, vdd, temp):
+        self.spice = spice
+        self.vdd = vdd
+        self.temp = temp
+        self.now = 0.0
+        self.fuses = [0] * 35
+        self.started = False
+
+    def edge(self, number):
+        return FIRST_EDGE + number * PERIOD
+
+    def run_to(self, time):
+        if time <= self.now:
+            raise BenchError(f"cannot run back from {self.now} to {time}")
+        self.spice.cmd(f"stop when time = {time:.6e}")
+        if self.started:
+            self.spice.cmd("resume")
+        else:
+            self.spice.cmd("save " + " ".join(self.SAVED))
+            self.spice.cmd(f"tran 20p {FIRST_EDGE + 400 * PERIOD:.6e}")
+            self.started = True
+        reached = float(self.spice.vector("time")[-1])
+        if abs(reached - time) > 1e-12:
+            raise BenchError(f"transient stopped at {reached:.6e} instead of {time:.6e}")
+        self.now = time
+
+    def set_input(self, difference):
+        self.spice.alter("vinps", "dc", COMMON_MODE + difference / 2)
+        self.spice.alter("vinns", "dc", COMMON_MODE - difference / 2)
+
+    def set_fuses(self, bits):
+        for bit, value in enumerate(bits):
+            self.spice.alter(f"vf{bit}", "dc", value * self.vdd)
+        self.fuses = list(bits)
+
+    def set_test(self, high):
+        self.spice.alter("vtest", "dc", self.vdd if high else 0.0)
+
+    def bits(self, names, instants):
+        """Logic levels of the named nets at each instant, one row per instant."""
+        t = self.spice.vector("time")
+        half = self.vdd / 2
+        rows = []
+        waves = {name: self.spice.vector(name) for name in names}
+        for instant in np.atleast_1d(instants):
+            levels = np.array([measure.sample(t, waves[name], instant) for name in names])
+            undecided = np.flatnonzero(np.abs(levels - half) < 0.2 * self.vdd)
+            if undecided.size:
+                index = undecided[0]
+                raise BenchError(f"{names[index]} is undecided ({levels[index]:.3f} V) at {instant:.4e} s")
+            rows.append([int(level > half) for level in levels])
+        return rows
+
+    def check_code(self, instants, expected, what):
+        """The code in force must be the one meant: the fuses in mission mode, SDO after trim."""
+        for trim in self.bits([f"xmacro.t{bit}" for bit in range(35)], instants):
+            if trim != list(expected):
+                raise BenchError(f"{what}: TRIM is {codes.slice_codes(trim)}, expected {codes.slice_codes(expected)}")
+
+
+def thresholds(session, window, expected_code, what):
+    """Bisect all seven thresholds at once, one slice per clock cycle."""
+    low, high, steps = window
+    lows = [ideal(k) + low * 1e-3 for k in range(1, SLICES + 1)]
+    highs = [ideal(k) + high * 1e-3 for k in range(1, SLICES + 1)]
+
+    def decide(levels):
+        first = round((session.now - FIRST_EDGE) / PERIOD)
+        for index, level in enumerate(levels):
+            # the input moves during track, 1.2 ns before its sampling edge
+            session.set_input(level)
+            session.run_to(session.edge(first + index + 1) - 1.2e-9)
+        instants = [session.edge(first + index) + 2.7e-9 for index in range(SLICES)]
+        session.check_code(instants, expected_code, what)
+        words = session.bits([f"d{index}" for index in range(SLICES)], instants)
+        return [bool(words[index][index]) for index in range(SLICES)]
+
+    found = measure.bisect_many(decide, lows, highs, steps)
+    for index, value in enumerate(found):
+        edge_distance = min(value - lows[index], highs[index] - value)
+        if edge_distance < (high - low) * 1e-3 / 2 ** steps:
+            raise BenchError(f"{what}: slice {index + 1} threshold lies outside its window ({value * 1e3:.1f} mV)")
+    return np.array(found)
+
+
+def code_bits(code_list):
+    return [(code_list[index] >> bit) & 1 for index in range(SLICES) for bit in range(5)]
+
+
+def start(spice, vdd, temp):
+    """Set supply and temperature before the one transient of this process."""
+    spice.cmd(f"alterparam vdd={vdd}")
+    spice.cmd(f"alterparam vddd={vdd}")
+    spice.cmd("reset")
+    spice.cmd(f"option temp={temp}")
+    return Session(spice, vdd, temp)
+
+
+def fingerprint(spice):
+    values = []
+    for device in MATCHED:
+        printed = spice.cmd(f"print @n.{device}.nsg13_lv_nmos[delvto]")
+        values.append(float(printed[-1].split("=")[-1]))
+    return values
+
+
+def settle(session):
+    session.run_to(session.edge(round((session.now - FIRST_EDGE) / PERIOD) + SETTLE_EDGES) - 1.2e-9)
+
+
+def search_stage(spice):
+    """Test mode from reset, the word from SDO, then untrimmed thresholds and reach at 1.2 V and 27 C."""
+    session = start(spice, 1.2, 27.0)
+    session.set_fuses(code_bits([MID_CODE] * SLICES))
+    session.set_test(True)
+    session.run_to(session.edge(SEARCH_EDGES))
+    t = spice.vector("time")
+    word = codes.serial_word(t, spice.vector("clk"), spice.vector("done"), spice.vector("sdo"))
+    session.check_code([session.now], word, "end of search")
+    session.set_test(False)
+    session.set_input(0.0)
+
+    result = {"word": word}
+    for name, code, window in (("before", MID_CODE, BEFORE), ("lowest", 0, LOWEST), ("highest", 31, HIGHEST)):
+        bits = code_bits([code] * SLICES)
+        session.set_fuses(bits)
+        settle(session)
+        result[name] = list(thresholds(session, window, bits, f"code {code}"))
+    return result
+
+
+def trimmed_stage(spice, supply, temp, word):
+    session = start(spice, supply, temp)
+    session.set_fuses(word)
+    settle(session)
+    return {"thresholds": list(thresholds(session, AFTER, word, f"trimmed at {supply} V {temp:+.0f} C"))}
+
+
+def stage(arguments):
+    """One ngspice process: load the bench, run one stage, write its result as JSON."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    deck = folder / "trim_bench.sp"
+    spice = NgSpice()
+    spice.load_kit_models()
+    spice.cmd("set ng_nomodcheck")
+    spice.source(str(deck))
+    try:
+        if arguments.stage == "search":
+            result = search_stage(spice)
+        else:
+            word = [int(bit) for bit in arguments.word]
+            result = trimmed_stage(spice, arguments.supply, arguments.temp, word)
+        result["fingerprint"] = fingerprint(spice)
+    except (NgSpiceError, BenchError, ValueError) as error:
+        print(f"{arguments.stage}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        (folder / f"trim_{arguments.stage}_{arguments.supply}_{arguments.temp}.log").write_text(spice.log())
+    Path(arguments.out).write_text(json.dumps(result))
+    return 0
+
+
+def run_stage(folder, name, extra):
+    out = folder / f"trim_{name}.json"
+    out.unlink(missing_ok=True)
+    command = [sys.executable, str(Path(__file__).resolve()), "--stage", extra[0], "--out", str(out), *extra[1:]]
+    done = subprocess.run(command, text=True, capture_output=True)
+    sys.stderr.write(done.stderr)
+    if done.returncode != 0 or not out.is_file():
+        raise BenchError(f"stage {name} failed (exit {done.returncode})")
+    return json.loads(out.read_text())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stage", choices=["search", "trimmed"])
+    parser.add_argument("--out")
+    parser.add_argument("--supply", type=float, default=1.2)
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--word", default="")
+    arguments = parser.parse_args(argv)
+    if arguments.stage:
+        return stage(arguments)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    (folder / "trim_bench.sp").write_text("\n".join(deck_lines(header, netlist)) + "\n")
+
+    try:
+        searched = run_stage(folder, "search", ["search"])
+        word = searched["word"]
+        print("searched codes " + " ".join(str(code) for code in codes.slice_codes(word)), flush=True)
+        for name in ("before", "lowest", "highest"):
+            print(f"{name}: " + " ".join(f"{value * 1e3:.2f}" for value in searched[name]) + " mV", flush=True)
+        trimmed = []
+        for supply, temp in CORNERS:
+            result = run_stage(folder, f"trimmed_{supply}_{temp}",
+                               ["trimmed", "--supply", str(supply), "--temp", str(temp), "--word", "".join(map(str, word))])
+            if result["fingerprint"] != searched["fingerprint"]:
+                raise BenchError(f"the mismatch sample at {supply} V {temp:+.0f} C differs from the search's")
+            trimmed.append(np.array(result["thresholds"]))
+            print(f"trimmed at {supply} V {temp:+.0f} C: "
+                  + " ".join(f"{value * 1e3:.2f}" for value in result["thresholds"]) + " mV", flush=True)
+    except BenchError as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        return 1
+
+    ideals = np.array([ideal(k) for k in range(1, SLICES + 1)])
+    before = np.array(searched["before"])
+    offset = np.max(np.abs(before - ideals))
+    reach = min(np.min(np.array(searched["highest"]) - before), np.min(before - np.array(searched["lowest"])))
+    error = max(np.max(np.abs(found - ideals)) for found in trimmed)
+    print(f"offset_before_mv = {offset * 1e3:.3f}")
+    print(f"reach_mv = {reach * 1e3:.3f}")
+    print(f"threshold_error_mv = {error * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
