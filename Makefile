@@ -4,6 +4,7 @@ CORNER ?= tt
 VDD ?= 1.2
 TEMP ?= 27
 CONFIG := signoff/dervish.toml
+EXTRA := benches/extra.toml
 PYTHON ?= python3
 
 CELLS := th_switch ladder tgmux preamp trimdac strongarm srlatch bias trimref clkgen
@@ -54,10 +55,10 @@ tb: netlist cosim-link
 	signoff sim $(CONFIG) sine --corner $(SIM_CORNER) $(SIM_AT)
 
 testmode: netlist cosim-link
-	signoff sim $(CONFIG) testmode --corner $(SIM_CORNER) --at vdd=$(VDD) --at vddd=$(VDD) --at temp=$(TEMP)
+	signoff sim $(EXTRA) testmode --corner $(SIM_CORNER) $(SIM_AT)
 
 slice-dc: netlist
-	signoff sim $(CONFIG) slice_dc --corner tt --at temp=-40 --at temp=27 --at temp=85
+	signoff sim $(EXTRA) slice_dc --corner tt --at temp=-40,27,85
 
 # tests of the measurement code and the logic
 test: cosim-link

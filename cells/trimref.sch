@@ -42,12 +42,12 @@ C {lab_pin.sym} 1380 0 0 0 {name=l13 lab=IBN}
 C {lab_pin.sym} 1420 30 0 0 {name=l14 lab=VSSA}
 C {lab_pin.sym} 1420 0 0 0 {name=l15 lab=VSSA}
 T {10 uA diode from bias} 1460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPA model=sg13_lv_pmos spiceprefix=X w=14u l=1u ng=14 m=1 as=2.96p ad=2.66p ps=7.92u pd=5.32u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPA model=sg13_lv_pmos spiceprefix=X w=21u l=1u ng=21 m=1 as=4.14p ad=4.14p ps=9.28u pd=9.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 30 0 0 {name=l16 lab=DA}
 C {lab_pin.sym} 1780 0 0 0 {name=l17 lab=DA}
 C {lab_pin.sym} 1820 -30 0 0 {name=l18 lab=VDDA}
 C {lab_pin.sym} 1820 0 0 0 {name=l19 lab=VDDA}
-T {14 fingers, so the copy below divides by 14 and the reach is 31 x 25 mV / 14 = 55 mV} 1860 40 0 0 0.2 0.2 {}
+T {21 fingers, so the copy below divides by 21; this sets the step near 3.7 mV and the reach near 57 mV at tt} 1860 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MPA1 model=sg13_lv_pmos spiceprefix=X w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2220 30 0 0 {name=l20 lab=NA}
 C {lab_pin.sym} 2180 0 0 0 {name=l21 lab=DA}
@@ -65,8 +65,8 @@ C {lab_pin.sym} 620 170 0 0 {name=l28 lab=X}
 C {lab_pin.sym} 580 200 0 0 {name=l29 lab=NA}
 C {lab_pin.sym} 620 230 0 0 {name=l30 lab=VSSA}
 C {lab_pin.sym} 620 200 0 0 {name=l31 lab=VSSA}
-T {sinks I_A/14 from X} 660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPB model=sg13_lv_pmos spiceprefix=X w=14u l=1u ng=14 m=1 as=2.96p ad=2.66p ps=7.92u pd=5.32u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {sinks I_A/21 from X} 660 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPB model=sg13_lv_pmos spiceprefix=X w=21u l=1u ng=21 m=1 as=4.14p ad=4.14p ps=9.28u pd=9.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 230 0 0 {name=l32 lab=DB}
 C {lab_pin.sym} 980 200 0 0 {name=l33 lab=DB}
 C {lab_pin.sym} 1020 170 0 0 {name=l34 lab=VDDA}
@@ -77,13 +77,13 @@ C {lab_pin.sym} 1420 230 0 0 {name=l36 lab=X}
 C {lab_pin.sym} 1380 200 0 0 {name=l37 lab=DB}
 C {lab_pin.sym} 1420 170 0 0 {name=l38 lab=VDDA}
 C {lab_pin.sym} 1420 200 0 0 {name=l39 lab=VDDA}
-T {sources I_B/14 into X} 1460 240 0 0 0.2 0.2 {}
+T {sources I_B/21 into X} 1460 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MPY model=sg13_lv_pmos spiceprefix=X w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 230 0 0 {name=l40 lab=X}
 C {lab_pin.sym} 1780 200 0 0 {name=l41 lab=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l42 lab=VDDA}
 C {lab_pin.sym} 1820 200 0 0 {name=l43 lab=VDDA}
-T {carries the difference (I_A - I_B)/14, the DAC unit} 1860 240 0 0 0.2 0.2 {}
+T {carries the difference (I_A - I_B)/21, the DAC unit} 1860 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 200 0 0 {name=MO0 model=sg13_lv_pmos spiceprefix=X w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2220 230 0 0 {name=l44 lab=IUN0}
 C {lab_pin.sym} 2180 200 0 0 {name=l45 lab=X}

@@ -21,7 +21,7 @@ logic-test: $(LOGIC_BUILD)/dervish_logic_tb.vvp
 	$(VVP) -n $< > $(LOGIC_BUILD)/logic_test.log; status=$$?; cat $(LOGIC_BUILD)/logic_test.log; exit $$status
 
 logic-lint: | $(LOGIC_BUILD)
-	$(YOSYS) -m slang -q -l $(LOGIC_BUILD)/lint.log -p 'read_slang $(LOGIC_RTL); synth -top dervish_logic; check -assert'
+	$(YOSYS) -q -l $(LOGIC_BUILD)/lint.log -p 'read_slang $(LOGIC_RTL); synth -top dervish_logic; check -assert'
 	$(IVERILOG) -g2012 -Wall -o /dev/null $(LOGIC_RTL) $(LOGIC_COSIM_RTL)
 
 logic-reset:

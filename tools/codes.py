@@ -91,11 +91,20 @@ def figures(mode, data, skip):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["ramp", "sine"])
+    parser.add_argument("mode", choices=["ramp", "sine", "sdo"])
     parser.add_argument("--skip", type=int, default=4, help="warm-up clock edges left out")
     parser.add_argument("--file", help="wrdata file (default: codes.txt in $SIGNOFF_DIR or here)")
     args = parser.parse_args(argv)
     path = Path(args.file) if args.file else Path(os.environ.get("SIGNOFF_DIR", ".")) / "codes.txt"
+    if not path.is_absolute():
+        path = Path(os.environ.get("SIGNOFF_DIR", ".")) / path
+    if args.mode == "sdo":
+        data = measure.read_wrdata(path, ["time", "v(clk)", "v(done)", "v(sdo)"])
+        bits = serial_word(data["time"], data["v(clk)"], data["v(done)"], data["v(sdo)"])
+        print("sdo " + "".join(str(bit) for bit in bits))
+        for index, code in enumerate(slice_codes(bits), start=1):
+            print(f"trim_code_s{index} = {code}")
+        return
     data = measure.read_wrdata(path, SIGNALS)
     result, codes = figures(args.mode, data, args.skip)
     print("codes " + " ".join(str(code) for code in codes))
