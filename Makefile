@@ -52,7 +52,9 @@ cosim-link: cosim-build
 # whole converter on transistors
 tb: netlist cosim-link
 	signoff sim $(CONFIG) ramp --corner $(SIM_CORNER) $(SIM_AT)
+	@grep -h '^thermometer\|^codes' build/signoff/dervish.sim.ramp/spec/ramp/*/post.log
 	signoff sim $(CONFIG) sine --corner $(SIM_CORNER) $(SIM_AT)
+	@grep -h '^thermometer\|^codes' build/signoff/dervish.sim.sine/spec/sine/*/post.log
 
 testmode: netlist cosim-link
 	signoff sim $(EXTRA) testmode --corner $(SIM_CORNER) $(SIM_AT)

@@ -107,6 +107,8 @@ def main(argv=None):
         return
     data = measure.read_wrdata(path, SIGNALS)
     result, codes = figures(args.mode, data, args.skip)
+    _, words = conversions(data, args.skip)
+    print("thermometer D6..D0 " + " ".join(format(int(word), "07b") for word in words))
     print("codes " + " ".join(str(code) for code in codes))
     for name, value in result.items():
         print(f"{name} = {value}")

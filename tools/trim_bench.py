@@ -40,7 +40,7 @@ SETTLE_EDGES = 3
 BEFORE = (-40.0, 40.0, 7)
 LOWEST = (-125.0, -15.0, 6)
 HIGHEST = (15.0, 125.0, 6)
-AFTER = (-10.0, 10.0, 4)
+AFTER = (-16.0, 16.0, 5)
 
 CORNERS = [(1.08, -40.0), (1.32, -40.0), (1.08, 85.0), (1.32, 85.0)]
 
@@ -74,7 +74,7 @@ def deck_lines(header, netlist):
         f"vclk clks 0 pulse(0 {{vdd}} {FIRST_EDGE - 25e-12} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
         "rclk clks clk 50",
         "vrst rst_n 0 pwl(0 0 0.5n 0 0.55n {vddd})",
-        "vtest test 0 {vddd}",
+        "vtest test 0 0",
         f"vinps vinps 0 {COMMON_MODE}",
         f"vinns vinns 0 {COMMON_MODE}",
         "rinp vinps vinp 50",
@@ -171,6 +171,7 @@ def thresholds(session, window, expected_code, what):
         words = session.bits([f"d{index}" for index in range(SLICES)], instants)
         return [bool(words[index][index]) for index in range(SLICES)]
 
+    # a result in the outermost bin of the window cannot be told from one beyond it, so both fail
     found = measure.bisect_many(decide, lows, highs, steps)
     for index, value in enumerate(found):
         edge_distance = min(value - lows[index], highs[index] - value)
