@@ -63,9 +63,10 @@ reading of the plan that was done after the first circuits existed.
      - The CPU cost of the trim runs, the transistor count and the repeated searches were
        under-counted.
      - serious
-     - The trim bench searches once and measures every supply and temperature point in the same
-       session, bisecting one slice per clock cycle while the transient runs on. The measured cost
-       is in the README.
+     - The trim bench searches once for each run and bisects one slice per clock cycle while the
+       transient runs on. The compiled logic runs only once in an ngspice process, so each supply
+       and temperature point after the search is a process of its own with the same seed, and the
+       bench checks that the drawn mismatch is the same. The measured cost is in the README.
      - CPU times recorded for each bench at tt
    * - 8
      - The search keeps the highest code below the tap, so it truncates, and a 4-4 vote biases it
@@ -115,7 +116,10 @@ reading of the plan that was done after the first circuits existed.
    * - 15
      - Test mode bypasses the track-and-hold, so its signal-dependent pedestal is never trimmed.
      - moderate
-     - Kept as a budget line.
+     - Kept as a budget line. The nominal trim run at tt shows it as a gain error of about 2%:
+       at mid-code the thresholds of slices 1 and 7 sit 3.1 mV further out than that of slice 4,
+       against 1.7 mV in the budget. The total after trim still meets 12.5 mV (4.5 mV nominal,
+       8.5 mV over five samples at tt).
      - trim bench thresholds, measured through the track-and-hold
    * - 16
      - A majority of eight at 3 mV rms leaves more search noise than budgeted.
@@ -141,5 +145,8 @@ reading of the plan that was done after the first circuits existed.
        mode only.
      - serious
      - clkgen releases EQ during track, a short pulse at the start of track, so the source absorbs
-       the charge before the sampling edge.
-     - trim bench mission-mode thresholds of slices 1 and 7 after trim
+       the charge before the sampling edge. The track bench measures the release 0.76 ns before
+       the sampling edge at ss_cold and 1.11 ns at tt. In the nominal trim run the mission-mode
+       thresholds of slices 1 and 7 move by -3.1 mV and +3.1 mV against slice 4, a gain error
+       rather than the 9 to 12 mV shift of the failing case.
+     - track bench (EQ margin); trim bench mission-mode thresholds of slices 1 and 7

@@ -36,6 +36,9 @@ COMMON_MODE = 0.7
 SEARCH_EDGES = 92
 SETTLE_EDGES = 3
 
+# a stop lands on the first time point past its time, at most one print step later plus margin
+STOP_SLACK = 0.1e-9
+
 # bisection windows (mV about the ideal threshold) and steps
 BEFORE = (-40.0, 40.0, 7)
 LOWEST = (-125.0, -15.0, 6)
@@ -106,9 +109,12 @@ class Session:
         return FIRST_EDGE + number * PERIOD
 
     def run_to(self, time):
+        """Run on to the first time point past the given time, which lies inside a track phase."""
         if time <= self.now:
             raise BenchError(f"cannot run back from {self.now} to {time}")
-        self.spice.cmd(f"stop when time = {time:.6e}")
+        # 'stop when time = t' was seen to pass its time point unnoticed, so the stop is a threshold
+        self.spice.cmd("delete all")
+        self.spice.cmd(f"stop when time > {time:.6e}")
         if self.started:
             self.spice.cmd("resume")
         else:
@@ -116,7 +122,7 @@ class Session:
             self.spice.cmd(f"tran 20p {FIRST_EDGE + 400 * PERIOD:.6e}")
             self.started = True
         reached = float(self.spice.vector("time")[-1])
-        if abs(reached - time) > 1e-12:
+        if not time <= reached <= time + STOP_SLACK:
             raise BenchError(f"transient stopped at {reached:.6e} instead of {time:.6e}")
         self.now = time
 

@@ -20,22 +20,35 @@ the codes in fuses. Every threshold is meant to land within 0.25 LSB (12.5 mV) a
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and from the runs named in the last
-column. "signoff sim" is `signoff sim signoff/dervish.toml BENCH --corner CORNER`, run here.
+All figures are from the schematic with estimated wire loads (no block is drawn yet). They come
+from `signoff run signoff/dervish.toml` on this tree (its spec/table.md and spec/values.csv in
+build/signoff/dervish), except the trim rows at ss_hot, which come from the stage run named in
+the last column after the fix to the trim bench's stops.
 
-| figure | limit | corner | view | result | run |
-|---|---|---|---|---|---|
-| max code error, -1 dBFS sine near 120 MHz | 1 LSB or less | tt | schematic | 1 LSB | signoff sim sine, tt |
-| missing codes, 64-clock ramp | 0 | tt | schematic | 0 | signoff sim ramp, tt |
-| bubbles, 64-clock ramp | 0 | tt | schematic | 0 | signoff sim ramp, tt |
-| decision time at 1 mV | 1.6 ns or less | tt | schematic | 0.60 ns | signoff sim decision, tt |
-| track bandwidth, 0.6 V level | 600 MHz or more | ss_cold | schematic | 693 MHz | signoff sim track, ss_cold |
-| comparator noise (estimate) | 3 mV rms or less | tt | schematic | 1.56 mV | signoff sim noise, tt |
-| bias start-up | 1 us or less | tt | schematic | 0.13 us | signoff sim startup, tt |
-| reset test, unknown outputs | 0 | logic | RTL | 0 | signoff sim logic |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|
+| sine, max code error (convert_typical, convert_corners) | 1 LSB or less | 1 | 1 | 1 | 1 | signoff run |
+| ramp, missing codes | 0 | 0 | 0 | 0 | 0 | signoff run |
+| ramp, bubbles | 0 | 0 | 0 | 0 | 0 | signoff run |
+| threshold error after trim | 12.5 mV or less | 4.5 mV | see below | (as ss_hot) | 5.5 mV | signoff run |
+| threshold error, five mismatch samples at tt | 12.5 mV or less | 4.5 to 8.5 mV | | | | signoff run |
+| trim reach, either way | 40 mV or more | 63.5 mV | 57.3 mV | (as ss_hot) | 70.4 mV | signoff run |
+| trim reach, five mismatch samples at tt | 40 mV or more | 52.6 to 70.5 mV | | | | signoff run |
+| offset before trim (reported) | none | 4.7 mV; 12.2 to 28.4 mV over samples | | | | signoff run |
+| decision time at 1 mV | 1.6 ns or less | 0.60 ns | 1.07 ns | 1.37 ns | 0.41 ns | signoff run |
+| track bandwidth, worst level | 600 MHz or more | | 1173 MHz | 693 MHz | | signoff run |
+| comparator noise, an estimate from .noise | 3 mV rms or less | 1.57 mV | | | | signoff run |
+| power at 1.2 V, 27 C, 250 MS/s | 3 mW or less | 1.39 mW | | | | signoff run |
+| bias start-up | 1 us or less | 0.13 us | 0.17 us | 0.09 us | 0.09 us | signoff run |
+| reset test, unknown outputs | 0 | 0 | | | | signoff run |
+| ramp at 500 MS/s (stretch) | 0 and 0 | 0 and 0 | | | | signoff run |
+| threshold error 5 mV (stretch) | 5 mV or less | 4.5 mV; 8.5 mV worst sample | | | | signoff run |
 
-The full table over corners and mismatch samples is written by `signoff run` to spec/table.md.
-Rows that are not met yet, and the parts not built yet, are listed in signoff/pending.
+At ss_hot the trim bench stopped in its first run because a `stop when time = t` passed unnoticed.
+With the stop written as a threshold, the ss_hot point at 1.08 V and -40 C gives a worst trimmed
+error of 3.5 mV (a stage run of tools/trim_bench.py on the same deck and word). The whole ss_hot
+row is measured again by CI. The model rows (SNDR, model agreement), the logic bench around the
+model and the OpenROAD flow are not built yet and stand in signoff/pending.
 
 ## Getting started
 
