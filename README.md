@@ -20,35 +20,53 @@ the codes in fuses. Every threshold is meant to land within 0.25 LSB (12.5 mV) a
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (no block is drawn yet). They come
-from `signoff run signoff/dervish.toml` on this tree (its spec/table.md and spec/values.csv in
-build/signoff/dervish), except the trim rows at ss_hot, which come from the stage run named in
-the last column after the fix to the trim bench's stops.
+All figures are from the schematic with estimated wire loads, since no block is drawn yet. They
+come from one `bash .ci/run` on a clean clone (its `signoff run signoff/dervish.toml` leaves
+spec/table.md and spec/values.csv in build/signoff/dervish), which ended SIGNOFF OPEN.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | run |
-|---|---|---|---|---|---|---|
-| sine, max code error (convert_typical, convert_corners) | 1 LSB or less | 1 | 1 | 1 | 1 | signoff run |
-| ramp, missing codes | 0 | 0 | 0 | 0 | 0 | signoff run |
-| ramp, bubbles | 0 | 0 | 0 | 0 | 0 | signoff run |
-| threshold error after trim | 12.5 mV or less | 4.5 mV | see below | (as ss_hot) | 5.5 mV | signoff run |
-| threshold error, five mismatch samples at tt | 12.5 mV or less | 4.5 to 8.5 mV | | | | signoff run |
-| trim reach, either way | 40 mV or more | 63.5 mV | 57.3 mV | (as ss_hot) | 70.4 mV | signoff run |
-| trim reach, five mismatch samples at tt | 40 mV or more | 52.6 to 70.5 mV | | | | signoff run |
-| offset before trim (reported) | none | 4.7 mV; 12.2 to 28.4 mV over samples | | | | signoff run |
-| decision time at 1 mV | 1.6 ns or less | 0.60 ns | 1.07 ns | 1.37 ns | 0.41 ns | signoff run |
-| track bandwidth, worst level | 600 MHz or more | | 1173 MHz | 693 MHz | | signoff run |
-| comparator noise, an estimate from .noise | 3 mV rms or less | 1.57 mV | | | | signoff run |
-| power at 1.2 V, 27 C, 250 MS/s | 3 mW or less | 1.39 mW | | | | signoff run |
-| bias start-up | 1 us or less | 0.13 us | 0.17 us | 0.09 us | 0.09 us | signoff run |
-| reset test, unknown outputs | 0 | 0 | | | | signoff run |
-| ramp at 500 MS/s (stretch) | 0 and 0 | 0 and 0 | | | | signoff run |
-| threshold error 5 mV (stretch) | 5 mV or less | 4.5 mV; 8.5 mV worst sample | | | | signoff run |
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| sine, max code error (convert_typical, convert_corners) | 1 LSB or less | 1 | 1 | 1 | 1 |
+| ramp, missing codes | 0 | 0 | 0 | 0 | 0 |
+| ramp, bubbles | 0 | 0 | 0 | 0 | 0 |
+| threshold error after trim | 12.5 mV or less | 4.5 mV | 4.5 mV | (as ss_hot) | 5.5 mV |
+| threshold error, five mismatch samples at tt | 12.5 mV or less | 4.5 to 8.5 mV | | | |
+| trim reach, either way | 40 mV or more | 63.5 mV | 57.3 mV | (as ss_hot) | 70.4 mV |
+| trim reach, five mismatch samples at tt | 40 mV or more | 52.6 to 70.5 mV | | | |
+| offset before trim (reported) | none | 4.7 mV; 12.2 to 28.4 mV over samples | | | |
+| decision time at 1 mV | 1.6 ns or less | 0.60 ns | 1.07 ns | 1.37 ns | 0.41 ns |
+| track bandwidth, worst level | 600 MHz or more | | 1173 MHz | 693 MHz | |
+| comparator noise, an estimate from .noise | 3 mV rms or less | 1.57 mV | | | |
+| power at 1.2 V, 27 C, 250 MS/s | 3 mW or less | 1.39 mW | | | |
+| bias start-up | 1 us or less | 0.13 us | 0.17 us | 0.09 us | 0.09 us |
+| reset test, unknown outputs | 0 | 0 | | | |
+| ramp at 500 MS/s (stretch) | 0 and 0 | 0 and 0 | | | |
+| threshold error 5 mV (stretch, missed) | 5 mV or less | 4.5 mV; 8.5 mV worst sample | 4.5 mV | | 5.5 mV |
 
-At ss_hot the trim bench stopped in its first run because a `stop when time = t` passed unnoticed.
-With the stop written as a threshold, the ss_hot point at 1.08 V and -40 C gives a worst trimmed
-error of 3.5 mV (a stage run of tools/trim_bench.py on the same deck and word). The whole ss_hot
-row is measured again by CI. The model rows (SNDR, model agreement), the logic bench around the
-model and the OpenROAD flow are not built yet and stand in signoff/pending.
+The trim bench runs its search at 1.2 V and 27 C for each process and then measures at 1.08 and
+1.32 V, -40 and 85 C, so its ss_hot column stands for ss_cold too. The model rows (SNDR, model
+agreement), the logic bench around the model and the OpenROAD flow are not built yet and stand
+in signoff/pending.
+
+## Verification cost
+
+CPU time of one run at tt, read from the same sign-off, where eight runs shared the eight cores:
+
+| bench | clock cycles | CPU time |
+|---|---|---|
+| trim | about 350 | 24 min |
+| sine | 69 | 5.2 min |
+| ramp | 69 | 4.9 min |
+| ramp_fast | 69 | 3.0 min |
+| power | 24 | 1.7 min |
+| track (ss corners) | 6 | 1.4 min |
+| decision | 2 | 13 s |
+| noise | | 3 s |
+| startup | | 1 s |
+
+The whole CI took 28 min of wall time and 207 CPU minutes on eight cores. The eight trim runs
+(three processes and five mismatch samples) set the wall time. The whole converter costs about
+3 s of CPU per clock cycle at tt.
 
 ## Getting started
 
