@@ -52,9 +52,9 @@ def test_edges_of_a_flat_clock_fail():
 
 
 def test_ideal_ramp_has_every_code_and_no_bubble():
-    result, found = codes.figures("ramp", converter(ramp), skip=0)
+    result, words = codes.figures("ramp", converter(ramp), skip=0)
     assert result == {"bubbles": 0, "missing_codes": 0}
-    assert found[0] == 0 and found[-1] == 7
+    assert words[0] == 0 and words[-1] == 0b1111111
 
 
 def test_stuck_slice_misses_codes_and_makes_bubbles():

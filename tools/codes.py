@@ -77,6 +77,7 @@ def slice_codes(bits):
 
 
 def figures(mode, data, skip):
+    """Figures of a run, and the output words they were taken from."""
     source, words = conversions(data, skip)
     codes = np.array([measure.code(word) for word in words])
     result = {"bubbles": measure.bubbles(words)}
@@ -86,7 +87,7 @@ def figures(mode, data, skip):
         result["max_code_error_lsb"] = measure.max_code_error(codes, measure.ideal_codes(source))
     else:
         raise ValueError(f"unknown mode {mode}")
-    return result, codes
+    return result, words
 
 
 def main(argv=None):
@@ -106,10 +107,9 @@ def main(argv=None):
             print(f"trim_code_s{index} = {code}")
         return
     data = measure.read_wrdata(path, SIGNALS)
-    result, codes = figures(args.mode, data, args.skip)
-    _, words = conversions(data, args.skip)
+    result, words = figures(args.mode, data, args.skip)
     print("thermometer D6..D0 " + " ".join(format(int(word), "07b") for word in words))
-    print("codes " + " ".join(str(code) for code in codes))
+    print("codes " + " ".join(str(measure.code(word)) for word in words))
     for name, value in result.items():
         print(f"{name} = {value}")
 

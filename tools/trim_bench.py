@@ -97,12 +97,10 @@ class Session:
 
     SAVED = ["clk", "done", "sdo"] + [f"d{k}" for k in range(SLICES)] + [f"xmacro.t{bit}" for bit in range(35)]
 
-    def __init__(self, spice, vdd, temp):
+    def __init__(self, spice, vdd):
         self.spice = spice
         self.vdd = vdd
-        self.temp = temp
         self.now = 0.0
-        self.fuses = [0] * 35
         self.started = False
 
     def edge(self, number):
@@ -133,7 +131,6 @@ class Session:
     def set_fuses(self, bits):
         for bit, value in enumerate(bits):
             self.spice.alter(f"vf{bit}", "dc", value * self.vdd)
-        self.fuses = list(bits)
 
     def set_test(self, high):
         self.spice.alter("vtest", "dc", self.vdd if high else 0.0)
@@ -196,7 +193,7 @@ def start(spice, vdd, temp):
     spice.cmd(f"alterparam vddd={vdd}")
     spice.cmd("reset")
     spice.cmd(f"option temp={temp}")
-    return Session(spice, vdd, temp)
+    return Session(spice, vdd)
 
 
 def fingerprint(spice):
