@@ -64,7 +64,7 @@ CPU time of one run at tt, read from the same sign-off, where eight runs shared 
 | noise | | 3 s |
 | startup | | 1 s |
 
-The whole CI took 28 min of wall time and 207 CPU minutes on eight cores. The eight trim runs
+The whole CI took 27.5 min of wall time and 203 CPU minutes on eight cores. The eight trim runs
 (three processes and five mismatch samples) set the wall time. The whole converter costs about
 3 s of CPU per clock cycle at tt.
 
