@@ -21,6 +21,9 @@ class FakeSession:
     def edge(self, number):
         return FIRST_EDGE + number * PERIOD
 
+    def next_edge(self):
+        return round((self.now - FIRST_EDGE) / PERIOD)
+
     def set_input(self, difference):
         self.pending = difference
 

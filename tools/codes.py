@@ -56,8 +56,6 @@ def serial_word(t, clock, done, serial, bits=35):
     if level < 0.2:
         raise ValueError("DONE never rises")
     rise, _ = measure.first_crossing(t, done, level)
-    if rise is None:
-        raise ValueError("DONE never rises")
     after = edges[edges > rise]
     if len(after) < bits:
         raise ValueError(f"only {len(after)} clock edges after DONE, {bits} bits expected")
@@ -96,7 +94,7 @@ def main(argv=None):
     parser.add_argument("--skip", type=int, default=4, help="warm-up clock edges left out")
     parser.add_argument("--file", help="wrdata file (default: codes.txt in $SIGNOFF_DIR or here)")
     args = parser.parse_args(argv)
-    path = Path(args.file) if args.file else Path(os.environ.get("SIGNOFF_DIR", ".")) / "codes.txt"
+    path = Path(args.file or "codes.txt")
     if not path.is_absolute():
         path = Path(os.environ.get("SIGNOFF_DIR", ".")) / path
     if args.mode == "sdo":

@@ -28,7 +28,6 @@ from ngsession import NgSpice, NgSpiceError  # noqa: E402
 PERIOD = 4e-9
 FIRST_EDGE = 2e-9
 SLICES = 7
-LSB = 0.05
 MID_CODE = 16
 COMMON_MODE = 0.7
 
@@ -45,7 +44,8 @@ LOWEST = (-125.0, -15.0, 6)
 HIGHEST = (15.0, 125.0, 6)
 AFTER = (-16.0, 16.0, 5)
 
-CORNERS = [(1.08, -40.0), (1.32, -40.0), (1.08, 85.0), (1.32, 85.0)]
+# supply and temperature points measured after the trim
+TRIMMED_POINTS = [(1.08, -40.0), (1.32, -40.0), (1.08, 85.0), (1.32, 85.0)]
 
 # devices whose drawn threshold shift identifies the mismatch sample
 MATCHED = [f"xmacro.xadc.xs{k}.xpre.{name}" for k in range(1, SLICES + 1) for name in ("xma1", "xma2", "xmb1", "xmb2")]
@@ -53,7 +53,7 @@ MATCHED += ["xmacro.xadc.xtref.xmra", "xmacro.xadc.xtref.xmrb"]
 
 
 def ideal(slice_number):
-    return (slice_number - 4) * LSB
+    return (slice_number - 4) * measure.LSB
 
 
 class BenchError(RuntimeError):
@@ -105,6 +105,10 @@ class Session:
 
     def edge(self, number):
         return FIRST_EDGE + number * PERIOD
+
+    def next_edge(self):
+        """Number of the sampling edge that follows the present stop."""
+        return round((self.now - FIRST_EDGE) / PERIOD)
 
     def run_to(self, time):
         """Run on to the first time point past the given time, which lies inside a track phase."""
@@ -164,7 +168,7 @@ def thresholds(session, window, expected_code, what):
     highs = [ideal(k) + high * 1e-3 for k in range(1, SLICES + 1)]
 
     def decide(levels):
-        first = round((session.now - FIRST_EDGE) / PERIOD)
+        first = session.next_edge()
         for index, level in enumerate(levels):
             # the input moves during track, 1.2 ns before its sampling edge
             session.set_input(level)
@@ -205,7 +209,7 @@ def fingerprint(spice):
 
 
 def settle(session):
-    session.run_to(session.edge(round((session.now - FIRST_EDGE) / PERIOD) + SETTLE_EDGES) - 1.2e-9)
+    session.run_to(session.edge(session.next_edge() + SETTLE_EDGES) - 1.2e-9)
 
 
 def search_stage(spice):
@@ -293,7 +297,7 @@ def main(argv=None):
         for name in ("before", "lowest", "highest"):
             print(f"{name}: " + " ".join(f"{value * 1e3:.2f}" for value in searched[name]) + " mV", flush=True)
         trimmed = []
-        for supply, temp in CORNERS:
+        for supply, temp in TRIMMED_POINTS:
             result = run_stage(folder, f"trimmed_{supply}_{temp}",
                                ["trimmed", "--supply", str(supply), "--temp", str(temp), "--word", "".join(map(str, word))])
             if result["fingerprint"] != searched["fingerprint"]:
