@@ -110,12 +110,18 @@ module dervish_logic (
                 ones[slice] <= '0;
         end else begin
             case (state)
+                // A power-up with TEST already high reaches here with no
+                // reset, so everything the search reads is cleared on entry.
                 IDLE: begin
                     state     <= SEARCH;
                     bit_index <= 3'(BITS - 1);
                     phase     <= '0;
-                    for (int slice = 0; slice < SLICES; slice++)
+                    shift     <= '0;
+                    DONE      <= 1'b0;
+                    for (int slice = 0; slice < SLICES; slice++) begin
                         search[slice*BITS +: BITS] <= 5'b10000;
+                        ones[slice] <= '0;
+                    end
                 end
 
                 SEARCH: begin

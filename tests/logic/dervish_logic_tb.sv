@@ -248,6 +248,46 @@ module dervish_logic_tb;
         check(toggles == 0, $sformatf("%s: engine moved in %0d cycles", name, toggles));
     endtask
 
+    // Power-up in test mode without a reset pulse
+    // A second instance starts with TEST high, RST_N high and every slice
+    // deciding 0, so every code must end at 0 and DONE must be known from the
+    // second edge on.
+    logic        powerup_test = 1'b1;
+    logic        powerup_rst_n = 1'b1;
+    logic [6:0]  powerup_d = '0;
+    logic [34:0] powerup_fuse = 35'h2_A5A5_A5A5;
+    logic [34:0] powerup_trim;
+    logic        powerup_done;
+    logic        powerup_sdo;
+
+    dervish_logic powerup_dut (
+        .CLK(CLK), .RST_N(powerup_rst_n), .TEST(powerup_test), .D(powerup_d),
+        .TRIM_FUSE(powerup_fuse), .TRIM(powerup_trim), .DONE(powerup_done), .SDO(powerup_sdo)
+    );
+
+    initial begin
+        logic [34:0] word;
+        int unknown_done;
+        int done_edge;
+
+        unknown_done = 0;
+        done_edge = -1;
+
+        for (int edge_number = 1; edge_number <= 100; edge_number++) begin
+            @(negedge CLK);
+            if (edge_number >= 2 && $isunknown(powerup_done))
+                unknown_done++;
+            if (done_edge < 0 && powerup_done === 1'b1) begin
+                done_edge = edge_number;
+                word = powerup_trim;
+            end
+        end
+        check(unknown_done == 0, $sformatf("power-up without reset: DONE unknown after %0d edges", unknown_done));
+        check(done_edge > 0, "power-up without reset: DONE rises");
+        check(word === '0, $sformatf("power-up without reset: codes %h with every decision 0", word));
+        check(powerup_trim === '0 && powerup_sdo === 1'b0, "power-up without reset: word shifted out as zeros");
+    end
+
     initial begin
         logic [34:0] captured;
 
