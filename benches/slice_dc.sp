@@ -37,6 +37,19 @@ xs7 vdda 0 inp7 inn7 t7 t1 test 0 0 ibn7 iun7 lsb 0 0 0 hi d7 slice
 .control
 set num_threads=1
 op
+
+* tail headroom of both pairs at the slices' own thresholds
+foreach slice 1 4 7
+  foreach pair a b
+    let tail_vds = v(xs{$slice}.xpre.t{$pair})
+    let tail_vdsat = @n.xs{$slice}.xpre.xmt{$pair}.nsg13_lv_nmos[vdss]
+    let tail_id = @n.xs{$slice}.xpre.xmt{$pair}.nsg13_lv_nmos[ids]
+    let tail_margin_mv = (tail_vds - tail_vdsat)*1e3
+    let tail_ua = tail_id*1e6
+    echo "tail_margin_mv_s{$slice}{$pair} = $&tail_margin_mv"
+    echo "tail_ua_s{$slice}{$pair} = $&tail_ua"
+  end
+end
 let vd = v(xs1.outp)-v(xs1.outn)
 set base1 = $&vd
 let vd = v(xs4.outp)-v(xs4.outn)

@@ -10,72 +10,93 @@ VSS VSSA 0 0
 VTF TFAST 0 {t0+tfast}
 VTS TSLOW 0 {t0+tslow}
 
-* each IBN pin into an NMOS diode as in the preamp, pin 0 through an ammeter
+* each IBN pin into an NMOS diode as in the preamp, through an ammeter
 .subckt ibn_load VDDA VSSA IBN0 IBN1 IBN2 IBN3 IBN4 IBN5 IBN6 IBN7
-XD0 IBN0 IBN0 VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
-XD1 IBN1 IBN1 VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
-XD2 IBN2 IBN2 VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
-XD3 IBN3 IBN3 VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
-XD4 IBN4 IBN4 VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
-XD5 IBN5 IBN5 VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
-XD6 IBN6 IBN6 VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
-XD7 IBN7 IBN7 VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
+XD0 IBN0 IBN0 VSSA VSSA sg13_lv_nmos w=6u l=1u ng=1
+XD1 IBN1 IBN1 VSSA VSSA sg13_lv_nmos w=6u l=1u ng=1
+XD2 IBN2 IBN2 VSSA VSSA sg13_lv_nmos w=6u l=1u ng=1
+XD3 IBN3 IBN3 VSSA VSSA sg13_lv_nmos w=6u l=1u ng=1
+XD4 IBN4 IBN4 VSSA VSSA sg13_lv_nmos w=6u l=1u ng=1
+XD5 IBN5 IBN5 VSSA VSSA sg13_lv_nmos w=6u l=1u ng=1
+XD6 IBN6 IBN6 VSSA VSSA sg13_lv_nmos w=6u l=1u ng=1
+XD7 IBN7 IBN7 VSSA VSSA sg13_lv_nmos w=6u l=1u ng=1
 .ends ibn_load
 
 XBF VDDF VSSA F0 F1 F2 F3 F4 F5 F6 F7 bias
-VAF F0 FD 0
-XLF VDDF VSSA FD F1 F2 F3 F4 F5 F6 F7 ibn_load
+VAF0 F0 FD0 0
+VAF1 F1 FD1 0
+VAF2 F2 FD2 0
+VAF3 F3 FD3 0
+VAF4 F4 FD4 0
+VAF5 F5 FD5 0
+VAF6 F6 FD6 0
+VAF7 F7 FD7 0
+XLF VDDF VSSA FD0 FD1 FD2 FD3 FD4 FD5 FD6 FD7 ibn_load
 XBS VDDS VSSA S0 S1 S2 S3 S4 S5 S6 S7 bias
-VAS S0 SD 0
-XLS VDDS VSSA SD S1 S2 S3 S4 S5 S6 S7 ibn_load
+VAS0 S0 SD0 0
+VAS1 S1 SD1 0
+VAS2 S2 SD2 0
+VAS3 S3 SD3 0
+VAS4 S4 SD4 0
+VAS5 S5 SD5 0
+VAS6 S6 SD6 0
+VAS7 S7 SD7 0
+XLS VDDS VSSA SD0 SD1 SD2 SD3 SD4 SD5 SD6 SD7 ibn_load
 
 .tran 1n {t0+tslow+4u} 0 10n
 .control
 set num_threads=1
-save i(VF) i(VS) i(VAF) i(VAS) v(TFAST) v(TSLOW)
+save i(VF) i(VS) i(VAF0) i(VAF1) i(VAF2) i(VAF3) i(VAF4) i(VAF5) i(VAF6) i(VAF7)
++ i(VAS0) i(VAS1) i(VAS2) i(VAS3) i(VAS4) i(VAS5) i(VAS6) i(VAS7) v(TFAST) v(TSLOW)
 run
 
-* settling: last sample outside 5% of the final current, counted from the end of the ramp
-let tend_fast = v(TFAST)[0]
-let tend_slow = v(TSLOW)[0]
-let ifast = i(VAF)
-let islow = i(VAS)
+* Every output must end near its 10 uA design value and the supply near its own, so a dead
+* core or one stuck in its start-up kick (60 to 120 uA for each output) fails.
+let i_min_ua = 7
+let i_max_ua = 13
+let idd_max_ua = 140
 let last = length(time) - 1
-let fin_fast = ifast[last]
-let fin_slow = islow[last]
-let out_fast = abs(ifast - fin_fast) gt 0.05*abs(fin_fast)
-let out_slow = abs(islow - fin_slow) gt 0.05*abs(fin_slow)
-let settle_fast_us = (vecmax(time*out_fast) - tend_fast)*1e6
-let settle_slow_us = (vecmax(time*out_slow) - tend_slow)*1e6
-if settle_fast_us < 0
-  let settle_fast_us = 0
-end
-if settle_slow_us < 0
-  let settle_slow_us = 0
-end
-if settle_fast_us > settle_slow_us
-  let settle_us = settle_fast_us
-else
-  let settle_us = settle_slow_us
-end
-let ibias_ua = fin_fast*1e6
-let ibias_slow_ua = fin_slow*1e6
-let idd_ua = -i(VF)[last]*1e6
+let settle_us = 0
+let ibias_min_ua = 1e6
+let ibias_max_ua = 0
+let ramp_end = vector(2)
+let ramp_end[0] = v(TFAST)[0]
+let ramp_end[1] = v(TSLOW)[0]
+let ramp_index = 0
+foreach ramp F S
+  let tend = ramp_end[ramp_index]
+  let ramp_index = ramp_index + 1
+  foreach out 0 1 2 3 4 5 6 7
+    let iout = i(VA{$ramp}{$out})
+    let fin = iout[last]
+    let fin_ua = fin*1e6
+    if fin_ua < i_min_ua or fin_ua > i_max_ua
+      echo "error: output $out ends at $&fin_ua uA after ramp $ramp, outside 7 to 13 uA"
+      quit 1
+    end
+    if fin_ua < ibias_min_ua
+      let ibias_min_ua = fin_ua
+    end
+    if fin_ua > ibias_max_ua
+      let ibias_max_ua = fin_ua
+    end
 
-* a dead or reversed bias must not read as settled
-if ibias_ua < 2
-  echo "error: bias current $&ibias_ua uA after the fast ramp"
-  quit 1
+    * last sample outside 5% of the final current, counted from the end of the ramp
+    let outside = abs(iout - fin) gt 0.05*abs(fin)
+    let settle = (vecmax(time*outside) - tend)*1e6
+    if settle > settle_us
+      let settle_us = settle
+    end
+  end
+  let idd_ua = -i(V{$ramp})[last]*1e6
+  if idd_ua > idd_max_ua or idd_ua < 8*i_min_ua
+    echo "error: supply current $&idd_ua uA after ramp $ramp"
+    quit 1
+  end
+  echo "idd_{$ramp}_ua = $&idd_ua"
 end
-if ibias_slow_ua < 2
-  echo "error: bias current $&ibias_slow_ua uA after the slow ramp"
-  quit 1
-end
-echo "ibias_ua = $&ibias_ua"
-echo "ibias_slow_ua = $&ibias_slow_ua"
-echo "idd_ua = $&idd_ua"
-echo "settle_fast_us = $&settle_fast_us"
-echo "settle_slow_us = $&settle_slow_us"
+echo "ibias_min_ua = $&ibias_min_ua"
+echo "ibias_max_ua = $&ibias_max_ua"
 echo "settle_us = $&settle_us"
 .endc
 .end

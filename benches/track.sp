@@ -26,9 +26,20 @@ VCK CKSRC 0 PWL(0 {vdd} {0.25*tck} {vdd} {0.25*tck+tedge} 0
 + {3.75*tck} 0 {3.75*tck+tedge} {vdd} {4.25*tck} {vdd} {4.25*tck+tedge} 0)
 RCK CKSRC CLK 50
 
-* inputs through 50 ohm: P sits at 0.6 V and N at 0.8 V, so one run covers both levels
-VSRCP SRCP 0 PWL(0 {lvlp} {tstep} {lvlp} {tstep+20p} {lvlp+vstep})
-VSRCN SRCN 0 PWL(0 {lvln} {tstep} {lvln} {tstep+20p} {lvln+vstep})
+* inputs through 50 ohm
+* The samples at edges 2, 3 and 4 sit at 0, +150 and -150 mV differential for the pedestal.
+* Each level is set at the falling CLK edge before its sample, after the previous decision,
+* because the input moves the hold node through the switch's drain junction during hold.
+* Then P parks at 0.6 V and N at 0.8 V and both step by vstep in track, so one run covers
+* both levels.
+.param tset1={1.25*tck}
+.param tset2={2.25*tck}
+.param tset3={3.25*tck}
+.param tset4={4.25*tck}
+VSRCP SRCP 0 PWL(0 0.7 {tset1} 0.7 {tset1+20p} 0.7 {tset2} 0.7 {tset2+20p} 0.775
++ {tset3} 0.775 {tset3+20p} 0.625 {tset4} 0.625 {tset4+20p} {lvlp} {tstep} {lvlp} {tstep+20p} {lvlp+vstep})
+VSRCN SRCN 0 PWL(0 0.7 {tset1} 0.7 {tset1+20p} 0.7 {tset2} 0.7 {tset2+20p} 0.625
++ {tset3} 0.625 {tset3+20p} 0.775 {tset4} 0.775 {tset4+20p} {lvln} {tstep} {lvln} {tstep+20p} {lvln+vstep})
 RSP SRCP VINP 50
 RSN SRCN VINN 50
 
@@ -61,7 +72,9 @@ XS7 VDDA VSSA HP HN T7 T1 TEST EQ LCK IBN7 IUN7 VSSA VSSA VSSA VSSA VDDA D7 slic
 .tran 2p {tstop}
 .control
 set num_threads=1
-save v(TCKV) v(STEPV) v(VDDA) v(CLK) v(CKS) v(CKSB) v(EQ) v(LCK) v(xs7.gp) v(xs7.gn)
+save v(TCKV) v(STEPV) v(VDDA) v(CLK) v(CKS) v(CKSB) v(EQ) v(LCK) v(SRCP) v(SRCN) v(HP) v(HN)
++ v(xs1.gp) v(xs1.gn) v(xs2.gp) v(xs2.gn) v(xs3.gp) v(xs3.gn) v(xs4.gp) v(xs4.gn)
++ v(xs5.gp) v(xs5.gn) v(xs6.gp) v(xs6.gn) v(xs7.gp) v(xs7.gn)
 run
 
 * clock timing on the last full period
@@ -101,40 +114,89 @@ echo "clkgen_eq_width_ns = $&clkgen_eq_width_ns"
 echo "clkgen_lck_ns = $&clkgen_lck_ns"
 echo "clkgen_lck_fall_ns = $&clkgen_lck_fall_ns"
 
-* 10-90 % rise at the preamp gate behind the tgmux, both input levels
+* pedestal: held difference against the applied one at slice 4's gates for the 0 mV sample,
+* at slice 7's for +150 mV and at slice 1's for -150 mV, 20 ps before LCK rises. Slice 4's
+* error is common to every threshold, so the outer slices' shift against it is the figure.
+let vdiff_src = v(SRCP) - v(SRCN)
+let ped_err = vector(3)
+let ped_edge = vector(3)
+let ped_edge[0] = 1.75*tck
+let ped_edge[1] = 2.75*tck
+let ped_edge[2] = 3.75*tck
+let ped_gate = v(xs4.gp) - v(xs4.gn)
+let ped_index = 0
+while ped_index < 3
+  if ped_index = 1
+    let ped_gate = v(xs7.gp) - v(xs7.gn)
+  end
+  if ped_index = 2
+    let ped_gate = v(xs1.gp) - v(xs1.gn)
+  end
+  let ped_from = ped_edge[ped_index]
+  let ped_lck = -1
+  meas tran ped_lck when v(LCK)=$&half rise=1 td=$&ped_from
+  if ped_lck < ped_from
+    echo "error: no LCK edge after the pedestal sample at $&ped_from"
+    quit 1
+  end
+  let ped_time = ped_lck - 20e-12
+  meas tran ped_held find ped_gate at=$&ped_time
+  meas tran ped_applied find vdiff_src at=$&ped_from
+  let ped_err[ped_index] = ped_held - ped_applied
+  let ped_index = ped_index + 1
+end
+let ped_up = abs(ped_err[1] - ped_err[0])*1e3
+let ped_down = abs(ped_err[2] - ped_err[0])*1e3
+if ped_up > ped_down
+  let pedestal_mv = ped_up
+else
+  let pedestal_mv = ped_down
+end
+let pedestal_zero_mv = ped_err[0]*1e3
+echo "pedestal_zero_mv = $&pedestal_zero_mv"
+echo "pedestal_up_mv = $&ped_up"
+echo "pedestal_down_mv = $&ped_down"
+echo "pedestal_mv = $&pedestal_mv"
+
+* 10-90 % rise at every preamp gate behind its tgmux, P gates at 0.6 V and N gates at 0.8 V
 let ts = 4.5*tck + 2e-9
 let tb = ts - 10e-12
 let te = ts + 3e-9 - 10e-12
-meas tran p_lo find v(xs7.gp) at=$&tb
-meas tran p_hi find v(xs7.gp) at=$&te
-meas tran n_lo find v(xs7.gn) at=$&tb
-meas tran n_hi find v(xs7.gn) at=$&te
+let bw_mhz = 1e12
+let bw_mhz_0p6 = 1e12
+let bw_mhz_0p8 = 1e12
+foreach side gp gn
+foreach slice 1 2 3 4 5 6 7
+  set gate = xs{$slice}.{$side}
+  meas tran g_lo find v($gate) at=$&tb
+  meas tran g_hi find v($gate) at=$&te
 
-* A step that arrives smaller than half or larger than 1.5 times the applied one is not a track response.
-let p_gain = (p_hi - p_lo)/vstep
-let n_gain = (n_hi - n_lo)/vstep
-if p_gain < 0.5 or p_gain > 1.5 or n_gain < 0.5 or n_gain > 1.5
-  echo "error: step response gain $&p_gain and $&n_gain"
-  quit 1
+  * A step that arrives smaller than half or larger than 1.5 times the applied one is not a track response.
+  let g_gain = (g_hi - g_lo)/vstep
+  if g_gain < 0.5 or g_gain > 1.5
+    echo "error: step response gain $&g_gain at $gate"
+    quit 1
+  end
+  let g10 = g_lo + 0.1*(g_hi - g_lo)
+  let g90 = g_lo + 0.9*(g_hi - g_lo)
+  let g_rise = -1
+  meas tran g_rise trig v($gate) val=$&g10 rise=1 td=$&tb targ v($gate) val=$&g90 rise=1 td=$&tb
+  if g_rise <= 0
+    echo "error: no 10-90 % rise at $gate"
+    quit 1
+  end
+  let g_bw = ln(9)/(2*pi*g_rise)/1e6
+  echo "bw_mhz_$side$slice = $&g_bw"
+  if g_bw < bw_mhz
+    let bw_mhz = g_bw
+  end
+  if g_lo < 0.7 and g_bw < bw_mhz_0p6
+    let bw_mhz_0p6 = g_bw
+  end
+  if g_lo > 0.7 and g_bw < bw_mhz_0p8
+    let bw_mhz_0p8 = g_bw
+  end
 end
-let p10 = p_lo + 0.1*(p_hi - p_lo)
-let p90 = p_lo + 0.9*(p_hi - p_lo)
-let n10 = n_lo + 0.1*(n_hi - n_lo)
-let n90 = n_lo + 0.9*(n_hi - n_lo)
-let p_rise = -1
-let n_rise = -1
-meas tran p_rise trig v(xs7.gp) val=$&p10 rise=1 td=$&tb targ v(xs7.gp) val=$&p90 rise=1 td=$&tb
-meas tran n_rise trig v(xs7.gn) val=$&n10 rise=1 td=$&tb targ v(xs7.gn) val=$&n90 rise=1 td=$&tb
-if p_rise <= 0 or n_rise <= 0
-  echo "error: no 10-90 % rise at a preamp gate"
-  quit 1
-end
-let bw_mhz_0p6 = ln(9)/(2*pi*p_rise)/1e6
-let bw_mhz_0p8 = ln(9)/(2*pi*n_rise)/1e6
-if bw_mhz_0p6 < bw_mhz_0p8
-  let bw_mhz = bw_mhz_0p6
-else
-  let bw_mhz = bw_mhz_0p8
 end
 echo "bw_mhz_0p6 = $&bw_mhz_0p6"
 echo "bw_mhz_0p8 = $&bw_mhz_0p8"

@@ -10,6 +10,7 @@ KIT = {
     "rppd": ("sg13g2_pr/rppd.sym", ["p", "m"], [(0, -30), (0, 30)]),
     "cmim": ("sg13g2_pr/cap_cmim.sym", ["p", "m"], [(0, -30), (0, 30)]),
     "cap": ("capa.sym", ["p", "m"], [(0, -30), (0, 30)]),
+    "iso": ("sg13g2_pr/isolbox.sym", ["well", "ring", "sub"], [(0, -60), (0, 0), (0, 60)]),
 }
 
 # Drawn source/drain lengths of sg13_lv devices: 0.34 um at an outer edge, 0.38 um between fingers
@@ -96,6 +97,8 @@ def instance(kind, name, attrs):
     if kind == "rppd":
         return (f"name={name} model=rppd spiceprefix=X w={attrs['w']} l={attrs['l']} "
                 f"b={attrs.get('bends', '0')} m=1 body={attrs['b']}")
+    if kind == "iso":
+        return f"name={name} model=isolbox spiceprefix=X w={attrs['w']} l={attrs['l']}"
     if kind == "cmim":
         return f"name={name} model=cap_cmim spiceprefix=X w={attrs['w']} l={attrs['l']} m=1"
     return f"name={name} value={attrs['value']} m=1"

@@ -25,7 +25,10 @@ T {EQ is timed from CKSB, not from CLK, because the gate delay to CKSB at ss_col
 T {the whole pulse.} -200 360 0 0 0.25 0.25 {}
 T {equaliser} -200 380 0 0 0.25 0.25 {}
 T {latch clock} -200 400 0 0 0.25 0.25 {}
-T {The NOR reads the RC node itself, so only one gate adds to the LCK delay and its spread over corners.} -200 420 0 0 0.25 0.25 {}
+T {The NOR reads the RC node itself, so only one gate adds to the LCK delay and its spread over} -200 420 0 0 0.25 0.25 {}
+T {corners. Its output still follows the slow RC ramp, so two inverters square the edge: the} -200 440 0 0 0.25 0.25 {}
+T {StrongARM tail turns on over the whole rise, and a 500 ps rise at ss_cold cost 0.2 ns of} -200 460 0 0 0.25 0.25 {}
+T {decision time.} -200 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MI0N model=sg13_lv_nmos spiceprefix=X w=3u l=0.13u ng=2 m=1 as=1.02p ad=0.57p ps=4.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 -30 0 0 {name=l0 lab=CLKB}
 C {lab_pin.sym} 180 0 0 0 {name=l1 lab=CLK}
@@ -145,44 +148,68 @@ T {8.9 kohm, LCK 0.6 ns after CLK at tt and 0.87 ns at ss_cold} 1060 640 0 0 0.2
 C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CL model=cap_cmim spiceprefix=X w=5u l=5u m=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l74 lab=LD}
 C {lab_pin.sym} 1400 630 0 0 {name=l75 lab=VSSA}
-T {38 fF, plus about 20 fF of NOR gates} 1460 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MLA model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 570 0 0 {name=l76 lab=LCK}
+T {38 fF, plus the NOR gates} 1460 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MLA model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 570 0 0 {name=l76 lab=LN}
 C {lab_pin.sym} 1780 600 0 0 {name=l77 lab=LD}
 C {lab_pin.sym} 1820 630 0 0 {name=l78 lab=VSSA}
 C {lab_pin.sym} 1820 600 0 0 {name=l79 lab=VSSA}
-T {holds LCK low in track} 1860 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 600 0 0 {name=MLB model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 570 0 0 {name=l80 lab=LCK}
+T {holds LN low in track} 1860 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 600 0 0 {name=MLB model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2220 570 0 0 {name=l80 lab=LN}
 C {lab_pin.sym} 2180 600 0 0 {name=l81 lab=CKS}
 C {lab_pin.sym} 2220 630 0 0 {name=l82 lab=VSSA}
 C {lab_pin.sym} 2220 600 0 0 {name=l83 lab=VSSA}
-T {drops LCK with the start of track} 2260 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MLC model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=8.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {drops LN with the start of track} 2260 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MLC model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 830 0 0 {name=l84 lab=LX}
 C {lab_pin.sym} 180 800 0 0 {name=l85 lab=CKS}
 C {lab_pin.sym} 220 770 0 0 {name=l86 lab=VDDA}
 C {lab_pin.sym} 220 800 0 0 {name=l87 lab=VDDA}
-T {series pull-up, seven StrongARM clocks and wire, about 130 fF} 260 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MLD model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=8.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 830 0 0 {name=l88 lab=LCK}
+T {series pull-up into one inverter} 260 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MLD model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 830 0 0 {name=l88 lab=LN}
 C {lab_pin.sym} 580 800 0 0 {name=l89 lab=LD}
 C {lab_pin.sym} 620 770 0 0 {name=l90 lab=LX}
 C {lab_pin.sym} 620 800 0 0 {name=l91 lab=VDDA}
 T {series pull-up, late input next to the output} 660 840 0 0 0.2 0.2 {}
-C {capa.sym} 1000 800 0 0 {name=cw_CKS value=8f m=1}
-C {lab_pin.sym} 1000 770 0 0 {name=l92 lab=CKS}
-C {lab_pin.sym} 1000 830 0 0 {name=l93 lab=VSSA}
-T {estimated wire load} 1060 840 0 0 0.2 0.2 {}
-C {capa.sym} 1400 800 0 0 {name=cw_CKSB value=8f m=1}
-C {lab_pin.sym} 1400 770 0 0 {name=l94 lab=CKSB}
-C {lab_pin.sym} 1400 830 0 0 {name=l95 lab=VSSA}
-T {estimated wire load} 1460 840 0 0 0.2 0.2 {}
-C {capa.sym} 1800 800 0 0 {name=cw_EQ value=20f m=1}
-C {lab_pin.sym} 1800 770 0 0 {name=l96 lab=EQ}
-C {lab_pin.sym} 1800 830 0 0 {name=l97 lab=VSSA}
-T {estimated wire load along seven slices} 1860 840 0 0 0.2 0.2 {}
-C {capa.sym} 2200 800 0 0 {name=cw_LCK value=20f m=1}
-C {lab_pin.sym} 2200 770 0 0 {name=l98 lab=LCK}
-C {lab_pin.sym} 2200 830 0 0 {name=l99 lab=VSSA}
-T {estimated wire load along seven slices} 2260 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MLE model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1020 770 0 0 {name=l92 lab=LNB}
+C {lab_pin.sym} 980 800 0 0 {name=l93 lab=LN}
+C {lab_pin.sym} 1020 830 0 0 {name=l94 lab=VSSA}
+C {lab_pin.sym} 1020 800 0 0 {name=l95 lab=VSSA}
+T {first buffer} 1060 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MLF model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 830 0 0 {name=l96 lab=LNB}
+C {lab_pin.sym} 1380 800 0 0 {name=l97 lab=LN}
+C {lab_pin.sym} 1420 770 0 0 {name=l98 lab=VDDA}
+C {lab_pin.sym} 1420 800 0 0 {name=l99 lab=VDDA}
+T {first buffer} 1460 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MLG model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 770 0 0 {name=l100 lab=LCK}
+C {lab_pin.sym} 1780 800 0 0 {name=l101 lab=LNB}
+C {lab_pin.sym} 1820 830 0 0 {name=l102 lab=VSSA}
+C {lab_pin.sym} 1820 800 0 0 {name=l103 lab=VSSA}
+T {LCK driver, seven StrongARM clocks and wire, about 130 fF} 1860 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 800 0 0 {name=MLH model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=8.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2220 830 0 0 {name=l104 lab=LCK}
+C {lab_pin.sym} 2180 800 0 0 {name=l105 lab=LNB}
+C {lab_pin.sym} 2220 770 0 0 {name=l106 lab=VDDA}
+C {lab_pin.sym} 2220 800 0 0 {name=l107 lab=VDDA}
+T {LCK driver, strong pull-up for the rising edge} 2260 840 0 0 0.2 0.2 {}
+C {capa.sym} 200 1000 0 0 {name=cw_CKS value=8f m=1}
+C {lab_pin.sym} 200 970 0 0 {name=l108 lab=CKS}
+C {lab_pin.sym} 200 1030 0 0 {name=l109 lab=VSSA}
+T {estimated wire load} 260 1040 0 0 0.2 0.2 {}
+C {capa.sym} 600 1000 0 0 {name=cw_CKSB value=8f m=1}
+C {lab_pin.sym} 600 970 0 0 {name=l110 lab=CKSB}
+C {lab_pin.sym} 600 1030 0 0 {name=l111 lab=VSSA}
+T {estimated wire load} 660 1040 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1000 0 0 {name=cw_EQ value=20f m=1}
+C {lab_pin.sym} 1000 970 0 0 {name=l112 lab=EQ}
+C {lab_pin.sym} 1000 1030 0 0 {name=l113 lab=VSSA}
+T {estimated wire load along seven slices} 1060 1040 0 0 0.2 0.2 {}
+C {capa.sym} 1400 1000 0 0 {name=cw_LCK value=20f m=1}
+C {lab_pin.sym} 1400 970 0 0 {name=l114 lab=LCK}
+C {lab_pin.sym} 1400 1030 0 0 {name=l115 lab=VSSA}
+T {estimated wire load along seven slices} 1460 1040 0 0 0.2 0.2 {}

@@ -40,24 +40,24 @@ C {lab_pin.sym} 1380 0 0 0 {name=l13 lab=REFN}
 C {lab_pin.sym} 1420 30 0 0 {name=l14 lab=TB}
 C {lab_pin.sym} 1420 0 0 0 {name=l15 lab=VSSA}
 T {pair B, own tap} 1460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MTA model=sg13_lv_nmos spiceprefix=X w=8u l=1u ng=4 m=1 as=2.12p ad=1.52p ps=6.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MTA model=sg13_lv_nmos spiceprefix=X w=24u l=1u ng=4 m=1 as=6.36p ad=4.56p ps=14.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 -30 0 0 {name=l16 lab=TA}
 C {lab_pin.sym} 1780 0 0 0 {name=l17 lab=IBN}
 C {lab_pin.sym} 1820 30 0 0 {name=l18 lab=VSSA}
 C {lab_pin.sym} 1820 0 0 0 {name=l19 lab=VSSA}
-T {40 uA tail, 4x the diode, wide for 120 mV of headroom} 1860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MTB model=sg13_lv_nmos spiceprefix=X w=8u l=1u ng=4 m=1 as=2.12p ad=1.52p ps=6.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {40 uA tail, 4x the diode; wide for a low Vdsat, since pair A of slice 1 leaves it 190 mV at ss_cold} 1860 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MTB model=sg13_lv_nmos spiceprefix=X w=24u l=1u ng=4 m=1 as=6.36p ad=4.56p ps=14.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2220 -30 0 0 {name=l20 lab=TB}
 C {lab_pin.sym} 2180 0 0 0 {name=l21 lab=IBN}
 C {lab_pin.sym} 2220 30 0 0 {name=l22 lab=VSSA}
 C {lab_pin.sym} 2220 0 0 0 {name=l23 lab=VSSA}
 T {40 uA tail of pair B} 2260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MD model=sg13_lv_nmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MD model=sg13_lv_nmos spiceprefix=X w=6u l=1u ng=1 m=1 as=2.04p ad=2.04p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 170 0 0 {name=l24 lab=IBN}
 C {lab_pin.sym} 180 200 0 0 {name=l25 lab=IBN}
 C {lab_pin.sym} 220 230 0 0 {name=l26 lab=VSSA}
 C {lab_pin.sym} 220 200 0 0 {name=l27 lab=VSSA}
-T {10 uA diode from bias} 260 240 0 0 0.2 0.2 {}
+T {10 uA diode from bias, one tail finger} 260 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RLP model=rppd spiceprefix=X w=1u l=24u b=0 m=1 body=VSSA}
 C {lab_pin.sym} 600 170 0 0 {name=l28 lab=VDDA}
 C {lab_pin.sym} 600 230 0 0 {name=l29 lab=OUTP}

@@ -15,25 +15,25 @@ C {ipin.sym} -200 100 0 0 {name=p5 lab=REFN}
 C {ipin.sym} -200 120 0 0 {name=p6 lab=TEST}
 C {opin.sym} -200 140 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -200 160 0 0 {name=p8 lab=OUTN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNP model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNP model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=9.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 -30 0 0 {name=l0 lab=INP}
 C {lab_pin.sym} 180 0 0 0 {name=l1 lab=TESTB}
 C {lab_pin.sym} 220 30 0 0 {name=l2 lab=OUTP}
 C {lab_pin.sym} 220 0 0 0 {name=l3 lab=VSSA}
-T {signal gate, sized for the 0.58 V level at ss_cold against 20 fF of preamp gate} 260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPP model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=9.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {signal gate; at 0.6 V and ss_cold both halves are near threshold, and this pole against the preamp gate sets the track bandwidth} 260 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPP model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=4 m=1 as=4.24p ad=3.04p ps=10.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 30 0 0 {name=l4 lab=INP}
 C {lab_pin.sym} 580 0 0 0 {name=l5 lab=TEST}
 C {lab_pin.sym} 620 -30 0 0 {name=l6 lab=OUTP}
 C {lab_pin.sym} 620 0 0 0 {name=l7 lab=VDDA}
 T {signal gate, PMOS half} 660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNN model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNN model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=9.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 -30 0 0 {name=l8 lab=INN}
 C {lab_pin.sym} 980 0 0 0 {name=l9 lab=TESTB}
 C {lab_pin.sym} 1020 30 0 0 {name=l10 lab=OUTN}
 C {lab_pin.sym} 1020 0 0 0 {name=l11 lab=VSSA}
 T {signal gate, other side} 1060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPN model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=9.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPN model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=4 m=1 as=4.24p ad=3.04p ps=10.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 30 0 0 {name=l12 lab=INN}
 C {lab_pin.sym} 1380 0 0 0 {name=l13 lab=TEST}
 C {lab_pin.sym} 1420 -30 0 0 {name=l14 lab=OUTN}

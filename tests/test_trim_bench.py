@@ -16,6 +16,7 @@ class FakeSession:
         self.inverted = set(inverted)
         self.now = FIRST_EDGE + 3 * PERIOD - 1.2e-9
         self.samples = {}
+        self.sequence = []
         self.pending = None
 
     def edge(self, number):
@@ -30,6 +31,7 @@ class FakeSession:
     def run_to(self, time):
         sampled = round((self.now + 1.2e-9 - FIRST_EDGE) / PERIOD)
         self.samples[sampled] = self.pending
+        self.sequence.append(self.pending)
         self.now = time
 
     def bits(self, names, instants):
@@ -95,3 +97,18 @@ def test_code_bits_round_trip():
     import codes
 
     assert codes.slice_codes(trim_bench.code_bits(codes_in)) == codes_in
+
+
+def test_slice_order_alternates():
+    assert trim_bench.slice_order(0) == [0, 1, 2, 3, 4, 5, 6]
+    assert trim_bench.slice_order(1) == [6, 5, 4, 3, 2, 1, 0]
+    assert trim_bench.slice_order(2) == trim_bench.slice_order(0)
+
+
+def test_no_large_step_between_samples():
+    # In slice order every round would start 300 mV below where the last one ended.
+    session = FakeSession(np.zeros(7))
+    trim_bench.thresholds(session, trim_bench.BEFORE, [0] * 35, "case")
+    steps = np.abs(np.diff(session.sequence))
+    assert steps.max() < 0.1
+    assert len(session.sequence) == 7 * trim_bench.BEFORE[2]

@@ -161,22 +161,35 @@ class Session:
                 raise BenchError(f"{what}: TRIM is {codes.slice_codes(trim)}, expected {codes.slice_codes(expected)}")
 
 
+def slice_order(round_number):
+    """Slices 1 to 7 on even rounds and 7 to 1 on odd ones, so no sample follows one 300 mV away."""
+    order = list(range(SLICES))
+    return order if round_number % 2 == 0 else order[::-1]
+
+
 def thresholds(session, window, expected_code, what):
     """Bisect all seven thresholds at once, one slice per clock cycle."""
     low, high, steps = window
     lows = [ideal(k) + low * 1e-3 for k in range(1, SLICES + 1)]
     highs = [ideal(k) + high * 1e-3 for k in range(1, SLICES + 1)]
 
+    calls = []
+
     def decide(levels):
         first = session.next_edge()
-        for index, level in enumerate(levels):
+        order = slice_order(len(calls))
+        calls.append(order)
+        for position, index in enumerate(order):
             # the input moves during track, 1.2 ns before its sampling edge
-            session.set_input(level)
-            session.run_to(session.edge(first + index + 1) - 1.2e-9)
-        instants = [session.edge(first + index) + 2.7e-9 for index in range(SLICES)]
+            session.set_input(levels[index])
+            session.run_to(session.edge(first + position + 1) - 1.2e-9)
+        instants = [session.edge(first + position) + 2.7e-9 for position in range(SLICES)]
         session.check_code(instants, expected_code, what)
         words = session.bits([f"d{index}" for index in range(SLICES)], instants)
-        return [bool(words[index][index]) for index in range(SLICES)]
+        answers = [False] * SLICES
+        for position, index in enumerate(order):
+            answers[index] = bool(words[position][index])
+        return answers
 
     # a result in the outermost bin of the window cannot be told from one beyond it, so both fail
     found = measure.bisect_many(decide, lows, highs, steps)
