@@ -50,12 +50,16 @@ save i(VF) i(VS) i(VAF0) i(VAF1) i(VAF2) i(VAF3) i(VAF4) i(VAF5) i(VAF6) i(VAF7)
 + i(VAS0) i(VAS1) i(VAS2) i(VAS3) i(VAS4) i(VAS5) i(VAS6) i(VAS7) v(TFAST) v(TSLOW)
 run
 
-* Every output must end near its 10 uA design value and the supply near its own, so a dead
-* core or one stuck in its start-up kick (60 to 120 uA for each output) fails.
+* Every output must end near its 10 uA design value and the supply near its own. An output or
+* a supply that ends outside its band never settled to a working bias (a dead core, or one
+* stuck in its start-up kick at 60 to 120 uA for each output), so its settling time is the
+* whole run after the ramp.
 let i_min_ua = 7
 let i_max_ua = 13
+let idd_min_ua = 56
 let idd_max_ua = 140
 let last = length(time) - 1
+let tstop = time[last]
 let settle_us = 0
 let ibias_min_ua = 1e6
 let ibias_max_ua = 0
@@ -66,34 +70,29 @@ let ramp_index = 0
 foreach ramp F S
   let tend = ramp_end[ramp_index]
   let ramp_index = ramp_index + 1
+  let never = (tstop - tend)*1e6
   foreach out 0 1 2 3 4 5 6 7
     let iout = i(VA{$ramp}{$out})
     let fin = iout[last]
     let fin_ua = fin*1e6
-    if fin_ua < i_min_ua or fin_ua > i_max_ua
-      echo "error: output $out ends at $&fin_ua uA after ramp $ramp, outside 7 to 13 uA"
-      quit 1
-    end
-    if fin_ua < ibias_min_ua
-      let ibias_min_ua = fin_ua
-    end
-    if fin_ua > ibias_max_ua
-      let ibias_max_ua = fin_ua
-    end
+    let ibias_min_ua = min(ibias_min_ua, fin_ua)
+    let ibias_max_ua = max(ibias_max_ua, fin_ua)
 
     * last sample outside 5% of the final current, counted from the end of the ramp
     let outside = abs(iout - fin) gt 0.05*abs(fin)
     let settle = (vecmax(time*outside) - tend)*1e6
-    if settle > settle_us
-      let settle_us = settle
+    if fin_ua < i_min_ua or fin_ua > i_max_ua
+      echo "stuck: output $out ends at $&fin_ua uA after ramp $ramp, outside 7 to 13 uA"
+      let settle = never
     end
+    let settle_us = max(settle_us, settle)
   end
   let idd_ua = -i(V{$ramp})[last]*1e6
-  if idd_ua > idd_max_ua or idd_ua < 8*i_min_ua
-    echo "error: supply current $&idd_ua uA after ramp $ramp"
-    quit 1
-  end
   echo "idd_{$ramp}_ua = $&idd_ua"
+  if idd_ua < idd_min_ua or idd_ua > idd_max_ua
+    echo "stuck: supply current $&idd_ua uA after ramp $ramp, outside 56 to 140 uA"
+    let settle_us = max(settle_us, never)
+  end
 end
 echo "ibias_min_ua = $&ibias_min_ua"
 echo "ibias_max_ua = $&ibias_max_ua"
