@@ -4,212 +4,332 @@ K {}
 V {}
 S {}
 E {}
-T {clkgen: switch phases, preamp equaliser and latch clock from CLK} 0 -220 0 0 0.5 0.5 {}
-T {typed out by cells/cellgen.py from cells/clkgen.cell} 0 -180 0 0 0.3 0.3 {}
-C {iopin.sym} -200 0 0 0 {name=p0 lab=VDDA}
-C {iopin.sym} -200 20 0 0 {name=p1 lab=VSSA}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=CLK}
-C {opin.sym} -200 60 0 0 {name=p3 lab=CKS}
-C {opin.sym} -200 80 0 0 {name=p4 lab=CKSB}
-C {opin.sym} -200 100 0 0 {name=p5 lab=EQ}
-C {opin.sym} -200 120 0 0 {name=p6 lab=LCK}
-T {clock input} -200 180 0 0 0.25 0.25 {}
-T {track delay} -200 200 0 0 0.25 0.25 {}
-T {Each delay is an rppd line into a cap_cmim, read by a balanced inverter. The RC moves about 20%} -200 220 0 0 0.25 0.25 {}
-T {over corners and a gate chain more than twice that. A skewed reader would also add the shift of} -200 240 0 0 0.25 0.25 {}
-T {Vt against VDDA, which is large at ss_cold.} -200 260 0 0 0.25 0.25 {}
-T {switch phases} -200 280 0 0 0.25 0.25 {}
-T {CLK drives the NOR directly, so the sampling edge passes one gate to CKS and two to CKSB.} -200 300 0 0 0.25 0.25 {}
-T {equaliser delay} -200 320 0 0 0.25 0.25 {}
-T {EQ is timed from CKSB, not from CLK, because the gate delay to CKSB at ss_cold would eat} -200 340 0 0 0.25 0.25 {}
-T {the whole pulse.} -200 360 0 0 0.25 0.25 {}
-T {equaliser} -200 380 0 0 0.25 0.25 {}
-T {latch clock} -200 400 0 0 0.25 0.25 {}
-T {The NOR reads the RC node itself, so only one gate adds to the LCK delay and its spread over} -200 420 0 0 0.25 0.25 {}
-T {corners. Its output still follows the slow RC ramp, so two inverters square the edge: the} -200 440 0 0 0.25 0.25 {}
-T {StrongARM tail turns on over the whole rise, and a 500 ps rise at ss_cold cost 0.2 ns of} -200 460 0 0 0.25 0.25 {}
-T {decision time.} -200 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MI0N model=sg13_lv_nmos spiceprefix=X w=3u l=0.13u ng=2 m=1 as=1.02p ad=0.57p ps=4.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 -30 0 0 {name=l0 lab=CLKB}
-C {lab_pin.sym} 180 0 0 0 {name=l1 lab=CLK}
-C {lab_pin.sym} 220 30 0 0 {name=l2 lab=VSSA}
-C {lab_pin.sym} 220 0 0 0 {name=l3 lab=VSSA}
-T {feeds two RC lines} 260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MI0P model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 30 0 0 {name=l4 lab=CLKB}
-C {lab_pin.sym} 580 0 0 0 {name=l5 lab=CLK}
-C {lab_pin.sym} 620 -30 0 0 {name=l6 lab=VDDA}
-C {lab_pin.sym} 620 0 0 0 {name=l7 lab=VDDA}
-T {matches MI0N} 660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=RT model=rppd spiceprefix=X w=0.5u l=9.5u b=0 m=1 body=VSSA}
-C {lab_pin.sym} 1000 -30 0 0 {name=l8 lab=CLKB}
-C {lab_pin.sym} 1000 30 0 0 {name=l9 lab=TD}
-T {5 kohm, track starts 0.45 ns after CLK falls at tt} 1060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CT model=cap_cmim spiceprefix=X w=6u l=6u m=1}
-C {lab_pin.sym} 1400 -30 0 0 {name=l10 lab=TD}
-C {lab_pin.sym} 1400 30 0 0 {name=l11 lab=VSSA}
-T {54 fF} 1460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MT1N model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 -30 0 0 {name=l12 lab=CLKD}
-C {lab_pin.sym} 1780 0 0 0 {name=l13 lab=TD}
-C {lab_pin.sym} 1820 30 0 0 {name=l14 lab=VSSA}
-C {lab_pin.sym} 1820 0 0 0 {name=l15 lab=VSSA}
-T {reads the RC node near VDDA/2} 1860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MT1P model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 30 0 0 {name=l16 lab=CLKD}
-C {lab_pin.sym} 2180 0 0 0 {name=l17 lab=TD}
-C {lab_pin.sym} 2220 -30 0 0 {name=l18 lab=VDDA}
-C {lab_pin.sym} 2220 0 0 0 {name=l19 lab=VDDA}
-T {balanced with MT1N to hold the threshold at mid-supply} 2260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MSA model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 170 0 0 {name=l20 lab=CKS}
-C {lab_pin.sym} 180 200 0 0 {name=l21 lab=CLK}
-C {lab_pin.sym} 220 230 0 0 {name=l22 lab=VSSA}
-C {lab_pin.sym} 220 200 0 0 {name=l23 lab=VSSA}
-T {sampling edge} 260 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MSB model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 170 0 0 {name=l24 lab=CKS}
-C {lab_pin.sym} 580 200 0 0 {name=l25 lab=CLKD}
-C {lab_pin.sym} 620 230 0 0 {name=l26 lab=VSSA}
-C {lab_pin.sym} 620 200 0 0 {name=l27 lab=VSSA}
-T {holds CKS low until track} 660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MSC model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=6.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 230 0 0 {name=l28 lab=SX}
-C {lab_pin.sym} 980 200 0 0 {name=l29 lab=CLK}
-C {lab_pin.sym} 1020 170 0 0 {name=l30 lab=VDDA}
-C {lab_pin.sym} 1020 200 0 0 {name=l31 lab=VDDA}
-T {series pull-up, early input} 1060 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MSD model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=6.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 230 0 0 {name=l32 lab=CKS}
-C {lab_pin.sym} 1380 200 0 0 {name=l33 lab=CLKD}
-C {lab_pin.sym} 1420 170 0 0 {name=l34 lab=SX}
-C {lab_pin.sym} 1420 200 0 0 {name=l35 lab=VDDA}
-T {series pull-up, late input next to the output} 1460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MSN model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 170 0 0 {name=l36 lab=CKSB}
-C {lab_pin.sym} 1780 200 0 0 {name=l37 lab=CKS}
-C {lab_pin.sym} 1820 230 0 0 {name=l38 lab=VSSA}
-C {lab_pin.sym} 1820 200 0 0 {name=l39 lab=VSSA}
-T {drives both switches} 1860 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 200 0 0 {name=MSP model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 230 0 0 {name=l40 lab=CKSB}
-C {lab_pin.sym} 2180 200 0 0 {name=l41 lab=CKS}
-C {lab_pin.sym} 2220 170 0 0 {name=l42 lab=VDDA}
-C {lab_pin.sym} 2220 200 0 0 {name=l43 lab=VDDA}
-T {drives both switches} 2260 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RE model=rppd spiceprefix=X w=0.5u l=5u b=0 m=1 body=VSSA}
-C {lab_pin.sym} 200 370 0 0 {name=l44 lab=CKSB}
-C {lab_pin.sym} 200 430 0 0 {name=l45 lab=ED}
-T {2.7 kohm, EQ about 0.4 ns wide at tt} 260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CE model=cap_cmim spiceprefix=X w=6u l=6u m=1}
-C {lab_pin.sym} 600 370 0 0 {name=l46 lab=ED}
-C {lab_pin.sym} 600 430 0 0 {name=l47 lab=VSSA}
-T {54 fF} 660 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=ME1N model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 370 0 0 {name=l48 lab=CKSD}
-C {lab_pin.sym} 980 400 0 0 {name=l49 lab=ED}
-C {lab_pin.sym} 1020 430 0 0 {name=l50 lab=VSSA}
-C {lab_pin.sym} 1020 400 0 0 {name=l51 lab=VSSA}
-T {reads the RC node near VDDA/2} 1060 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=ME1P model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 430 0 0 {name=l52 lab=CKSD}
-C {lab_pin.sym} 1380 400 0 0 {name=l53 lab=ED}
-C {lab_pin.sym} 1420 370 0 0 {name=l54 lab=VDDA}
-C {lab_pin.sym} 1420 400 0 0 {name=l55 lab=VDDA}
-T {balanced with ME1N} 1460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MEA model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 370 0 0 {name=l56 lab=EQ}
-C {lab_pin.sym} 1780 400 0 0 {name=l57 lab=CKSB}
-C {lab_pin.sym} 1820 430 0 0 {name=l58 lab=VSSA}
-C {lab_pin.sym} 1820 400 0 0 {name=l59 lab=VSSA}
-T {releases EQ at the sampling edge at the latest} 1860 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MEB model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 370 0 0 {name=l60 lab=EQ}
-C {lab_pin.sym} 2180 400 0 0 {name=l61 lab=CKSD}
-C {lab_pin.sym} 2220 430 0 0 {name=l62 lab=VSSA}
-C {lab_pin.sym} 2220 400 0 0 {name=l63 lab=VSSA}
-T {ends the EQ pulse} 2260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MEC model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 630 0 0 {name=l64 lab=EX}
-C {lab_pin.sym} 180 600 0 0 {name=l65 lab=CKSB}
-C {lab_pin.sym} 220 570 0 0 {name=l66 lab=VDDA}
-C {lab_pin.sym} 220 600 0 0 {name=l67 lab=VDDA}
-T {series pull-up for seven EQ inverters and wire, about 35 fF} 260 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MED model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 630 0 0 {name=l68 lab=EQ}
-C {lab_pin.sym} 580 600 0 0 {name=l69 lab=CKSD}
-C {lab_pin.sym} 620 570 0 0 {name=l70 lab=EX}
-C {lab_pin.sym} 620 600 0 0 {name=l71 lab=VDDA}
-T {series pull-up} 660 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RL model=rppd spiceprefix=X w=0.5u l=17u b=0 m=1 body=VSSA}
-C {lab_pin.sym} 1000 570 0 0 {name=l72 lab=CLKB}
-C {lab_pin.sym} 1000 630 0 0 {name=l73 lab=LD}
-T {8.9 kohm, LCK 0.6 ns after CLK at tt and 0.87 ns at ss_cold} 1060 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CL model=cap_cmim spiceprefix=X w=5u l=5u m=1}
-C {lab_pin.sym} 1400 570 0 0 {name=l74 lab=LD}
-C {lab_pin.sym} 1400 630 0 0 {name=l75 lab=VSSA}
-T {38 fF, plus the NOR gates} 1460 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MLA model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 570 0 0 {name=l76 lab=LN}
-C {lab_pin.sym} 1780 600 0 0 {name=l77 lab=LD}
-C {lab_pin.sym} 1820 630 0 0 {name=l78 lab=VSSA}
-C {lab_pin.sym} 1820 600 0 0 {name=l79 lab=VSSA}
-T {holds LN low in track} 1860 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 600 0 0 {name=MLB model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 570 0 0 {name=l80 lab=LN}
-C {lab_pin.sym} 2180 600 0 0 {name=l81 lab=CKS}
-C {lab_pin.sym} 2220 630 0 0 {name=l82 lab=VSSA}
-C {lab_pin.sym} 2220 600 0 0 {name=l83 lab=VSSA}
-T {drops LN with the start of track} 2260 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MLC model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 830 0 0 {name=l84 lab=LX}
-C {lab_pin.sym} 180 800 0 0 {name=l85 lab=CKS}
-C {lab_pin.sym} 220 770 0 0 {name=l86 lab=VDDA}
-C {lab_pin.sym} 220 800 0 0 {name=l87 lab=VDDA}
-T {series pull-up into one inverter} 260 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MLD model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 830 0 0 {name=l88 lab=LN}
-C {lab_pin.sym} 580 800 0 0 {name=l89 lab=LD}
-C {lab_pin.sym} 620 770 0 0 {name=l90 lab=LX}
-C {lab_pin.sym} 620 800 0 0 {name=l91 lab=VDDA}
-T {series pull-up, late input next to the output} 660 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MLE model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 770 0 0 {name=l92 lab=LNB}
-C {lab_pin.sym} 980 800 0 0 {name=l93 lab=LN}
-C {lab_pin.sym} 1020 830 0 0 {name=l94 lab=VSSA}
-C {lab_pin.sym} 1020 800 0 0 {name=l95 lab=VSSA}
-T {first buffer} 1060 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MLF model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 830 0 0 {name=l96 lab=LNB}
-C {lab_pin.sym} 1380 800 0 0 {name=l97 lab=LN}
-C {lab_pin.sym} 1420 770 0 0 {name=l98 lab=VDDA}
-C {lab_pin.sym} 1420 800 0 0 {name=l99 lab=VDDA}
-T {first buffer} 1460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MLG model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 770 0 0 {name=l100 lab=LCK}
-C {lab_pin.sym} 1780 800 0 0 {name=l101 lab=LNB}
-C {lab_pin.sym} 1820 830 0 0 {name=l102 lab=VSSA}
-C {lab_pin.sym} 1820 800 0 0 {name=l103 lab=VSSA}
-T {LCK driver, seven StrongARM clocks and wire, about 130 fF} 1860 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 800 0 0 {name=MLH model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=8.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 830 0 0 {name=l104 lab=LCK}
-C {lab_pin.sym} 2180 800 0 0 {name=l105 lab=LNB}
-C {lab_pin.sym} 2220 770 0 0 {name=l106 lab=VDDA}
-C {lab_pin.sym} 2220 800 0 0 {name=l107 lab=VDDA}
-T {LCK driver, strong pull-up for the rising edge} 2260 840 0 0 0.2 0.2 {}
-C {capa.sym} 200 1000 0 0 {name=cw_CKS value=8f m=1}
-C {lab_pin.sym} 200 970 0 0 {name=l108 lab=CKS}
-C {lab_pin.sym} 200 1030 0 0 {name=l109 lab=VSSA}
-T {estimated wire load} 260 1040 0 0 0.2 0.2 {}
-C {capa.sym} 600 1000 0 0 {name=cw_CKSB value=8f m=1}
-C {lab_pin.sym} 600 970 0 0 {name=l110 lab=CKSB}
-C {lab_pin.sym} 600 1030 0 0 {name=l111 lab=VSSA}
-T {estimated wire load} 660 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1000 0 0 {name=cw_EQ value=20f m=1}
-C {lab_pin.sym} 1000 970 0 0 {name=l112 lab=EQ}
-C {lab_pin.sym} 1000 1030 0 0 {name=l113 lab=VSSA}
-T {estimated wire load along seven slices} 1060 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1000 0 0 {name=cw_LCK value=20f m=1}
-C {lab_pin.sym} 1400 970 0 0 {name=l114 lab=LCK}
-C {lab_pin.sym} 1400 1030 0 0 {name=l115 lab=VSSA}
-T {estimated wire load along seven slices} 1460 1040 0 0 0.2 0.2 {}
+N 20 0 20 -30 {}
+N 20 160 20 190 {}
+N -20 0 -60 0 {}
+N -60 0 -60 80 {}
+N -60 80 -60 160 {}
+N -60 160 -20 160 {}
+N 20 30 20 80 {}
+N 20 80 20 130 {}
+N -200 80 -60 80 {}
+N 350 80 440 80 {}
+N 20 80 200 80 {}
+N 200 80 290 80 {}
+N 680 0 680 -30 {}
+N 680 160 680 190 {}
+N 640 0 600 0 {}
+N 600 0 600 80 {}
+N 600 80 600 160 {}
+N 600 160 640 160 {}
+N 680 30 680 80 {}
+N 680 80 680 130 {}
+N 440 80 520 80 {}
+N 520 80 600 80 {}
+N 1120 0 1120 -30 {}
+N 1120 130 1150 130 {}
+N 1120 300 1120 330 {}
+N 1220 300 1220 330 {}
+N 1120 30 1120 100 {}
+N 1120 160 1120 240 {}
+N 1120 240 1120 270 {}
+N 1220 270 1220 240 {}
+N 1220 240 1120 240 {}
+N 1160 0 1200 0 {}
+N 1260 300 1300 300 {}
+N 1080 130 1060 130 {}
+N 1060 130 1060 210 {}
+N 1060 210 1060 300 {}
+N 1060 300 1080 300 {}
+N 680 80 920 80 {}
+N 920 80 1020 80 {}
+N 1020 80 1020 210 {}
+N 1020 210 1060 210 {}
+N 1580 160 1580 130 {}
+N 1580 320 1580 350 {}
+N 1540 160 1500 160 {}
+N 1500 160 1500 240 {}
+N 1500 240 1500 320 {}
+N 1500 320 1540 320 {}
+N 1580 190 1580 240 {}
+N 1580 240 1580 290 {}
+N 1220 240 1380 240 {}
+N 1380 240 1440 240 {}
+N 1440 240 1500 240 {}
+N 1440 240 1440 480 {}
+N 1440 480 1700 480 {}
+N 1700 480 1900 480 {}
+N 1580 240 1700 240 {}
+N 1700 240 1900 240 {}
+N 350 720 440 720 {}
+N 200 80 200 720 {}
+N 200 720 290 720 {}
+N 700 640 700 610 {}
+N 700 770 730 770 {}
+N 700 940 700 970 {}
+N 800 940 800 970 {}
+N 700 670 700 740 {}
+N 700 800 700 880 {}
+N 700 880 700 910 {}
+N 800 910 800 880 {}
+N 800 880 700 880 {}
+N 740 640 780 640 {}
+N 840 940 880 940 {}
+N 660 770 640 770 {}
+N 640 770 640 850 {}
+N 640 850 640 940 {}
+N 640 940 660 940 {}
+N 440 720 600 720 {}
+N 600 720 600 850 {}
+N 600 850 640 850 {}
+N 1060 800 1060 770 {}
+N 1060 960 1060 990 {}
+N 1020 800 980 800 {}
+N 980 800 980 880 {}
+N 980 880 980 960 {}
+N 980 960 1020 960 {}
+N 1060 830 1060 880 {}
+N 1060 880 1060 930 {}
+N 800 880 880 880 {}
+N 880 880 980 880 {}
+N 1300 800 1300 770 {}
+N 1300 960 1300 990 {}
+N 1260 800 1220 800 {}
+N 1220 800 1220 880 {}
+N 1220 880 1220 960 {}
+N 1220 960 1260 960 {}
+N 1300 830 1300 880 {}
+N 1300 880 1300 930 {}
+N 1060 880 1220 880 {}
+N 1300 880 1560 880 {}
+N 1560 880 1760 880 {}
+N 350 1260 440 1260 {}
+N 200 1260 290 1260 {}
+N 680 1180 680 1150 {}
+N 680 1340 680 1370 {}
+N 640 1180 600 1180 {}
+N 600 1180 600 1260 {}
+N 600 1260 600 1340 {}
+N 600 1340 640 1340 {}
+N 680 1210 680 1260 {}
+N 680 1260 680 1310 {}
+N 440 1260 520 1260 {}
+N 520 1260 600 1260 {}
+N 1120 1180 1120 1150 {}
+N 1120 1310 1150 1310 {}
+N 1120 1480 1120 1510 {}
+N 1220 1480 1220 1510 {}
+N 1120 1210 1120 1280 {}
+N 1120 1340 1120 1420 {}
+N 1120 1420 1120 1450 {}
+N 1220 1450 1220 1420 {}
+N 1220 1420 1120 1420 {}
+N 1160 1180 1200 1180 {}
+N 1260 1480 1300 1480 {}
+N 1080 1310 1060 1310 {}
+N 1060 1310 1060 1390 {}
+N 1060 1390 1060 1480 {}
+N 1060 1480 1080 1480 {}
+N 680 1260 920 1260 {}
+N 920 1260 1020 1260 {}
+N 1020 1260 1020 1390 {}
+N 1020 1390 1060 1390 {}
+N 1220 1420 1700 1420 {}
+N 1700 1420 1900 1420 {}
+N -360 -160 -300 -160 {}
+N -360 -80 -300 -80 {}
+C {iopin.sym} -360 -160 0 1 {name=p0 lab=VDDA}
+C {iopin.sym} -360 -80 0 1 {name=p1 lab=VSSA}
+C {ipin.sym} -200 80 0 0 {name=p2 lab=CLK}
+C {opin.sym} 1900 480 0 0 {name=p3 lab=CKS}
+C {opin.sym} 1900 240 0 0 {name=p4 lab=CKSB}
+C {opin.sym} 1900 1420 0 0 {name=p5 lab=EQ}
+C {opin.sym} 1760 880 0 0 {name=p6 lab=LCK}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MI0N model=sg13_lv_nmos spiceprefix=X w=3u l=0.13u ng=2 m=1 as=1.02p ad=0.57p ps=4.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI0P model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/rppd.sym} 320 80 3 0 {name=RT model=rppd spiceprefix=X w=0.5u l=9.5u b=0 m=1 body=VSSA hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 440 110 0 0 {name=CT model=cap_cmim spiceprefix=X w=6u l=6u m=1 hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 160 0 0 {name=MT1N model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 0 0 0 {name=MT1P model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 300 0 1 {name=MSA model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MSB model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 0 0 1 {name=MSC model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=6.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 130 0 0 {name=MSD model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=6.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 320 0 0 {name=MSN model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 160 0 0 {name=MSP model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/rppd.sym} 320 1260 3 0 {name=RE model=rppd spiceprefix=X w=0.5u l=5u b=0 m=1 body=VSSA hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 440 1290 0 0 {name=CE model=cap_cmim spiceprefix=X w=6u l=6u m=1 hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1340 0 0 {name=ME1N model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1180 0 0 {name=ME1P model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1480 0 1 {name=MEA model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1480 0 0 {name=MEB model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1180 0 1 {name=MEC model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1310 0 0 {name=MED model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/rppd.sym} 320 720 3 0 {name=RL model=rppd spiceprefix=X w=0.5u l=17u b=0 m=1 body=VSSA hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 440 750 0 0 {name=CL model=cap_cmim spiceprefix=X w=5u l=5u m=1 hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 940 0 0 {name=MLA model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 940 0 1 {name=MLB model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 640 0 1 {name=MLC model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 770 0 0 {name=MLD model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 960 0 0 {name=MLE model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MLF model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 960 0 0 {name=MLG model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 800 0 0 {name=MLH model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=8.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {capa.sym} 1700 510 0 0 {name=cw_CKS value=8f m=1 hide_texts=true}
+C {capa.sym} 1700 270 0 0 {name=cw_CKSB value=8f m=1 hide_texts=true}
+C {capa.sym} 1700 1450 0 0 {name=cw_EQ value=20f m=1 hide_texts=true}
+C {capa.sym} 1560 910 0 0 {name=cw_LCK value=20f m=1 hide_texts=true}
+C {vdd.sym} 20 -30 0 0 {name=l1 lab=VDDA global=false}
+C {gnd.sym} 20 190 0 0 {name=l2 lab=VSSA global=false}
+C {gnd.sym} 440 140 0 0 {name=l3 lab=VSSA global=false}
+C {lab_wire.sym} 170 80 0 0 {name=l4 lab=CLKB}
+C {vdd.sym} 680 -30 0 0 {name=l5 lab=VDDA global=false}
+C {gnd.sym} 680 190 0 0 {name=l6 lab=VSSA global=false}
+C {lab_wire.sym} 510 80 0 0 {name=l7 lab=TD}
+C {vdd.sym} 1120 -30 0 0 {name=l8 lab=VDDA global=false}
+C {vdd.sym} 1150 130 0 0 {name=l9 lab=VDDA global=false}
+C {gnd.sym} 1120 330 0 0 {name=l10 lab=VSSA global=false}
+C {gnd.sym} 1220 330 0 0 {name=l11 lab=VSSA global=false}
+C {lab_pin.sym} 1200 0 0 1 {name=l12 lab=CLK}
+C {lab_pin.sym} 1300 300 0 1 {name=l13 lab=CLK}
+C {lab_wire.sym} 1120 65 0 1 {name=l14 lab=SX}
+C {lab_wire.sym} 900 80 0 0 {name=l15 lab=CLKD}
+C {vdd.sym} 1580 130 0 0 {name=l16 lab=VDDA global=false}
+C {gnd.sym} 1580 350 0 0 {name=l17 lab=VSSA global=false}
+C {gnd.sym} 1700 540 0 0 {name=l18 lab=VSSA global=false}
+C {gnd.sym} 1700 300 0 0 {name=l19 lab=VSSA global=false}
+C {gnd.sym} 440 780 0 0 {name=l20 lab=VSSA global=false}
+C {vdd.sym} 700 610 0 0 {name=l21 lab=VDDA global=false}
+C {vdd.sym} 730 770 0 0 {name=l22 lab=VDDA global=false}
+C {gnd.sym} 700 970 0 0 {name=l23 lab=VSSA global=false}
+C {gnd.sym} 800 970 0 0 {name=l24 lab=VSSA global=false}
+C {lab_pin.sym} 780 640 0 1 {name=l25 lab=CKS}
+C {lab_pin.sym} 880 940 0 1 {name=l26 lab=CKS}
+C {lab_wire.sym} 700 705 0 1 {name=l27 lab=LX}
+C {lab_wire.sym} 540 720 0 0 {name=l28 lab=LD}
+C {vdd.sym} 1060 770 0 0 {name=l29 lab=VDDA global=false}
+C {gnd.sym} 1060 990 0 0 {name=l30 lab=VSSA global=false}
+C {lab_wire.sym} 940 880 0 1 {name=l31 lab=LN}
+C {vdd.sym} 1300 770 0 0 {name=l32 lab=VDDA global=false}
+C {gnd.sym} 1300 990 0 0 {name=l33 lab=VSSA global=false}
+C {lab_wire.sym} 1100 880 0 1 {name=l34 lab=LNB}
+C {gnd.sym} 1560 940 0 0 {name=l35 lab=VSSA global=false}
+C {lab_pin.sym} 200 1260 0 0 {name=l36 lab=CKSB}
+C {gnd.sym} 440 1320 0 0 {name=l37 lab=VSSA global=false}
+C {vdd.sym} 680 1150 0 0 {name=l38 lab=VDDA global=false}
+C {gnd.sym} 680 1370 0 0 {name=l39 lab=VSSA global=false}
+C {lab_wire.sym} 510 1260 0 0 {name=l40 lab=ED}
+C {vdd.sym} 1120 1150 0 0 {name=l41 lab=VDDA global=false}
+C {vdd.sym} 1150 1310 0 0 {name=l42 lab=VDDA global=false}
+C {gnd.sym} 1120 1510 0 0 {name=l43 lab=VSSA global=false}
+C {gnd.sym} 1220 1510 0 0 {name=l44 lab=VSSA global=false}
+C {lab_pin.sym} 1200 1180 0 1 {name=l45 lab=CKSB}
+C {lab_pin.sym} 1300 1480 0 1 {name=l46 lab=CKSB}
+C {lab_wire.sym} 1120 1245 0 1 {name=l47 lab=EX}
+C {lab_wire.sym} 900 1260 0 0 {name=l48 lab=CKSD}
+C {gnd.sym} 1700 1480 0 0 {name=l49 lab=VSSA global=false}
+C {vdd.sym} -300 -160 0 0 {name=l50 lab=VDDA global=false}
+C {gnd.sym} -300 -80 0 0 {name=l51 lab=VSSA global=false}
+T {MI0P 6u/0.13u ng=2
+matches MI0N} 28 -28 0 0 0.2 0.2 {}
+T {MI0N 3u/0.13u ng=2
+feeds two RC lines} 28 132 0 0 0.2 0.2 {}
+T {RT rppd 0.5u/9.5u
+5 kohm, track starts 0.45 ns
+after CLK falls at tt} 280 20 0 0 0.2 0.2 {}
+T {CT cmim 6u/6u
+54 fF} 456 100 0 0 0.2 0.2 {}
+T {MT1P 4u/0.13u ng=2
+balanced with MT1N to hold
+the threshold at mid-supply} 688 -28 0 0 0.2 0.2 {}
+T {MT1N 2u/0.13u
+reads the RC node
+near VDDA/2} 688 132 0 0 0.2 0.2 {}
+T {Each delay is an rppd line into a cap_cmim, read by a balanced inverter.
+The RC moves about 20% over corners and a gate chain more than twice that.
+A skewed reader would also add the shift of Vt against VDDA, which is large at ss_cold.} -200 -220 0 0 0.2 0.2 {}
+T {MSC 8u/0.13u ng=4
+series pull-up,
+early input} 1188 -60 0 0 0.2 0.2 {}
+T {MSD 8u/0.13u ng=4
+series pull-up, late input
+next to the output} 1190 102 0 0 0.2 0.2 {}
+T {MSB 1u/0.13u
+holds CKS low
+until track} 1072 340 0 1 0.2 0.2 {}
+T {MSA 4u/0.13u ng=2
+sampling edge} 1268 340 0 0 0.2 0.2 {}
+T {MSP 4u/0.13u ng=2
+drives both
+switches} 1588 132 0 0 0.2 0.2 {}
+T {MSN 2u/0.13u
+drives both
+switches} 1588 292 0 0 0.2 0.2 {}
+T {cw_CKS 8f
+estimated wire load} 1716 500 0 0 0.2 0.2 {}
+T {cw_CKSB 8f
+estimated wire load} 1716 260 0 0 0.2 0.2 {}
+T {CLK drives the NOR directly, so the sampling edge
+passes one gate to CKS and two to CKSB.} 1100 -220 0 0 0.2 0.2 {}
+T {RL rppd 0.5u/17u
+8.9 kohm, LCK 0.6 ns after CLK
+at tt and 0.87 ns at ss_cold} 280 660 0 0 0.2 0.2 {}
+T {CL cmim 5u/5u
+38 fF, plus the
+NOR gates} 456 740 0 0 0.2 0.2 {}
+T {MLC 4u/0.13u ng=2
+series pull-up into
+one inverter} 768 580 0 0 0.2 0.2 {}
+T {MLD 4u/0.13u ng=2
+series pull-up, late input
+next to the output} 770 742 0 0 0.2 0.2 {}
+T {MLA 1u/0.13u
+holds LN low
+in track} 652 980 0 1 0.2 0.2 {}
+T {MLB 1u/0.13u
+drops LN with
+the start of track} 848 980 0 0 0.2 0.2 {}
+T {MLF 2u/0.13u
+first buffer} 1068 772 0 0 0.2 0.2 {}
+T {MLE 1u/0.13u
+first buffer} 1068 932 0 0 0.2 0.2 {}
+T {MLH 12u/0.13u ng=4
+LCK driver, strong pull-up
+for the rising edge} 1308 772 0 0 0.2 0.2 {}
+T {MLG 4u/0.13u ng=2
+LCK driver, seven StrongARM
+clocks and wire, about 130 fF} 1308 932 0 0 0.2 0.2 {}
+T {cw_LCK 20f
+estimated wire load
+along seven slices} 1576 900 0 0 0.2 0.2 {}
+T {The NOR reads the RC node itself, so only one gate adds to the LCK delay and its
+spread over corners. Its output still follows the slow RC ramp, so two inverters
+square the edge: the StrongARM tail turns on over the whole rise, and a 500 ps
+rise at ss_cold cost 0.2 ns of decision time.} 320 480 0 0 0.2 0.2 {}
+T {RE rppd 0.5u/5u
+2.7 kohm, EQ about
+0.4 ns wide at tt} 280 1200 0 0 0.2 0.2 {}
+T {CE cmim 6u/6u
+54 fF} 456 1280 0 0 0.2 0.2 {}
+T {ME1P 2u/0.13u
+balanced with ME1N} 688 1152 0 0 0.2 0.2 {}
+T {ME1N 1u/0.13u
+reads the RC node
+near VDDA/2} 688 1312 0 0 0.2 0.2 {}
+T {MEC 6u/0.13u ng=2
+series pull-up for seven EQ
+inverters and wire, about 35 fF} 1188 1120 0 0 0.2 0.2 {}
+T {MED 6u/0.13u ng=2
+series pull-up} 1190 1282 0 0 0.2 0.2 {}
+T {MEB 1u/0.13u
+ends the EQ pulse} 1072 1520 0 1 0.2 0.2 {}
+T {MEA 1u/0.13u
+releases EQ at the
+sampling edge at the latest} 1268 1520 0 0 0.2 0.2 {}
+T {cw_EQ 20f
+estimated wire load
+along seven slices} 1716 1440 0 0 0.2 0.2 {}
+T {EQ is timed from CKSB, not from CLK, because the gate delay
+to CKSB at ss_cold would eat the whole pulse.} 320 1060 0 0 0.2 0.2 {}
+T {clkgen: switch phases, preamp equaliser and latch clock from CLK} -500 -380 0 0 0.4 0.4 {}
+T {drawn by hand} -500 -340 0 0 0.25 0.25 {}

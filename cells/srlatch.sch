@@ -4,110 +4,175 @@ K {}
 V {}
 S {}
 E {}
-T {srlatch: buffered NOR SR latch holding the decision, and the D buffer} 0 -220 0 0 0.5 0.5 {}
-T {typed out by cells/cellgen.py from cells/srlatch.cell} 0 -180 0 0 0.3 0.3 {}
-C {iopin.sym} -200 0 0 0 {name=p0 lab=VDDA}
-C {iopin.sym} -200 20 0 0 {name=p1 lab=VSSA}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=S}
-C {ipin.sym} -200 60 0 0 {name=p3 lab=R}
-C {opin.sym} -200 80 0 0 {name=p4 lab=Q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNS model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 -30 0 0 {name=l0 lab=SI}
-C {lab_pin.sym} 180 0 0 0 {name=l1 lab=S}
-C {lab_pin.sym} 220 30 0 0 {name=l2 lab=VSSA}
-C {lab_pin.sym} 220 0 0 0 {name=l3 lab=VSSA}
-T {input inverter: the latch outputs see the same load whatever the stored state, which would otherwise favour the last decision} 260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPS model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 30 0 0 {name=l4 lab=SI}
-C {lab_pin.sym} 580 0 0 0 {name=l5 lab=S}
-C {lab_pin.sym} 620 -30 0 0 {name=l6 lab=VDDA}
-C {lab_pin.sym} 620 0 0 0 {name=l7 lab=VDDA}
-T {input inverter} 660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNR model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 -30 0 0 {name=l8 lab=RI}
-C {lab_pin.sym} 980 0 0 0 {name=l9 lab=R}
-C {lab_pin.sym} 1020 30 0 0 {name=l10 lab=VSSA}
-C {lab_pin.sym} 1020 0 0 0 {name=l11 lab=VSSA}
-T {input inverter, other side} 1060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPR model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 30 0 0 {name=l12 lab=RI}
-C {lab_pin.sym} 1380 0 0 0 {name=l13 lab=R}
-C {lab_pin.sym} 1420 -30 0 0 {name=l14 lab=VDDA}
-C {lab_pin.sym} 1420 0 0 0 {name=l15 lab=VDDA}
-T {input inverter, other side} 1460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 -30 0 0 {name=l16 lab=QI}
-C {lab_pin.sym} 1780 0 0 0 {name=l17 lab=RI}
-C {lab_pin.sym} 1820 30 0 0 {name=l18 lab=VSSA}
-C {lab_pin.sym} 1820 0 0 0 {name=l19 lab=VSSA}
-T {NOR1, RI high clears} 1860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 -30 0 0 {name=l20 lab=QI}
-C {lab_pin.sym} 2180 0 0 0 {name=l21 lab=QB}
-C {lab_pin.sym} 2220 30 0 0 {name=l22 lab=VSSA}
-C {lab_pin.sym} 2220 0 0 0 {name=l23 lab=VSSA}
-T {NOR1} 2260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 230 0 0 {name=l24 lab=P1}
-C {lab_pin.sym} 180 200 0 0 {name=l25 lab=RI}
-C {lab_pin.sym} 220 170 0 0 {name=l26 lab=VDDA}
-C {lab_pin.sym} 220 200 0 0 {name=l27 lab=VDDA}
-T {NOR1 stack, twice the NMOS for the series pair} 260 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 230 0 0 {name=l28 lab=QI}
-C {lab_pin.sym} 580 200 0 0 {name=l29 lab=QB}
-C {lab_pin.sym} 620 170 0 0 {name=l30 lab=P1}
-C {lab_pin.sym} 620 200 0 0 {name=l31 lab=VDDA}
-T {NOR1 stack} 660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MN3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 170 0 0 {name=l32 lab=QB}
-C {lab_pin.sym} 980 200 0 0 {name=l33 lab=SI}
-C {lab_pin.sym} 1020 230 0 0 {name=l34 lab=VSSA}
-C {lab_pin.sym} 1020 200 0 0 {name=l35 lab=VSSA}
-T {NOR2, SI high sets} 1060 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MN4 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 170 0 0 {name=l36 lab=QB}
-C {lab_pin.sym} 1380 200 0 0 {name=l37 lab=QI}
-C {lab_pin.sym} 1420 230 0 0 {name=l38 lab=VSSA}
-C {lab_pin.sym} 1420 200 0 0 {name=l39 lab=VSSA}
-T {NOR2} 1460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MP3 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 230 0 0 {name=l40 lab=P2}
-C {lab_pin.sym} 1780 200 0 0 {name=l41 lab=SI}
-C {lab_pin.sym} 1820 170 0 0 {name=l42 lab=VDDA}
-C {lab_pin.sym} 1820 200 0 0 {name=l43 lab=VDDA}
-T {NOR2 stack} 1860 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 200 0 0 {name=MP4 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 230 0 0 {name=l44 lab=QB}
-C {lab_pin.sym} 2180 200 0 0 {name=l45 lab=QI}
-C {lab_pin.sym} 2220 170 0 0 {name=l46 lab=P2}
-C {lab_pin.sym} 2220 200 0 0 {name=l47 lab=VDDA}
-T {NOR2 stack} 2260 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MN5 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 370 0 0 {name=l48 lab=DB}
-C {lab_pin.sym} 180 400 0 0 {name=l49 lab=QI}
-C {lab_pin.sym} 220 430 0 0 {name=l50 lab=VSSA}
-C {lab_pin.sym} 220 400 0 0 {name=l51 lab=VSSA}
-T {buffer first stage, light on QI} 260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MP5 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 430 0 0 {name=l52 lab=DB}
-C {lab_pin.sym} 580 400 0 0 {name=l53 lab=QI}
-C {lab_pin.sym} 620 370 0 0 {name=l54 lab=VDDA}
-C {lab_pin.sym} 620 400 0 0 {name=l55 lab=VDDA}
-T {buffer first stage} 660 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MN6 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 370 0 0 {name=l56 lab=Q}
-C {lab_pin.sym} 980 400 0 0 {name=l57 lab=DB}
-C {lab_pin.sym} 1020 430 0 0 {name=l58 lab=VSSA}
-C {lab_pin.sym} 1020 400 0 0 {name=l59 lab=VSSA}
-T {D driver for the logic input and its route} 1060 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MP6 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 430 0 0 {name=l60 lab=Q}
-C {lab_pin.sym} 1380 400 0 0 {name=l61 lab=DB}
-C {lab_pin.sym} 1420 370 0 0 {name=l62 lab=VDDA}
-C {lab_pin.sym} 1420 400 0 0 {name=l63 lab=VDDA}
-T {D driver} 1460 440 0 0 0.2 0.2 {}
-C {capa.sym} 1800 400 0 0 {name=cw_Q value=10f m=1}
-C {lab_pin.sym} 1800 370 0 0 {name=l64 lab=Q}
-C {lab_pin.sym} 1800 430 0 0 {name=l65 lab=VSSA}
-T {D route to the logic} 1860 440 0 0 0.2 0.2 {}
+N 20 0 20 -30 {}
+N 20 130 -10 130 {}
+N 20 30 20 100 {}
+N 20 300 20 330 {}
+N 120 300 120 330 {}
+N 20 160 20 240 {}
+N 20 240 20 270 {}
+N 120 270 120 240 {}
+N 120 240 20 240 {}
+N -20 0 -60 0 {}
+N -60 0 -60 150 {}
+N -60 150 -60 300 {}
+N -60 300 -20 300 {}
+N 60 130 200 130 {}
+N 200 130 200 210 {}
+N 200 210 200 300 {}
+N 200 300 160 300 {}
+N 620 0 620 -30 {}
+N 620 130 650 130 {}
+N 620 30 620 100 {}
+N 620 300 620 330 {}
+N 520 300 520 330 {}
+N 620 160 620 210 {}
+N 620 210 620 240 {}
+N 620 240 620 270 {}
+N 520 270 520 240 {}
+N 520 240 620 240 {}
+N 660 0 700 0 {}
+N 700 0 700 300 {}
+N 700 300 660 300 {}
+N 580 130 440 130 {}
+N 440 130 440 240 {}
+N 440 240 440 300 {}
+N 440 300 480 300 {}
+N 120 240 440 240 {}
+N 620 210 200 210 {}
+N -280 -300 -280 -330 {}
+N -280 -150 -280 -120 {}
+N -320 -300 -340 -300 {}
+N -340 -300 -340 -225 {}
+N -340 -225 -340 -150 {}
+N -340 -150 -320 -150 {}
+N -420 -225 -340 -225 {}
+N -280 -270 -280 -225 {}
+N -280 -225 -280 -180 {}
+N -280 -225 700 -225 {}
+N 700 -225 700 0 {}
+N -280 60 -280 30 {}
+N -280 240 -280 270 {}
+N -320 60 -340 60 {}
+N -340 60 -340 150 {}
+N -340 150 -340 240 {}
+N -340 240 -320 240 {}
+N -420 150 -340 150 {}
+N -280 90 -280 150 {}
+N -280 150 -280 210 {}
+N -280 150 -60 150 {}
+N 520 520 520 490 {}
+N 520 680 520 710 {}
+N 480 520 460 520 {}
+N 460 520 460 600 {}
+N 460 600 460 680 {}
+N 460 680 480 680 {}
+N 440 300 440 600 {}
+N 440 600 460 600 {}
+N 520 550 520 600 {}
+N 520 600 520 650 {}
+N 720 520 720 490 {}
+N 720 680 720 710 {}
+N 680 520 660 520 {}
+N 660 520 660 600 {}
+N 660 600 660 680 {}
+N 660 680 680 680 {}
+N 520 600 660 600 {}
+N 720 550 720 600 {}
+N 720 600 720 650 {}
+N 720 600 840 600 {}
+N 840 600 980 600 {}
+N -420 -560 -360 -560 {}
+N -420 -480 -360 -480 {}
+C {iopin.sym} -420 -560 0 1 {name=p0 lab=VDDA}
+C {iopin.sym} -420 -480 0 1 {name=p1 lab=VSSA}
+C {ipin.sym} -420 -225 0 0 {name=p2 lab=S}
+C {ipin.sym} -420 150 0 0 {name=p3 lab=R}
+C {opin.sym} 980 600 0 0 {name=p4 lab=Q}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -150 0 0 {name=MNS model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MPS model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 240 0 0 {name=MNR model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 60 0 0 {name=MPR model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 300 0 1 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 130 0 1 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 300 0 1 {name=MN3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MN4 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 1 {name=MP3 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 130 0 0 {name=MP4 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 680 0 0 {name=MN5 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 520 0 0 {name=MP5 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 680 0 0 {name=MN6 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 520 0 0 {name=MP6 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {capa.sym} 840 630 0 0 {name=cw_Q value=10f m=1 hide_texts=true}
+C {vdd.sym} 20 -30 0 0 {name=l1 lab=VDDA global=false}
+C {vdd.sym} -10 130 0 0 {name=l2 lab=VDDA global=false}
+C {gnd.sym} 20 330 0 0 {name=l3 lab=VSSA global=false}
+C {gnd.sym} 120 330 0 0 {name=l4 lab=VSSA global=false}
+C {lab_wire.sym} 20 65 0 1 {name=l5 lab=P1}
+C {vdd.sym} 620 -30 0 0 {name=l6 lab=VDDA global=false}
+C {vdd.sym} 650 130 0 0 {name=l7 lab=VDDA global=false}
+C {gnd.sym} 620 330 0 0 {name=l8 lab=VSSA global=false}
+C {gnd.sym} 520 330 0 0 {name=l9 lab=VSSA global=false}
+C {lab_wire.sym} 620 65 0 0 {name=l10 lab=P2}
+C {lab_wire.sym} 90 240 0 1 {name=l11 lab=QI}
+C {lab_wire.sym} 590 210 0 0 {name=l12 lab=QB}
+C {vdd.sym} -280 -330 0 0 {name=l13 lab=VDDA global=false}
+C {gnd.sym} -280 -120 0 0 {name=l14 lab=VSSA global=false}
+C {lab_wire.sym} -200 -225 0 0 {name=l15 lab=SI}
+C {vdd.sym} -280 30 0 0 {name=l16 lab=VDDA global=false}
+C {gnd.sym} -280 270 0 0 {name=l17 lab=VSSA global=false}
+C {lab_wire.sym} -150 150 0 0 {name=l18 lab=RI}
+C {vdd.sym} 520 490 0 0 {name=l19 lab=VDDA global=false}
+C {gnd.sym} 520 710 0 0 {name=l20 lab=VSSA global=false}
+C {vdd.sym} 720 490 0 0 {name=l21 lab=VDDA global=false}
+C {gnd.sym} 720 710 0 0 {name=l22 lab=VSSA global=false}
+C {lab_wire.sym} 590 600 0 0 {name=l23 lab=DB}
+C {gnd.sym} 840 660 0 0 {name=l24 lab=VSSA global=false}
+C {vdd.sym} -360 -560 0 0 {name=l25 lab=VDDA global=false}
+C {gnd.sym} -360 -480 0 0 {name=l26 lab=VSSA global=false}
+T {MP1 2u/0.13u
+NOR1 stack, twice the
+NMOS for the series pair} 28 -28 0 0 0.2 0.2 {}
+T {MP2 2u/0.13u
+NOR1 stack} 68 86 0 0 0.2 0.2 {}
+T {MN1 0.5u/0.13u
+NOR1, RI high clears} -50 356 0 0 0.2 0.2 {}
+T {MN2 0.5u/0.13u
+NOR1} 156 356 0 0 0.2 0.2 {}
+T {MP3 2u/0.13u
+NOR2 stack} 612 -28 0 1 0.2 0.2 {}
+T {MP4 2u/0.13u
+NOR2 stack} 572 86 0 1 0.2 0.2 {}
+T {MN3 0.5u/0.13u
+NOR2, SI high sets} 690 356 0 1 0.2 0.2 {}
+T {MN4 0.5u/0.13u
+NOR2} 430 356 0 1 0.2 0.2 {}
+T {MPS 1u/0.13u
+input inverter} -272 -328 0 0 0.2 0.2 {}
+T {MNS 0.5u/0.13u
+input inverter} -272 -178 0 0 0.2 0.2 {}
+T {MPR 1u/0.13u
+input inverter,
+other side} -272 32 0 0 0.2 0.2 {}
+T {MNR 0.5u/0.13u
+input inverter,
+other side} -272 212 0 0 0.2 0.2 {}
+T {The input inverters give both latch outputs the same
+load whatever the stored state, which would otherwise
+favour the last decision.} -440 -420 0 0 0.2 0.2 {}
+T {MP5 1u/0.13u
+buffer first stage} 528 492 0 0 0.2 0.2 {}
+T {MN5 0.5u/0.13u
+buffer first stage,
+light on QI} 472 720 0 1 0.2 0.2 {}
+T {MP6 2u/0.13u
+D driver} 728 492 0 0 0.2 0.2 {}
+T {MN6 1u/0.13u
+D driver for the logic
+input and its route} 728 736 0 0 0.2 0.2 {}
+T {cw_Q 10f
+D route to the logic} 856 620 0 0 0.2 0.2 {}
+T {srlatch: buffered NOR SR latch holding the decision, and the D buffer} -560 -700 0 0 0.4 0.4 {}
+T {drawn by hand} -560 -660 0 0 0.25 0.25 {}

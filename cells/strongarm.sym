@@ -7,30 +7,28 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -20 100 -20 {}
-L 4 -100 80 100 80 {}
-L 4 -100 -20 -100 80 {}
-L 4 100 -20 100 80 {}
-T {@symname} -60 85 0 0 0.3 0.3 {}
-T {@name} -60 -40 0 0 0.3 0.3 {}
-B 5 117.5 -2.5 122.5 2.5 {name=VDDA dir=inout}
-L 7 120 0 100 0 {}
-T {VDDA} 95 -5 0 1 0.2 0.2 {}
-B 5 117.5 17.5 122.5 22.5 {name=VSSA dir=inout}
-L 7 120 20 100 20 {}
-T {VSSA} 95 15 0 1 0.2 0.2 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=INP dir=in}
-L 7 -120 0 -100 0 {}
-T {INP} -95 -5 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=INN dir=in}
-L 7 -120 20 -100 20 {}
-T {INN} -95 15 0 0 0.2 0.2 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=LCK dir=in}
-L 7 -120 40 -100 40 {}
-T {LCK} -95 35 0 0 0.2 0.2 {}
-B 5 117.5 37.5 122.5 42.5 {name=QP dir=out}
-L 7 120 40 100 40 {}
-T {QP} 95 35 0 1 0.2 0.2 {}
-B 5 117.5 57.5 122.5 62.5 {name=QN dir=out}
-L 7 120 60 100 60 {}
-T {QN} 95 55 0 1 0.2 0.2 {}
+P 4 5 -100 -40 100 -40 100 40 -100 40 -100 -40 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDDA dir=inout}
+L 4 0 -60 0 -40 {}
+T {VDDA} 0 -36 0 0 0.2 0.2 {hcenter=true}
+B 5 -2.5 57.5 2.5 62.5 {name=VSSA dir=inout}
+L 4 0 40 0 60 {}
+T {VSSA} 0 24 0 0 0.2 0.2 {hcenter=true}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=INP dir=in}
+L 4 -120 -20 -100 -20 {}
+T {INP} -95 -26 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=INN dir=in}
+L 4 -120 0 -100 0 {}
+T {INN} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=LCK dir=in}
+L 4 -120 20 -100 20 {}
+T {LCK} -95 14 0 0 0.2 0.2 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=QP dir=out}
+L 4 120 -20 100 -20 {}
+T {QP} 95 -26 0 1 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=QN dir=out}
+L 4 120 0 100 0 {}
+T {QN} 95 -6 0 1 0.2 0.2 {}
+T {@symname} 0 66 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 -84 0 0 0.25 0.25 {hcenter=true}
+T {drawn by hand} 0 90 0 0 0.15 0.15 {hcenter=true hide=true}

@@ -86,7 +86,7 @@ and temperature. Other targets:
 | target | what it does |
 |---|---|
 | `make netlist` | xschem schematics of the leaf cells to SPICE in build/netlist |
-| `make schematics` | types the schematics out again from cells/*.cell |
+| `make schematics` | types out again the trim DAC schematic (cells/trimdac.py) and spice/adc.sp |
 | `make testmode CORNER=ff TEMP=27` | the tester sequence: TEST high, the search, 35 bits on SDO |
 | `make slice-dc` | preamp gain and trim step at the taps of slices 1, 4 and 7 at -40, 27 and 85 C |
 | `make signoff` | `signoff run signoff/dervish.toml` |
@@ -121,7 +121,7 @@ tester blows the fuses with that word and lowers TEST. The sequence is 87 cycles
 
 | folder | contents |
 |---|---|
-| cells | leaf cells: a device list (NAME.cell) with the reason for every size, typed out by cellgen.py into xschem schematics and symbols |
+| cells | leaf cells: drawn xschem schematics and symbols, with the reason for every size beside its device; trimdac.py types out the trim DAC's bit cells |
 | spice | slice and adc in hand-written or typed-out SPICE, and the dervish macro with its d_cosim bridges |
 | rtl | dervish_logic and its d_cosim wrapper |
 | benches | ngspice testbenches, one for each figure |
