@@ -8,8 +8,10 @@ vddd vddd 0 {vddd}
 vrefp vrefp 0 0.8
 vrefn vrefn 0 0.6
 
-* clock through 50 ohm with 50 ps edges, first rising edge at tclk0
-vclk clks 0 pulse(0 {vdd} {tclk0-25p} 50p 50p {0.5/fclk-50p} {1/fclk})
+* clock through 50 ohm with 50 ps edges, rising edges at tclk0 + k/fclk from k = 1
+* The clock starts high, so the operating point is taken in hold. In track the boost capacitor
+* floats, and with the isolated wells gmin stepping then lands on a false solution.
+vclk clks 0 pulse({vdd} 0 {tclk0+0.5/fclk-25p} 50p 50p {0.5/fclk-50p} {1/fclk})
 rclk clks clk 50
 
 * reset released before the first edge; the deck drives TEST

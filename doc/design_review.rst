@@ -151,3 +151,70 @@ reading of the plan that was done after the first circuits existed.
        thresholds of slices 1 and 7 move by -3.1 mV and +3.1 mV against slice 4, a gain error
        rather than the 9 to 12 mV shift of the failing case.
      - track bench (EQ margin); trim bench mission-mode thresholds of slices 1 and 7
+   * - 20
+     - At ff_cold with 0.55 to 0.85 V on each input the boosted gate reaches 1.96 V. The gate of
+       MS, MBI and MGB and the drain of the cascode MPC see that against their VSSA body, over
+       the 1.5 V that a thin-oxide device may see.
+     - serious
+     - Isolated p-wells (the kit's isolbox): MS alone in a well on its input side, MBI and MGB
+       in a second well on BOT, MPC in a well on its own source. One well for all would
+       forward-bias BOT's junctions by up to 0.95 V in hold. The wells hang on driven nodes (the
+       input, BOT and CAS), so the boost ratio does not see them.
+     - ``make stress``: every terminal pair of every sg13_lv device and every isolated junction at
+       ff_cold with 100 mV of overrange and at 85 C (doc/stress.md)
+   * - 21
+     - The track bench read only slice 7's gates, which its input leaves off balance. Slices 1
+       and 2 gave 620 and 617 MHz at ss_cold against 693 MHz printed.
+     - moderate
+     - The bench reads all fourteen preamp gates at both levels and prints the worst. The tgmux
+       signal gates are twice as wide, which gives 808 MHz at ss_cold.
+     - track bench at ss_hot and ss_cold
+   * - 22
+     - The decision bench clocked the latch with 50 ps edges, while clkgen's LCK rose in 500 ps
+       at ss_cold, where the decision time was then 1.51 ns.
+     - moderate
+     - The bench takes EQ and LCK from clkgen with seven latches of load. Two inverters square
+       LCK (108 ps at ss_cold). The bench bisects each instance's threshold with a steady input
+       first, because the operating point missed a 0.7 mV dynamic offset at slice 1. The decision
+       time at ss_cold is 1.23 ns.
+     - decision_time at every corner
+   * - 23
+     - The start-up bench rejected only a final current under 2 uA and measured settling against
+       its own end value, so a bias stuck at 60 to 120 uA per output read as settled.
+     - moderate
+     - Every output must end within 7 to 13 uA and the supply within 56 to 140 uA, or the bias
+       counts as never settled.
+     - bias_startup at every corner; planted fault bias_kick_to_ground
+   * - 24
+     - At ss_cold slice 1's pair-A tail had 176 mV of Vds against 151 mV of Vdsat.
+     - moderate
+     - Tails and their diode three times wider (24u/1u, 6u/1u): 63 mV above Vdsat at ss_cold.
+     - slice DC bench at ss_cold (doc/slice_dc.md)
+   * - 25
+     - In the trim bench slice 1 always followed slice 7's +150 mV level, a 300 mV step, and its
+       held value was 0.94 mV off at ss_cold.
+     - moderate
+     - The bisection alternates between slices 1 to 7 and 7 to 1, so no step is larger than
+       one tap plus the search window.
+     - trim bench; its unit test on the order of levels
+   * - 26
+     - Powered up with TEST high and no reset pulse, the step into the search cleared neither the
+       vote counters nor DONE nor the shifter: with every decision 0, every code came out as 16
+       and DONE stayed unknown for 51 cycles, which a count of unknown outputs cannot see.
+     - moderate
+     - The engine clears them on entry to the search.
+     - logic checks: a second instance powered up without a reset
+   * - 27
+     - With the first cut's figures (3.1 mV pedestal, 4.54 mV step at ff_cold) the worst-case
+       threshold budget sums to about 13 mV against 12.5 mV.
+     - serious
+     - The pedestal must stay at 2.6 mV or less. It is measured as the shift of the held
+       difference at slices 1 and 7 against slice 4, at the preamp gates just before LCK, and
+       is now a row of its own. See the budget below.
+     - pedestal row at every corner; trim bench
+   * - 28
+     - A 4-of-8 tie clears the trial bit, so the decision point of the search sits 0.15 sigma
+       toward the lower code.
+     - low
+     - A budget line of 0.3 mV at 2 mV rms of comparator noise.
+     - threshold budget below

@@ -31,8 +31,8 @@ SLICES = 7
 MID_CODE = 16
 COMMON_MODE = 0.7
 
-# edges of the search: TEST is high from the start, SDO is done by edge 90
-SEARCH_EDGES = 92
+# edges of the search: TEST is high from the start, SDO is done by edge 91
+SEARCH_EDGES = 93
 SETTLE_EDGES = 3
 
 # a stop lands on the first time point past its time, at most one print step later plus margin
@@ -74,7 +74,8 @@ def deck_lines(header, netlist):
         "vddd vddd 0 {vddd}",
         "vrefp vrefp 0 0.8",
         "vrefn vrefn 0 0.6",
-        f"vclk clks 0 pulse(0 {{vdd}} {FIRST_EDGE - 25e-12} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
+        # the clock starts in hold for a defined operating point, so the first rising edge is edge 1
+        f"vclk clks 0 pulse({{vdd}} 0 {FIRST_EDGE + PERIOD / 2 - 25e-12} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
         "rclk clks clk 50",
         "vrst rst_n 0 pwl(0 0 0.5n 0 0.55n {vddd})",
         "vtest test 0 0",

@@ -76,3 +76,72 @@ low. The trim bench first ran every supply and temperature point in one session 
 zero after the search. It now runs each point after the search in a fresh ngspice process with
 the same seed, and checks that the drawn threshold shifts of the 30 matched devices agree exactly
 with those of the search. The session wrapper treats that VVP message as an error.
+
+## Boosted switch devices over the voltage rule
+
+At ff_cold with 0.55 to 0.85 V on each input the boosted gate reached 1.96 V, and with their
+bodies on VSSA the gate-to-body voltage of MS, MBI and MGB and the drain-to-body voltage of the
+cascode MPC reached the same, over the 1.5 V that a thin-oxide device may see. These four now sit
+in the kit's isolated p-wells (isolbox): MS in a well on its input side, MBI and MGB in one well
+on BOT, MPC in a well on its own source CAS. A single well for all of them would forward-bias
+the junctions on BOT, which sits at 0 V in hold while the input is at up to 0.85 V.
+
+## Gmin stepping found a false operating point with the isolated wells
+
+With the clock low at time zero (track), the trim bench stopped at its first time step with a
+current of 187 mA in VDDA and the inputs pulled to 0.53 V through their 50 ohm. In track the
+boost capacitor floats, and the gmin stepping that ngspice tries first landed on a solution in
+which one edge diode of the isolbox around MS carried -2e72 A. It happened at tt and at both hot
+corners, not at the cold ones, and not with the wells tied elsewhere (MS's well on BOT or on the
+hold node converged everywhere, but gave 2.45 and 2.67 mV of pedestal at tt against 1.9 mV).
+Every bench now starts with the clock high, so the operating point is taken in hold, where both
+plates of the boost capacitor are driven. The trim bench's first sampling edge is edge 1 for that
+reason.
+
+## Decision time with clkgen's latch clock
+
+Clocked from clkgen with seven latches of load, the decision time at ss_cold was 1.49 ns against
+1.6 ns: LCK came straight from a NOR reading the RC delay node and rose in 500 ps. Two inverters
+now square the edge (108 ps at ss_cold), which gave 1.45 ns. Larger latch devices gained little
+(1.42 to 1.44 ns with 3 to 4 um cross-coupled pairs and tail), and a larger input pair or weaker
+reset devices lost the 1 mV decision at slice 1 altogether. The remaining time was not the latch:
+the bench set its overdrive from an operating point, which misses a dynamic offset of 0.7 mV at
+slice 1 (0.3 mV at slice 4) at code 16, so slice 1 saw about 0.3 mV instead of 1 mV. The bench
+now bisects each instance's threshold in transient with a steady input, as the trim search sees
+it, and applies 1 mV past that, one cycle after a full-scale sample on the other side. The
+decision time at ss_cold is 1.23 ns with the squared edge and the original latch.
+
+## Preamp tail at the edge of saturation
+
+At ss_cold, slice 1's pair A has its gates at 0.625 V and left its tail 25 mV above Vdsat
+(slice DC bench). The tails are now three times wider with a diode to match (24u/1u and 6u/1u),
+which gives 63 mV. Pair A still carries 34 uA against 38 uA in pair B, through channel-length
+modulation, which changes neither the threshold nor the trim step (slices 1, 4 and 7 agree to
+0.1%).
+
+## Track bandwidth read at the lightest slice
+
+The track bench read only slice 7's gates. Read at all fourteen preamp gates, the worst was
+slice 2's P gate at the 0.6 V level, 634 MHz at ss_cold. The tgmux signal gates are now twice
+as wide (8u NMOS, 16u PMOS), which gives 808 MHz there and also shortens the settling of the
+switch's charge at the gates.
+
+## A stuck bias passed the start-up bench
+
+The start-up bench rejected only a final current under 2 uA and measured settling against the
+run's own end value, so the stuck state above (60 to 120 uA per output) read as settled. Every
+output must now end within 7 to 13 uA and the supply within 56 to 140 uA; one that does not is
+reported as never settled. The planted fault bias_kick_to_ground checks it.
+
+## Test mode after power-up without a reset
+
+Powered up with TEST high and no RST_N pulse, the step from IDLE to the search left the vote
+counters, DONE and the shifter unknown. With every decision at 0, Icarus gave code 16 on every
+slice and DONE unknown for 51 cycles. The engine now clears them on entry to the search, and the
+logic checks run a second instance from power-up without a reset.
+
+## Trim bench level order
+
+The trim bench set the seven bisection levels in slice order every cycle, so slice 1 always
+followed slice 7's +150 mV level and its held value was still 0.94 mV off at ss_cold. The order
+now alternates between 1 to 7 and 7 to 1, so consecutive samples are at most one tap apart.
