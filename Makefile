@@ -19,6 +19,7 @@ SIM_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 SIM_AT = --at vdd=$(VDD) --at vddd=$(VDD) --at temp=$(TEMP)
 
 .PHONY: all netlist schematics check-generated cosim-link tb testmode slice-dc test signoff clean
+.PHONY: stress mc crossings
 
 all: netlist cosim-link
 
@@ -27,11 +28,10 @@ include mk/logic.mk
 # schematics and netlists
 schematics:
 	$(PYTHON) cells/trimdac.py
-	$(PYTHON) cells/cellgen.py $(CELLS:%=cells/%.cell)
 	$(PYTHON) spice/adc.py
 
 check-generated: schematics
-	git diff --exit-code -- cells spice
+	git diff --exit-code -- cells/trimdac.sch spice/adc.sp
 
 netlist: $(NETLISTS)
 
@@ -66,6 +66,59 @@ slice-dc: netlist
 test: cosim-link
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory logic-checks
+
+# device voltages of the whole converter with 100 mV of overrange, at ff 1.32 V cold and hot
+stress: netlist cosim-link
+	@mkdir -p build/stress
+	@status=0; for point in "ff_cold" "ff_hot --at temp=85"; do \
+	  set -- $$point; \
+	  signoff sim $(EXTRA) stress --corner ff_cold $$2 $$3 --out build/stress/$$1 > build/stress/$$1.log 2>&1 || status=1; \
+	  cat build/stress/$$1.log; \
+	done; exit $$status
+
+# fixed-seed mismatch of slice 1 before and after trim
+MC_SAMPLES ?= 50
+MC_RUN := signoff sim $(EXTRA) mc --corner tt --samples $(MC_SAMPLES) -j 4 --out build/mc/tt
+mc: netlist cosim-link
+	@mkdir -p build/mc
+	@status=0; $(MC_RUN) > build/mc/tt.log 2>&1 || status=1; cat build/mc/tt.log; \
+	$(PYTHON) tools/mc_report.py build/mc/tt --command '$(MC_RUN)' --markdown doc/mc.md --plot doc/mc.png || status=1; \
+	exit $$status
+
+# shortest bench of each block at the crossings of process, supply, temperature and passives
+CROSSINGS := ss_cold_hv ff_hot_lv ss_bcs ff_wcs
+CROSSINGS_JOBS ?= 4
+crossings: netlist cosim-link
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml decision track startup ramp --corner $$corner -j $(CROSSINGS_JOBS) \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	  cat build/crossings/$$corner.log; \
+	done; exit $$status
+
+# drawn slice: GDS, the project's own rule checks, and the LVS schematic without wire loads
+SLICE_LEAVES := tgmux preamp trimdac strongarm srlatch
+SLICE_PYTHON := $(or $(PYTHON_EXE),python3)
+.PHONY: slice-gds slice-pex slice-plot
+
+build/layout/slice_lvs.spice: spice/slice.sp $(SLICE_LEAVES:%=build/netlist/%.spice)
+	@mkdir -p build/layout
+	grep -hiv '^cw_' $(SLICE_LEAVES:%=build/netlist/%.spice) > $@.tmp
+	cat spice/slice.sp >> $@.tmp
+	mv $@.tmp $@
+
+slice-gds: build/layout/slice_lvs.spice
+	$(SLICE_PYTHON) layout/slice.py build/layout/slice.gds
+	$(SLICE_PYTHON) tools/rules.py build/layout/slice.gds
+
+# Magic's netlist has one device for each finger; the merged one has one for each device
+slice-pex: slice-gds
+	signoff extract -D merged= --to build/layout/magic --out build/layout/extract signoff/slice.toml slice
+	$(PYTHON) layout/merge_fingers.py build/layout/magic/slice.spice build/layout/slice_pex.spice
+	signoff run signoff/slice.toml --only drc,lvs,pex
+
+slice-plot: slice-gds
+	$(PYTHON) layout/plot.py build/layout/slice.gds doc/slice_layout.png
 
 signoff: netlist cosim-link
 	signoff run $(CONFIG)

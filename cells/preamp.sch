@@ -95,26 +95,18 @@ C {sg13g2_pr/rppd.sym} 320 -140 0 0 {name=RLN model=rppd spiceprefix=X w=1u l=24
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -10 0 1 {name=MEQ model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 1 {name=MIN model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 160 0 1 {name=MIP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {capa.sym} 1080 90 0 0 {name=cw_OUTP value=4f m=1 hide_texts=true}
-C {capa.sym} 1080 -50 0 0 {name=cw_OUTN value=4f m=1 hide_texts=true}
-C {capa.sym} 140 290 0 0 {name=cw_TA value=1f m=1 hide_texts=true}
-C {capa.sym} 580 290 0 0 {name=cw_TB value=1f m=1 hide_texts=true}
 C {gnd.sym} 50 200 0 0 {name=l1 lab=VSSA global=false}
 C {gnd.sym} 140 200 0 0 {name=l2 lab=VSSA global=false}
 C {gnd.sym} 490 200 0 0 {name=l3 lab=VSSA global=false}
 C {gnd.sym} 580 200 0 0 {name=l4 lab=VSSA global=false}
 C {vdd.sym} 320 -170 0 0 {name=l5 lab=VDDA global=false}
 C {vdd.sym} 320 -20 0 0 {name=l6 lab=VDDA global=false}
-C {gnd.sym} 1080 -20 0 0 {name=l7 lab=VSSA global=false}
-C {gnd.sym} 1080 120 0 0 {name=l8 lab=VSSA global=false}
 C {vdd.sym} 710 -10 0 0 {name=l9 lab=VDDA global=false}
 C {vdd.sym} 860 130 0 0 {name=l10 lab=VDDA global=false}
 C {gnd.sym} 860 330 0 0 {name=l11 lab=VSSA global=false}
 C {lab_wire.sym} 840 200 0 0 {name=l12 lab=EQB}
 C {gnd.sym} 100 360 0 0 {name=l13 lab=VSSA global=false}
-C {gnd.sym} 140 320 0 0 {name=l14 lab=VSSA global=false}
 C {gnd.sym} 540 360 0 0 {name=l15 lab=VSSA global=false}
-C {gnd.sym} 580 320 0 0 {name=l16 lab=VSSA global=false}
 C {lab_wire.sym} 60 260 0 0 {name=l17 lab=TA}
 C {lab_wire.sym} 500 260 0 0 {name=l18 lab=TB}
 C {gnd.sym} -120 360 0 0 {name=l19 lab=VSSA global=false}
@@ -139,10 +131,6 @@ matched load} 336 -168 0 0 0.2 0.2 {}
 T {RLP rppd 1u/24u
 6.2 kohm, 0.3 V drop at 40 uA
 of pairs and 8.6 uA of DAC} 304 -18 0 1 0.2 0.2 {}
-T {cw_OUTN 4f
-output route to latch and DAC} 1096 -68 0 0 0.2 0.2 {}
-T {cw_OUTP 4f
-output route to latch and DAC} 1096 72 0 0 0.2 0.2 {}
 T {MEQ 2u/0.13u
 equaliser, 1 kohm against
 6 kohm loads. PMOS since
@@ -156,12 +144,8 @@ T {MTA 24u/1u ng=4
 Wide for a low Vdsat,
 since pair A of slice 1
 leaves it 190 mV at ss_cold} -100 460 0 0 0.2 0.2 {}
-T {cw_TA 1f
-tail route} 156 280 0 0 0.2 0.2 {}
 T {MTB 24u/1u ng=4
 40 uA tail of pair B} 500 400 0 0 0.2 0.2 {}
-T {cw_TB 1f
-tail route} 596 280 0 0 0.2 0.2 {}
 T {MD 6u/1u
 10 uA diode from bias,
 one tail finger} -128 370 0 1 0.2 0.2 {}

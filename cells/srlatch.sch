@@ -105,7 +105,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 500 680 0 0 {name=MN5 model=sg13_lv_nmos spicepre
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 520 0 0 {name=MP5 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 680 0 0 {name=MN6 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 520 0 0 {name=MP6 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {capa.sym} 840 630 0 0 {name=cw_Q value=10f m=1 hide_texts=true}
 C {vdd.sym} 20 -30 0 0 {name=l1 lab=VDDA global=false}
 C {vdd.sym} -10 130 0 0 {name=l2 lab=VDDA global=false}
 C {gnd.sym} 20 330 0 0 {name=l3 lab=VSSA global=false}
@@ -129,7 +128,6 @@ C {gnd.sym} 520 710 0 0 {name=l20 lab=VSSA global=false}
 C {vdd.sym} 720 490 0 0 {name=l21 lab=VDDA global=false}
 C {gnd.sym} 720 710 0 0 {name=l22 lab=VSSA global=false}
 C {lab_wire.sym} 590 600 0 0 {name=l23 lab=DB}
-C {gnd.sym} 840 660 0 0 {name=l24 lab=VSSA global=false}
 C {vdd.sym} -360 -560 0 0 {name=l25 lab=VDDA global=false}
 C {gnd.sym} -360 -480 0 0 {name=l26 lab=VSSA global=false}
 T {MP1 2u/0.13u
@@ -172,7 +170,5 @@ D driver} 728 492 0 0 0.2 0.2 {}
 T {MN6 1u/0.13u
 D driver for the logic
 input and its route} 728 736 0 0 0.2 0.2 {}
-T {cw_Q 10f
-D route to the logic} 856 620 0 0 0.2 0.2 {}
 T {srlatch: buffered NOR SR latch holding the decision, and the D buffer} -560 -700 0 0 0.4 0.4 {}
 T {drawn by hand} -560 -660 0 0 0.25 0.25 {}

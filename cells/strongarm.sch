@@ -80,8 +80,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -360 0 0 0 {name=M7 model=sg13_lv_pmos spiceprefi
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 1 {name=M8 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} -360 140 0 0 {name=M9 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 140 0 1 {name=M10 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {capa.sym} 540 95 0 0 {name=cw_QP value=2f m=1 hide_texts=true}
-C {capa.sym} -540 95 0 0 {name=cw_QN value=2f m=1 hide_texts=true}
 C {vdd.sym} -120 -30 0 0 {name=l1 lab=VDDA global=false}
 C {vdd.sym} 120 -30 0 0 {name=l2 lab=VDDA global=false}
 C {gnd.sym} -160 130 0 0 {name=l3 lab=VSSA global=false}
@@ -100,8 +98,6 @@ C {lab_pin.sym} -420 0 0 0 {name=l15 lab=LCK}
 C {lab_pin.sym} -420 140 0 0 {name=l16 lab=LCK}
 C {lab_pin.sym} 420 0 0 1 {name=l17 lab=LCK}
 C {lab_pin.sym} 420 140 0 1 {name=l18 lab=LCK}
-C {gnd.sym} -540 125 0 0 {name=l19 lab=VSSA global=false}
-C {gnd.sym} 540 125 0 0 {name=l20 lab=VSSA global=false}
 C {lab_wire.sym} -200 65 0 0 {name=l21 lab=QN}
 C {lab_wire.sym} 200 65 0 1 {name=l22 lab=QP}
 C {vdd.sym} -540 -200 0 0 {name=l23 lab=VDDA global=false}
@@ -131,9 +127,5 @@ T {M8 1u/0.13u
 output reset} 388 16 0 0 0.2 0.2 {}
 T {M10 1u/0.13u
 inner reset} 388 156 0 0 0.2 0.2 {}
-T {cw_QN 2f
-route to srlatch} -556 85 0 1 0.2 0.2 {}
-T {cw_QP 2f
-route to srlatch} 556 85 0 0 0.2 0.2 {}
 T {strongarm: StrongARM latch, NMOS input pair} -740 -340 0 0 0.4 0.4 {}
 T {drawn by hand} -740 -300 0 0 0.25 0.25 {}

@@ -105,8 +105,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 3 1 {name=MRNN model=sg13_lv_nmos spicepref
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 1 1 {name=MRPN model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} -580 460 0 0 {name=MIN model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} -580 300 0 0 {name=MIP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {capa.sym} 360 420 0 0 {name=cw_OUTP value=2f m=1 hide_texts=true}
-C {capa.sym} 360 740 0 0 {name=cw_OUTN value=2f m=1 hide_texts=true}
 C {gnd.sym} 0 40 0 0 {name=l1 lab=VSSA global=false}
 C {vdd.sym} 0 100 0 0 {name=l2 lab=VDDA global=false}
 C {gnd.sym} 0 360 0 0 {name=l3 lab=VSSA global=false}
@@ -115,8 +113,6 @@ C {gnd.sym} 0 680 0 0 {name=l5 lab=VSSA global=false}
 C {vdd.sym} 0 740 0 0 {name=l6 lab=VDDA global=false}
 C {gnd.sym} 0 1000 0 0 {name=l7 lab=VSSA global=false}
 C {vdd.sym} 0 1060 0 0 {name=l8 lab=VDDA global=false}
-C {gnd.sym} 360 450 0 0 {name=l9 lab=VSSA global=false}
-C {gnd.sym} 360 770 0 0 {name=l10 lab=VSSA global=false}
 C {lab_wire.sym} -120 230 0 1 {name=l11 lab=TEST}
 C {lab_wire.sym} -320 -40 0 1 {name=l12 lab=TESTB}
 C {vdd.sym} -560 270 0 0 {name=l13 lab=VDDA global=false}
@@ -143,10 +139,6 @@ T {MNN 8u/0.13u ng=2
 signal gate, other side} 80 920 0 0 0.2 0.2 {}
 T {MPN 16u/0.13u ng=4
 signal gate, other side} 80 1070 0 0 0.2 0.2 {}
-T {cw_OUTP 2f
-route to preamp gate} 376 410 0 0 0.2 0.2 {}
-T {cw_OUTN 2f
-route to preamp gate} 376 730 0 0 0.2 0.2 {}
 T {MIP 1u/0.13u
 TEST inverter} -552 272 0 0 0.2 0.2 {}
 T {MIN 0.5u/0.13u

@@ -112,3 +112,43 @@ def test_no_large_step_between_samples():
     steps = np.abs(np.diff(session.sequence))
     assert steps.max() < 0.1
     assert len(session.sequence) == 7 * trim_bench.BEFORE[2]
+
+
+SCHEMATIC_SLICE = """.subckt slice VDDA VSSA INP INN REFP REFN TEST EQ LCK IBN IUN T0 T1 T2 T3 T4 D
+xmux VDDA VSSA INP INN REFP REFN TEST GP GN tgmux
+xpre VDDA VSSA GP GN REFP REFN EQ OUTP OUTN IBN preamp
+.ends slice
+"""
+
+EXTRACTED_SLICE = """* slice, extracted
+.subckt slice VDDA VSSA INP INN REFP REFN TEST EQ LCK IBN IUN T0 T1 T2 T3 T4 D
+X16 outp REFP xpre_ta VSSA sg13_lv_nmos w=6e-06 l=0.5u ng=2
+X2 gn TEST INN VDDA sg13_lv_pmos w=1.6e-05 l=0.13u ng=4
+X27 xpre_tb REFN outn VSSA sg13_lv_nmos w=6e-06 l=0.5u ng=2
+X38 gp TEST REFP VSSA sg13_lv_nmos w=1e-06 l=0.13u
+X52 outp gn xpre_tb VSSA sg13_lv_nmos w=6e-06 l=0.5u ng=2
+X111 outn gp xpre_ta VSSA sg13_lv_nmos w=6e-06 l=0.5u ng=2
+C1 outp VSSA 1f
+.ends
+"""
+
+
+def test_matched_devices_schematic():
+    names = trim_bench.matched_devices(SCHEMATIC_SLICE, slices=[1, 7])
+    assert names[:4] == [f"xmacro.xadc.xs1.xpre.{name}" for name in ("xma1", "xma2", "xmb1", "xmb2")]
+    assert names[4] == "xmacro.xadc.xs7.xpre.xma1"
+    assert names[-2:] == trim_bench.REPLICA
+
+
+def test_matched_devices_extracted_takes_the_four_pair_devices():
+    names = trim_bench.matched_devices(EXTRACTED_SLICE, slices=[3])
+    # the mux device X38 has TEST on its gate, the PMOS X2 is no pair device
+    assert names[:4] == ["xmacro.xadc.xs3.x16", "xmacro.xadc.xs3.x27", "xmacro.xadc.xs3.x52", "xmacro.xadc.xs3.x111"]
+
+
+def test_matched_devices_fails_without_slice_or_pairs():
+    with pytest.raises(BenchError):
+        trim_bench.matched_devices("* nothing\n.subckt other A B\n.ends\n")
+    broken = EXTRACTED_SLICE.replace("X111 outn gp", "X111 outn TEST")
+    with pytest.raises(BenchError):
+        trim_bench.matched_devices(broken)

@@ -47,9 +47,42 @@ AFTER = (-16.0, 16.0, 5)
 # supply and temperature points measured after the trim
 TRIMMED_POINTS = [(1.08, -40.0), (1.32, -40.0), (1.08, 85.0), (1.32, 85.0)]
 
-# devices whose drawn threshold shift identifies the mismatch sample
-MATCHED = [f"xmacro.xadc.xs{k}.xpre.{name}" for k in range(1, SLICES + 1) for name in ("xma1", "xma2", "xmb1", "xmb2")]
-MATCHED += ["xmacro.xadc.xtref.xmra", "xmacro.xadc.xtref.xmrb"]
+# the preamp's input pairs in the schematic, and the replica pair of trimref
+PAIR_NAMES = ("xma1", "xma2", "xmb1", "xmb2")
+REPLICA = ["xmacro.xadc.xtref.xmra", "xmacro.xadc.xtref.xmrb"]
+PAIR_GATES = {"gp", "gn", "refp", "refn"}
+
+
+def matched_devices(netlist_text, slices=range(1, SLICES + 1)):
+    """Devices whose drawn threshold shift identifies the mismatch sample.
+
+    In the schematic the slice holds the preamp instance xpre with its pairs xma1 to xmb2. The extracted
+    slice is flat and its devices are numbered, so there the pairs are the NMOS whose gate is GP, GN,
+    REFP or REFN, and they must be four.
+    """
+    body = None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "slice":
+            body = []
+        elif body is not None and words[0].lower() == ".ends":
+            break
+        elif body is not None:
+            body.append(words)
+    if body is None:
+        raise BenchError("the netlist has no subcircuit slice")
+    instances = {words[-1].lower(): words[0].lower() for words in body if words[0][:1].lower() == "x"}
+    if "preamp" in instances:
+        names = [f"{instances['preamp']}.{name}" for name in PAIR_NAMES]
+    else:
+        names = [words[0].lower() for words in body
+                 if words[0][:1].lower() == "x" and len(words) > 5 and words[5].lower() == "sg13_lv_nmos"
+                 and words[2].lower() in PAIR_GATES]
+        if len(names) != len(PAIR_NAMES):
+            raise BenchError(f"the slice has {len(names)} NMOS on its input gates, not {len(PAIR_NAMES)}")
+    return [f"xmacro.xadc.xs{k}.{name}" for k in slices for name in names] + REPLICA
 
 
 def ideal(slice_number):
@@ -214,9 +247,9 @@ def start(spice, vdd, temp):
     return Session(spice, vdd)
 
 
-def fingerprint(spice):
+def fingerprint(spice, devices):
     values = []
-    for device in MATCHED:
+    for device in devices:
         printed = spice.cmd(f"print @n.{device}.nsg13_lv_nmos[delvto]")
         values.append(float(printed[-1].split("=")[-1]))
     return values
@@ -268,7 +301,8 @@ def stage(arguments):
         else:
             word = [int(bit) for bit in arguments.word]
             result = trimmed_stage(spice, arguments.supply, arguments.temp, word)
-        result["fingerprint"] = fingerprint(spice)
+        devices = matched_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        result["fingerprint"] = fingerprint(spice, devices)
     except (NgSpiceError, BenchError, ValueError) as error:
         print(f"{arguments.stage}: {error}", file=sys.stderr)
         return 1
