@@ -7,6 +7,9 @@ CONFIG := signoff/dervish.toml
 EXTRA := benches/extra.toml
 PYTHON ?= python3
 
+# the kit's ngspice start-up file and xschemrc read the kit's name from PDK
+export PDK ?= ihp-sg13g2
+
 CELLS := th_switch ladder tgmux preamp trimdac strongarm srlatch bias trimref clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
