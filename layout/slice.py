@@ -35,9 +35,8 @@ SIZES = {
     "M8": (1, 0.13, 1), "M9": (1, 0.13, 1), "M10": (1, 0.13, 1),
     # srlatch
     "MNS": (0.5, 0.13, 1), "MPS": (1, 0.13, 1), "MNR": (0.5, 0.13, 1), "MPR": (1, 0.13, 1),
-    "MN1": (0.5, 0.13, 1), "MN2": (0.5, 0.13, 1), "MP1": (2, 0.13, 1), "MP2": (2, 0.13, 1),
-    "MN3": (0.5, 0.13, 1), "MN4": (0.5, 0.13, 1), "MP3": (2, 0.13, 1), "MP4": (2, 0.13, 1),
-    "MN5": (0.5, 0.13, 1), "MP5": (1, 0.13, 1), "MN6": (1, 0.13, 1), "MP6": (2, 0.13, 1),
+    "MN1": (2, 0.13, 1), "MN2": (2, 0.13, 1), "MN3": (0.5, 0.13, 1), "MP3": (0.5, 0.13, 1),
+    "MN4": (0.5, 0.13, 1), "MP4": (2, 0.13, 1), "MN5": (1, 0.13, 1), "MP5": (2, 0.13, 1),
     # DAC dummies, one unit finger with every terminal on VSSA
     "DUMMY": (1, 4, 1),
 }
@@ -300,7 +299,7 @@ C1 = Channel("dac drains", ["VSSA", "IUN N1", "N4 NT", "N3", "N2"])
 C1g = Channel("dac gates, upper row", ["IUN", "VSSA"])
 C1b = Channel("dac drains, upper row", ["VSSA", "N1", "N0 N4", "N2", "N3"])
 C2 = Channel("signal gates", [
-    "IBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP RI QB SI QI DB",
+    "IBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP RI SI QI QB",
     "TESTB GP GN EQ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 OUTN",
     "TEST",
     "QN",
@@ -310,16 +309,16 @@ C2 = Channel("signal gates", [
     "LCK"])
 C3 = Channel("drains", [
     "VSSA",
-    "REFP N0 N1 N2 N3 N4 TAIL QB DB",
+    "REFP N0 N1 N2 N3 N4 TAIL QB",
     "INP GN IBN EQB XN XP D",
     "INN TA QN QP QI",
     "TESTB OUTN SI",
     "REFN TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 NT RI",
     "GP OUTP",
-    "TB P1 P2",
+    "TB",
     "VDDA"])
 C4 = Channel("pmos gates", [
-    "TEST QN RI QB SI QI DB",
+    "TEST QN QI QB",
     "TRIM0 LCK",
     "TRIM1 QP",
     "TRIM2",
@@ -425,20 +424,16 @@ for name, s_net, g_net, d_net, x in (
     pmos.x = AXIS + x
     pmos.mos(name, s_net, g_net, d_net)
 
-# rest of the SR latch (S = QN, R = QP)
+# SR latch: reset and set pull-downs, then the two inverters and the D driver, each PMOS
+# above its NMOS (S = QN, R = QP)
 signal.x = pmos.x = max(signal.x, pmos.x)
 signal.mos("MN1", "VSSA", "RI", "QI")
-signal.mos("MN2", "QI", "QB", "VSSA")
-signal.mos("MN3", "VSSA", "SI", "QB")
-signal.mos("MN4", "QB", "QI", "VSSA")
-signal.mos("MN5", "VSSA", "QI", "DB")
-signal.mos("MN6", "VSSA", "DB", "D")
-pmos.mos("MP1", "VDDA", "RI", "P1")
-pmos.mos("MP2", "P1", "QB", "QI")
-pmos.mos("MP3", "VDDA", "SI", "P2")
-pmos.mos("MP4", "P2", "QI", "QB")
-pmos.mos("MP5", "VDDA", "QI", "DB")
-pmos.mos("MP6", "VDDA", "DB", "D")
+signal.mos("MN2", "VSSA", "SI", "QB")
+for nmos_name, pmos_name, gate, drain in (("MN4", "MP4", "QI", "QB"), ("MN3", "MP3", "QB", "QI"),
+                                          ("MN5", "MP5", "QB", "D")):
+    signal.x = pmos.x = max(signal.x, pmos.x)
+    signal.mos(nmos_name, "VSSA", gate, drain)
+    pmos.mos(pmos_name, "VDDA", gate, drain)
 signal.tie(3)
 NWELLS.append((p_start - 0.8, pmos.x - GAP + 0.5))
 
@@ -507,11 +502,10 @@ for net in ("OUTP", "OUTN"):
     C2.touch(net, AXIS + 2.9)
 column("QN", AXIS - 2.37, [C2, C3, C4])
 column("QP", AXIS + 2.37, [C2, C3, C4])
-column("SI", g["MN3"], [C2, C3, C4])
-column("RI", g["MN1"], [C2, C3, C4])
+column("SI", g["MN2"], [C2, C3])
+column("RI", g["MN1"], [C2, C3])
 column("QI", g["MN4"], [C2, C3, C4])
-column("QB", g["MN2"], [C2, C3, C4])
-column("DB", g["MN6"], [C2, C3, C4])
+column("QB", g["MN3"], [C2, C3, C4])
 
 # Guard ring: substrate ties along the bottom and both sides, the n-well tie along the top.
 # Seven slices stack at the pitch HEIGHT with every second one mirrored in y, so neighbours
