@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/slice.gds"
 
-# Device sizes (w, l, fingers) in um, from cells/*.cell. Every device is drawn with the
+# Device sizes (w, l, fingers) in um, from cells/*.sch. Every device is drawn with the
 # schematic's finger width: in the kit's model a single 8 um finger at l = 4 um carries 46% more
 # current per um than 1 um fingers near 0.5 uA, which would break the tail and DAC ratios.
 # Matched devices are split into two mirrored halves of half the fingers each.
@@ -294,33 +294,36 @@ def check_spacing():
 
 
 # channels, bottom to top
+# QN takes the C2 track next to the NMOS gates and QP two below it, while in C4 QP is nearer
+# the PMOS gates, so the two nets carry equal stub and column lengths. OUTP and OUTN keep a
+# free track between them under the StrongARM.
 C0 = Channel("dac gates", ["IUN", "VSSA"])
 C1 = Channel("dac drains", ["VSSA", "IUN N1", "N4 NT", "N3", "N2"])
 C1g = Channel("dac gates, upper row", ["IUN", "VSSA"])
 C1b = Channel("dac drains, upper row", ["VSSA", "N1", "N0 N4", "N2", "N3"])
 C2 = Channel("signal gates", [
-    "IBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP RI SI QI QB",
-    "TESTB GP GN EQ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 OUTN",
+    "IBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 LCK",
+    "TESTB GP GN EQ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 OUTP",
     "TEST",
-    "QN",
-    "REFP",
-    "QP",
-    "REFN",
-    "LCK"])
+    "OUTN",
+    "REFP RI",
+    "QP SI",
+    "REFN QI",
+    "QN QB"])
 C3 = Channel("drains", [
     "VSSA",
     "REFP N0 N1 N2 N3 N4 TAIL QB",
     "INP GN IBN EQB XN XP D",
-    "INN TA QN QP QI",
+    "INN TA QI",
     "TESTB OUTN SI",
     "REFN TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 NT RI",
     "GP OUTP",
-    "TB",
+    "TB QN QP",
     "VDDA"])
 C4 = Channel("pmos gates", [
-    "TEST QN QI QB",
+    "TEST QP QB",
     "TRIM0 LCK",
-    "TRIM1 QP",
+    "TRIM1 QN QI",
     "TRIM2",
     "TRIM3",
     "TRIM4",
