@@ -294,9 +294,10 @@ def check_spacing():
 
 
 # channels, bottom to top
-# QN takes the C2 track next to the NMOS gates and QP two below it, while in C4 QP is nearer
-# the PMOS gates, so the two nets carry equal stub and column lengths. OUTP and OUTN keep a
-# free track between them under the StrongARM.
+# QN takes the C2 track next to the NMOS gates and QP the fourth below it, while in C4 QP is
+# next to the PMOS gates and QN four tracks up, so both nets carry equal stub and column lengths.
+# LCK runs in C4 two tracks from each of them: beside both it added 1.4 fF to each. OUTP and
+# OUTN keep three free tracks between them under the StrongARM.
 C0 = Channel("dac gates", ["IUN", "VSSA"])
 C1 = Channel("dac drains", ["VSSA", "IUN N1", "N4 NT", "N3", "N2"])
 C1g = Channel("dac gates, upper row", ["IUN", "VSSA"])
@@ -305,9 +306,9 @@ C2 = Channel("signal gates", [
     "IBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 LCK",
     "TESTB GP GN EQ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 OUTP",
     "TEST",
-    "OUTN",
+    "QP",
     "REFP RI",
-    "QP SI",
+    "OUTN SI",
     "REFN QI",
     "QN QB"])
 C3 = Channel("drains", [
@@ -322,10 +323,10 @@ C3 = Channel("drains", [
     "VDDA"])
 C4 = Channel("pmos gates", [
     "TEST QP QB",
-    "TRIM0 LCK",
-    "TRIM1 QN QI",
+    "TRIM0 QI",
+    "TRIM1 LCK",
     "TRIM2",
-    "TRIM3",
+    "TRIM3 QN",
     "TRIM4",
     "TESTB EQB",
     "EQ"])
