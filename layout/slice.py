@@ -297,7 +297,7 @@ def check_spacing():
 # QN takes the C2 track next to the NMOS gates and QP the fourth below it, while in C4 QP is
 # next to the PMOS gates and QN four tracks up, so both nets carry equal stub and column lengths.
 # LCK runs in C4 two tracks from each of them: beside both it added 1.4 fF to each. OUTP and
-# OUTN keep three free tracks between them under the StrongARM.
+# OUTN run four tracks apart, two on either side of QP.
 C0 = Channel("dac gates", ["IUN", "VSSA"])
 C1 = Channel("dac drains", ["VSSA", "IUN N1", "N4 NT", "N3", "N2"])
 C1g = Channel("dac gates, upper row", ["IUN", "VSSA"])
