@@ -294,20 +294,21 @@ def check_spacing():
 
 
 # channels, bottom to top
-# QN takes the C2 track next to the NMOS gates and QP the fourth below it, while in C4 QP is
-# next to the PMOS gates and QN four tracks up, so both nets carry equal stub and column lengths.
-# LCK runs in C4 two tracks from each of them: beside both it added 1.4 fF to each. OUTP and
-# OUTN run four tracks apart, two on either side of QP.
+# QN takes the C2 track next to the NMOS gates and QP the sixth below it, while in C4 QP is
+# next to the PMOS gates and QN six tracks up, so both nets carry equal stub and column lengths.
+# LCK runs midway between them in both channels: beside QN and QP it added 1.4 fF to each.
+# OUTP sits two tracks above QP and OUTN two below QN, so that each latch output couples back
+# to its own preamp output alike.
 C0 = Channel("dac gates", ["IUN", "VSSA"])
 C1 = Channel("dac drains", ["VSSA", "IUN N1", "N4 NT", "N3", "N2"])
 C1g = Channel("dac gates, upper row", ["IUN", "VSSA"])
 C1b = Channel("dac drains, upper row", ["VSSA", "N1", "N0 N4", "N2", "N3"])
 C2 = Channel("signal gates", [
-    "IBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 LCK",
-    "TESTB GP GN EQ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 OUTP",
+    "IBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4",
+    "TESTB GP GN EQ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 QP",
     "TEST",
-    "QP",
-    "REFP RI",
+    "OUTP",
+    "REFP LCK RI",
     "OUTN SI",
     "REFN QI",
     "QN QB"])
@@ -324,11 +325,11 @@ C3 = Channel("drains", [
 C4 = Channel("pmos gates", [
     "TEST QP QB",
     "TRIM0 QI",
-    "TRIM1 LCK",
-    "TRIM2",
-    "TRIM3 QN",
+    "TRIM1",
+    "TRIM2 LCK",
+    "TRIM3",
     "TRIM4",
-    "TESTB EQB",
+    "TESTB EQB QN",
     "EQ"])
 
 dac_low = Row("n", C0, C1, 1.0)
