@@ -294,42 +294,42 @@ def check_spacing():
 
 
 # channels, bottom to top
-# QN takes the C2 track next to the NMOS gates and QP the sixth below it, while in C4 QP is
-# next to the PMOS gates and QN six tracks up, so both nets carry equal stub and column lengths.
-# LCK runs midway between them in both channels: beside QN and QP it added 1.4 fF to each.
-# OUTP sits two tracks above QP and OUTN two below QN, so that each latch output couples back
-# to its own preamp output alike.
+# QP takes the C2 track next to the NMOS gates and QN the fourth below it, while in C4 QN is
+# next to the PMOS gates and QP four tracks up, so both nets carry equal stub and column
+# lengths. LCK runs midway between them in both channels: on a track beside both in C4 it added
+# 1.4 fF to each. The threshold moves by about 30 mV for each fF of difference between the LCK
+# couplings of QN and QP, so compare them in the extraction after any change here.
 C0 = Channel("dac gates", ["IUN", "VSSA"])
 C1 = Channel("dac drains", ["VSSA", "IUN N1", "N4 NT", "N3", "N2"])
 C1g = Channel("dac gates, upper row", ["IUN", "VSSA"])
 C1b = Channel("dac drains, upper row", ["VSSA", "N1", "N0 N4", "N2", "N3"])
 C2 = Channel("signal gates", [
-    "IBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4",
-    "TESTB GP GN EQ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 QP",
+    "IBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP",
+    "TESTB GP GN EQ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 OUTN",
     "TEST",
-    "OUTP",
-    "REFP LCK RI",
-    "OUTN SI",
+    "QN",
+    "REFP RI",
+    "LCK SI",
     "REFN QI",
-    "QN QB"])
+    "QP QB"])
 C3 = Channel("drains", [
     "VSSA",
     "REFP N0 N1 N2 N3 N4 TAIL QB",
     "INP GN IBN EQB XN XP D",
-    "INN TA QI",
+    "INN TA QN QP QI",
     "TESTB OUTN SI",
     "REFN TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 NT RI",
     "GP OUTP",
-    "TB QN QP",
+    "TB",
     "VDDA"])
 C4 = Channel("pmos gates", [
-    "TEST QP QB",
+    "TEST QN QB",
     "TRIM0 QI",
-    "TRIM1",
-    "TRIM2 LCK",
-    "TRIM3",
+    "TRIM1 LCK",
+    "TRIM2",
+    "TRIM3 QP",
     "TRIM4",
-    "TESTB EQB QN",
+    "TESTB EQB",
     "EQ"])
 
 dac_low = Row("n", C0, C1, 1.0)
