@@ -145,3 +145,38 @@ logic checks run a second instance from power-up without a reset.
 The trim bench set the seven bisection levels in slice order every cycle, so slice 1 always
 followed slice 7's +150 mV level and its held value was still 0.94 mV off at ss_cold. The order
 now alternates between 1 to 7 and 7 to 1, so consecutive samples are at most one tap apart.
+
+## Stacked PMOS of the NOR latch over the voltage rule
+
+`make stress` on the extracted slice found xmp2 and xmp4 of every srlatch at 1.557 V (ff, 1.32 V,
+-40 C) and 1.509 V (85 C), drain to source. Each sat below a PMOS gated by RI or SI, and the node
+between the two floated while both were off. When SI or RI rose, the gate-drain capacitance of the
+upper device kicked that node about 0.24 V over VDDA, and its junction to the n-well conducted too
+little at -40 C to clamp it. The latch is now a pair of cross-coupled inverters with a single NMOS
+pull-down on each side (MN2 on QB, gated by SI, and MN1 on QI, gated by RI), still behind the
+input inverters, and no node of it can sit between two off devices. Its worst device now sees
+1.389 V in the same bench.
+
+## Decision time on the extracted slice
+
+The extracted slice decided in 1.487 ns at ss_cold against 1.23 ns on the schematic
+(`signoff sim signoff/dervish.toml decision --corner ss_cold`). D rose one stage later than it
+fell. SI pulled QB down, QB turned on the stacked PMOS to raise QI, and QI went through two more
+inverters to D. The latch stages took 120 to 170 ps each at ss_cold and the D driver 60 ps. D is
+now driven straight from QB, so it rises one stage after the set device and falls two stages after
+the reset device. MP4 (2u) raises QB quickly enough on reset that both edges arrive within 30 ps
+of each other at ss_cold. MN1 and MN2 are the same size, so SI and RI carry the same load.
+
+The wiring of the StrongARM outputs set most of the rest. In the decision deck of the run above,
+with the new latch, deleting the 7.4 fF of wiring capacitance on each of QN and QP from the
+extracted netlist made the decision 0.34 ns faster, while deleting all 28 fF of wiring on OUTP and
+OUTN (the preamp outputs) changed it by less than 2 ps. In the layout LCK ran on the track between
+QN and QP in the PMOS gate channel and added 1.4 fF to each, so it now runs two tracks from each of
+them. The latch gates moved to tracks next to the signal row. The decision time at ss_cold is now
+1.134 ns.
+
+Other track orders tried on the way shifted the bisected dynamic threshold by up to 2.6 mV, where
+the NOR latch layout had stayed within 0.42 mV. In one of them the LCK couplings of QN and QP
+differed by 0.11 fF, and making them equal in the netlist moved the shift by 3 mV at tt. The
+final order keeps QN, QP and LCK about as balanced as the first layout did, and the shift stays
+within 0.52 mV at all four corners.

@@ -39,27 +39,29 @@ worst device 3 mV lower (1.963 V against 1.966 V), so the grid was halved. The r
 
 ## Results
 
-Run: `make stress` on 2026-12-25 from 10:54 to 11:00 UTC, on commit 50daf33 (isolated p-wells in
-th_switch), schematic with estimated wire loads. The two runs took 291 s of CPU together.
+Run: `make stress` on 2026-12-25 from 14:09 to 14:14 UTC, on commit e7e3c98, with the extracted
+slice (build/layout/slice_pex.spice) and the other blocks as schematics. The two runs took about
+270 s together, one after the other on one core.
 
 | figure | ff, 1.32 V, -40 C | ff, 1.32 V, 85 C | limit |
 |---|---|---|---|
-| stress.vmax_v | 1.559 V | 1.509 V | 1.5 V |
-| stress.devices_over | 14 | 14 | 0 |
+| stress.vmax_v | 1.479 V | 1.459 V | 1.5 V |
+| stress.devices_over | 0 | 0 | 0 |
 | stress.iso_forward | 0 | 0 | 0 |
-| worst device of th_switch | xmgc, d-b, 1.416 V | xmgc, d-b, 1.403 V | 1.5 V |
-| least reverse bias of an isolated junction | xthn.xic, 33 mV | xthn.xic, 55 mV | above 0 |
+| worst device | xclk.xmed, d-s, 1.479 V | xclk.xmt1p, d-s, 1.459 V | 1.5 V |
+| worst device of th_switch | xthp.xmgc, d-b, 1.416 V | xthn.xmgc, d-b, 1.404 V | 1.5 V |
+| worst device of a slice | MNR, d-g, 1.427 V | MNR, d-g, 1.422 V | 1.5 V |
+| worst device of the latch core (QI, QB, D) | MP3, d-s, 1.389 V | MP3, d-s, 1.375 V | 1.5 V |
+| least reverse bias of an isolated junction | xthn.xic, 0.250 V | xthn.xic, 0.155 V | above 0 |
 
-Both runs miss the rule. The fourteen devices over it are xmp2 and xmp4 of every srlatch, at 1.557
-to 1.559 V (cold) and 1.506 to 1.509 V (hot), all between drain and source. In the NOR latch each of
-these PMOS sits below another PMOS (xmp1 and xmp3, gated by the input inverters' outputs RI and SI),
-and the node between them (p1, p2) floats while both are off. When SI rises, xmp3 turns off and its
-gate-drain capacitance kicks p2 up to about 1.56 V, 0.24 V over VDDA, while xmp4 is held off by QI
-at VDDA and its drain QB sits at VSSA. The p2-to-n-well junction is then forward-biased by 0.24 V
-but conducts too little at -40 C to clamp the node. The boosted devices of th_switch now stay below
-1.42 V. All six isolated wells stay reverse-biased, but the well of the cascode (xic, tied to CAS)
-comes within 33 mV of its n-well at VDDA, so any coupling that lifts CAS a little further would
-forward-bias it.
+Both runs meet the rule. The devices of the extracted slice carry Magic's numbers (MNR is x18 of
+xs5 in the cold run), so the table names them by the schematic device with the same nets in the
+run's cells.spice. In the slice, QN and QP rise to about 1.42 V, 0.1 V over VDDA, on the LCK edge
+that starts a decision, and the R input inverter then has QP on its gate and RI at VSSA. clkgen's
+xmed and xmt1p set the figure, 21 mV and 41 mV under the limit.
+
+The NOR latch that srlatch held before put xmp2 and xmp4 of every slice at 1.557 to 1.559 V (cold)
+and 1.506 to 1.509 V (hot) in the same bench. doc/failures.md gives the cause and the change.
 
 ## Check on the switch without isolated wells
 
@@ -77,4 +79,4 @@ run folder (2026-12-25). It found 22 devices over the rule:
 | xmp2 and xmp4 of the seven srlatch | d-s | 1.555 to 1.562 V | 1.554 to 1.556 V |
 
 These are the four boosted devices that the isolated wells now relieve, plus the stacked PMOS of
-the SR latch described above.
+the former NOR latch.
