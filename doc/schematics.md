@@ -27,8 +27,11 @@ body pin of sg13_lv_nmos and sg13_lv_pmos sits under them and a body wire would 
 The size in that text is plain text, so it must be edited together with the device's
 properties. Each sheet repeats the cell's title and says how it was made.
 
-The estimated wire loads (cw_NET, capa.sym) hang from the net they load, with the same values as
-before. The rppd bodies are set by the instance attribute `body`, not by a pin.
+The estimated wire loads (cw_NET, capa.sym) hang from the net they load in the cells that are
+not drawn (th_switch, ladder, bias, trimref and clkgen). The leaves of the slice (tgmux, preamp,
+trimdac, strongarm and srlatch) have none, because the benches simulate the extracted slice,
+whose wiring capacitance comes from the layout. The rppd bodies are set by the instance attribute
+`body`, not by a pin.
 
 ## Junction areas
 
