@@ -218,3 +218,28 @@ reading of the plan that was done after the first circuits existed.
      - low
      - A budget line of 0.3 mV at 2 mV rms of comparator noise.
      - threshold budget below
+   * - 29
+     - Drawing the trim DAC as unit devices puts about 31 devices per slice back into the
+       simulated netlist, and 9 s of CPU per cycle against 3 s would take a trim run near an hour.
+     - serious
+     - The DAC is drawn in unit fingers for its common centroid, and layout/merge_fingers.py joins
+       the parallel fingers of Magic's netlist back into one multi-finger device each, so the
+       extracted slice has 77 MOS against the schematic's 76 (plus its four rppd segments). The
+       CPU of the trim run is measured in CI and given in the README.
+     - trim bench CPU time in every sign-off
+   * - 30
+     - The extracted slice decided in 1.49 ns at ss_cold against 1.6 ns, because D rose one
+       stage later than it fell and the latch nodes QN and QP carried 7.4 fF of wiring each,
+       1.4 fF of it from LCK running between them.
+     - moderate
+     - The SR latch drives D straight from QB, so both edges of D arrive within 30 ps. LCK runs two
+       tracks from QN and from QP. The decision time at ss_cold is 1.13 ns on the extracted slice.
+     - decision_time at every corner, extracted slice (signoff/dervish.toml and signoff/slice.toml)
+   * - 31
+     - In the NOR latch that srlatch first held, the node between two stacked PMOS floated while
+       both were off and was kicked 0.24 V over VDDA, so xmp2 and xmp4 of every slice saw 1.557 V
+       at ff_cold, over the 1.5 V rule.
+     - serious
+     - Cross-coupled inverters with one NMOS set and one NMOS reset device, behind the input
+       inverters. No node sits between two off devices, and the worst latch device sees 1.39 V.
+     - ``make stress`` (doc/stress.md)

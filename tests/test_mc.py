@@ -78,6 +78,8 @@ def test_deck_has_one_slice_converter():
     text = mc_bench.ADC.read_text().lower()
     assert text.count(" slice\n") == 1
     assert ".subckt adc " in text
+    assert [line for line in lines if line.startswith(".nodeset")] == [
+        ".nodeset v(xmacro.xadc.xs1.qp)=0 v(xmacro.xadc.xs1.qn)=1.2"]
 
 
 def test_one_slice_converter_follows_adc():

@@ -39,7 +39,7 @@ def point_name(supply, temp):
 
 def deck_lines(header, netlist, adc=ADC):
     """The trim bench's circuit with the one-slice converter in place of spice/adc.sp."""
-    lines = trim.deck_lines(header, netlist)
+    lines = trim.deck_lines(header, netlist, slices=[SLICE])
     target = f".include {ROOT / 'spice' / 'adc.sp'}"
     if lines.count(target) != 1:
         raise trim.BenchError("the trim bench deck does not include spice/adc.sp exactly once")

@@ -93,7 +93,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck_lines(header, netlist):
+def deck_lines(header, netlist, slices=range(1, SLICES + 1)):
     """The bench circuit: the macro with DC sources that the session alters between cycles."""
     macro = (ROOT / "spice" / "dervish.sp").read_text().replace("$ROOT", str(ROOT))
     fuses = " ".join(f"f{bit}" for bit in range(35))
@@ -121,8 +121,12 @@ def deck_lines(header, netlist):
     lines += [
         f"xmacro vdda 0 vddd 0 vinp vinn vrefp vrefn clk rst_n test {fuses}",
         "+ d0 d1 d2 d3 d4 d5 d6 done sdo dervish",
-        ".end",
     ]
+    # The operating point is taken in hold with LCK high, where the StrongARM can settle at its
+    # balanced point; one mismatch sample then stopped on its first time step. Any decided state
+    # will do, because the first sampling edge overwrites it.
+    lines += [f".nodeset v(xmacro.xadc.xs{k}.qp)=0 v(xmacro.xadc.xs{k}.qn)=1.2" for k in slices]
+    lines.append(".end")
     return lines
 
 
