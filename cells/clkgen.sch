@@ -103,47 +103,42 @@ N 1300 880 1300 930 {}
 N 1060 880 1220 880 {}
 N 1300 880 1560 880 {}
 N 1560 880 1760 880 {}
-N 350 1260 440 1260 {}
-N 200 1260 290 1260 {}
-N 680 1180 680 1150 {}
-N 680 1340 680 1370 {}
-N 640 1180 600 1180 {}
-N 600 1180 600 1260 {}
-N 600 1260 600 1340 {}
-N 600 1340 640 1340 {}
-N 680 1210 680 1260 {}
-N 680 1260 680 1310 {}
-N 440 1260 520 1260 {}
-N 520 1260 600 1260 {}
-N 1120 1180 1120 1150 {}
-N 1120 1310 1150 1310 {}
-N 1120 1480 1120 1510 {}
-N 1220 1480 1220 1510 {}
-N 1120 1210 1120 1280 {}
-N 1120 1340 1120 1420 {}
-N 1120 1420 1120 1450 {}
-N 1220 1450 1220 1420 {}
-N 1220 1420 1120 1420 {}
-N 1160 1180 1200 1180 {}
-N 1260 1480 1300 1480 {}
-N 1080 1310 1060 1310 {}
-N 1060 1310 1060 1390 {}
-N 1060 1390 1060 1480 {}
-N 1060 1480 1080 1480 {}
-N 680 1260 920 1260 {}
-N 920 1260 1020 1260 {}
-N 1020 1260 1020 1390 {}
-N 1020 1390 1060 1390 {}
-N 1220 1420 1700 1420 {}
-N 1700 1420 1900 1420 {}
 N -360 -160 -300 -160 {}
 N -360 -80 -300 -80 {}
+N 200 1260 290 1260 {}
+N 350 1260 440 1260 {}
+N 440 1260 600 1260 {}
+N 600 1180 600 1260 {}
+N 600 1260 600 1420 {}
+N 600 1180 660 1180 {}
+N 600 1420 660 1420 {}
+N 700 1150 700 1180 {}
+N 860 1150 860 1180 {}
+N 800 1180 820 1180 {}
+N 700 1210 700 1260 {}
+N 700 1260 700 1290 {}
+N 860 1210 860 1260 {}
+N 700 1260 860 1260 {}
+N 860 1260 940 1260 {}
+N 640 1320 660 1320 {}
+N 700 1320 730 1320 {}
+N 700 1350 700 1390 {}
+N 700 1420 700 1450 {}
+N 940 1180 940 1260 {}
+N 940 1260 940 1340 {}
+N 940 1180 980 1180 {}
+N 940 1340 980 1340 {}
+N 1020 1150 1020 1180 {}
+N 1020 1340 1020 1370 {}
+N 1020 1210 1020 1260 {}
+N 1020 1260 1020 1310 {}
+N 1020 1260 1700 1260 {}
+N 1700 1260 1900 1260 {}
 C {iopin.sym} -360 -160 0 1 {name=p0 lab=VDDA}
 C {iopin.sym} -360 -80 0 1 {name=p1 lab=VSSA}
 C {ipin.sym} -200 80 0 0 {name=p2 lab=CLK}
 C {opin.sym} 1900 480 0 0 {name=p3 lab=CKS}
 C {opin.sym} 1900 240 0 0 {name=p4 lab=CKSB}
-C {opin.sym} 1900 1420 0 0 {name=p5 lab=EQ}
 C {opin.sym} 1760 880 0 0 {name=p6 lab=LCK}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MI0N model=sg13_lv_nmos spiceprefix=X w=3u l=0.13u ng=2 m=1 as=1.02p ad=0.57p ps=4.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI0P model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
@@ -157,14 +152,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1140 0 0 1 {name=MSC model=sg13_lv_pmos spicepref
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 130 0 0 {name=MSD model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=6.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 320 0 0 {name=MSN model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 160 0 0 {name=MSP model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/rppd.sym} 320 1260 3 0 {name=RE model=rppd spiceprefix=X w=0.5u l=5u b=0 m=1 body=VSSA hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 440 1290 0 0 {name=CE model=cap_cmim spiceprefix=X w=6u l=6u m=1 hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1340 0 0 {name=ME1N model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 1180 0 0 {name=ME1P model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1480 0 1 {name=MEA model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1480 0 0 {name=MEB model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1180 0 1 {name=MEC model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1310 0 0 {name=MED model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/rppd.sym} 320 720 3 0 {name=RL model=rppd spiceprefix=X w=0.5u l=17u b=0 m=1 body=VSSA hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 440 750 0 0 {name=CL model=cap_cmim spiceprefix=X w=5u l=5u m=1 hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 940 0 0 {name=MLA model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
@@ -177,7 +164,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1280 960 0 0 {name=MLG model=sg13_lv_nmos spicepr
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 800 0 0 {name=MLH model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=8.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {capa.sym} 1700 510 0 0 {name=cw_CKS value=8f m=1 hide_texts=true}
 C {capa.sym} 1700 270 0 0 {name=cw_CKSB value=8f m=1 hide_texts=true}
-C {capa.sym} 1700 1450 0 0 {name=cw_EQ value=20f m=1 hide_texts=true}
 C {capa.sym} 1560 910 0 0 {name=cw_LCK value=20f m=1 hide_texts=true}
 C {vdd.sym} 20 -30 0 0 {name=l1 lab=VDDA global=false}
 C {gnd.sym} 20 190 0 0 {name=l2 lab=VSSA global=false}
@@ -214,22 +200,32 @@ C {vdd.sym} 1300 770 0 0 {name=l32 lab=VDDA global=false}
 C {gnd.sym} 1300 990 0 0 {name=l33 lab=VSSA global=false}
 C {lab_wire.sym} 1100 880 0 1 {name=l34 lab=LNB}
 C {gnd.sym} 1560 940 0 0 {name=l35 lab=VSSA global=false}
-C {lab_pin.sym} 200 1260 0 0 {name=l36 lab=CKSB}
-C {gnd.sym} 440 1320 0 0 {name=l37 lab=VSSA global=false}
-C {vdd.sym} 680 1150 0 0 {name=l38 lab=VDDA global=false}
-C {gnd.sym} 680 1370 0 0 {name=l39 lab=VSSA global=false}
-C {lab_wire.sym} 510 1260 0 0 {name=l40 lab=ED}
-C {vdd.sym} 1120 1150 0 0 {name=l41 lab=VDDA global=false}
-C {vdd.sym} 1150 1310 0 0 {name=l42 lab=VDDA global=false}
-C {gnd.sym} 1120 1510 0 0 {name=l43 lab=VSSA global=false}
-C {gnd.sym} 1220 1510 0 0 {name=l44 lab=VSSA global=false}
-C {lab_pin.sym} 1200 1180 0 1 {name=l45 lab=CKSB}
-C {lab_pin.sym} 1300 1480 0 1 {name=l46 lab=CKSB}
-C {lab_wire.sym} 1120 1245 0 1 {name=l47 lab=EX}
-C {lab_wire.sym} 900 1260 0 0 {name=l48 lab=CKSD}
-C {gnd.sym} 1700 1480 0 0 {name=l49 lab=VSSA global=false}
 C {vdd.sym} -300 -160 0 0 {name=l50 lab=VDDA global=false}
 C {gnd.sym} -300 -80 0 0 {name=l51 lab=VSSA global=false}
+C {sg13g2_pr/rppd.sym} 320 1260 3 0 {name=RE model=rppd spiceprefix=X w=0.5u l=7u b=0 m=1 body=VSSA hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 440 1290 0 0 {name=CE model=cap_cmim spiceprefix=X w=5u l=5u m=1 hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1180 0 0 {name=MEP2 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1180 0 0 {name=MEP1 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1320 0 0 {name=MEN1 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1420 0 0 {name=MEN2 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1180 0 0 {name=MEDP model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1340 0 0 {name=MEDN model=sg13_lv_nmos spiceprefix=X w=3u l=0.13u ng=2 m=1 as=1.02p ad=0.57p ps=4.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {capa.sym} 1700 1290 0 0 {name=cw_EQ value=20f m=1 hide_texts=true}
+C {opin.sym} 1900 1260 0 0 {name=p5 lab=EQ}
+C {lab_pin.sym} 200 1260 0 0 {name=l36 lab=CKSB}
+C {gnd.sym} 440 1320 0 0 {name=l37 lab=VSSA global=false}
+C {lab_wire.sym} 520 1260 0 0 {name=l38 lab=ED}
+C {lab_pin.sym} 800 1180 0 0 {name=l39 lab=CKS}
+C {vdd.sym} 700 1150 0 0 {name=l40 lab=VDDA global=false}
+C {vdd.sym} 860 1150 0 0 {name=l41 lab=VDDA global=false}
+C {lab_wire.sym} 780 1260 0 0 {name=l42 lab=EXB}
+C {lab_pin.sym} 640 1320 0 0 {name=l43 lab=CKS}
+C {gnd.sym} 730 1320 0 0 {name=l44 lab=VSSA global=false}
+C {lab_wire.sym} 700 1370 0 1 {name=l45 lab=EX}
+C {gnd.sym} 700 1450 0 0 {name=l46 lab=VSSA global=false}
+C {vdd.sym} 1020 1150 0 0 {name=l47 lab=VDDA global=false}
+C {gnd.sym} 1020 1370 0 0 {name=l48 lab=VSSA global=false}
+C {gnd.sym} 1700 1320 0 0 {name=l49 lab=VSSA global=false}
 T {MI0P 6u/0.13u ng=2
 matches MI0N} 28 -28 0 0 0.2 0.2 {}
 T {MI0N 3u/0.13u ng=2
@@ -245,7 +241,7 @@ the threshold at mid-supply} 688 -28 0 0 0.2 0.2 {}
 T {MT1N 2u/0.13u
 reads the RC node
 near VDDA/2} 688 132 0 0 0.2 0.2 {}
-T {Each delay is an rppd line into a cap_cmim, read by a balanced inverter.
+T {Each delay is an rppd line into a cap_cmim, read by a balanced inverter or gate.
 The RC moves about 20% over corners and a gate chain more than twice that.
 A skewed reader would also add the shift of Vt against VDDA, which is large at ss_cold.} -200 -220 0 0 0.2 0.2 {}
 T {MSC 8u/0.13u ng=4
@@ -306,30 +302,32 @@ T {The NOR reads the RC node itself, so only one gate adds to the LCK delay and 
 spread over corners. Its output still follows the slow RC ramp, so two inverters
 square the edge: the StrongARM tail turns on over the whole rise, and a 500 ps
 rise at ss_cold cost 0.2 ns of decision time.} 320 480 0 0 0.2 0.2 {}
-T {RE rppd 0.5u/5u
-2.7 kohm, EQ about
-0.4 ns wide at tt} 280 1200 0 0 0.2 0.2 {}
-T {CE cmim 6u/6u
-54 fF} 456 1280 0 0 0.2 0.2 {}
-T {ME1P 2u/0.13u
-balanced with ME1N} 688 1152 0 0 0.2 0.2 {}
-T {ME1N 1u/0.13u
-reads the RC node
-near VDDA/2} 688 1312 0 0 0.2 0.2 {}
-T {MEC 6u/0.13u ng=2
-series pull-up for seven EQ
-inverters and wire, about 35 fF} 1188 1120 0 0 0.2 0.2 {}
-T {MED 6u/0.13u ng=2
-series pull-up} 1190 1282 0 0 0.2 0.2 {}
-T {MEB 1u/0.13u
-ends the EQ pulse} 1072 1520 0 1 0.2 0.2 {}
-T {MEA 1u/0.13u
-releases EQ at the
-sampling edge at the latest} 1268 1520 0 0 0.2 0.2 {}
+T {RE rppd 0.5u/7u
+about 3.6 kohm with CE,
+sets most of the EQ width} 280 1200 0 0 0.2 0.2 {}
+T {CE cmim 5u/5u
+38 fF} 456 1280 0 0 0.2 0.2 {}
+T {MEP2 4u/0.13u ng=2
+ends the pulse: wide, so EXB
+rises quickly as ED falls} 708 1100 0 0 0.2 0.2 {}
+T {MEP1 2u/0.13u
+holds EXB high in hold} 868 1100 0 0 0.2 0.2 {}
+T {MEN1 4u/0.13u ng=2
+starts the pulse with CKS} 728 1290 0 0 0.2 0.2 {}
+T {MEN2 4u/0.13u ng=2
+as wide as MEN1, for a
+NAND threshold near VDDA/2} 728 1400 0 0 0.2 0.2 {}
+T {MEDP 6u/0.13u ng=2
+EQ driver: seven EQ inverters
+and wire, about 35 fF} 1048 1152 0 0 0.2 0.2 {}
+T {MEDN 3u/0.13u ng=2
+balanced with MEDP} 1048 1312 0 0 0.2 0.2 {}
 T {cw_EQ 20f
 estimated wire load
-along seven slices} 1716 1440 0 0 0.2 0.2 {}
-T {EQ is timed from CKSB, not from CLK, because the gate delay
-to CKSB at ss_cold would eat the whole pulse.} 320 1060 0 0 0.2 0.2 {}
+along seven slices} 1716 1280 0 0 0.2 0.2 {}
+T {EQ rises with CKS and falls when ED, the RC copy of CKSB, falls through the NAND.
+Both edges pass the same NAND and driver, so the pulse is as wide as the CKSB
+inverter plus the RC and reaches the rail at every corner. A NOR driving EQ
+straight from CKSB peaked at 0.53 V at ss with bcs passives.} 320 1000 0 0 0.2 0.2 {}
 T {clkgen: switch phases, preamp equaliser and latch clock from CLK} -500 -380 0 0 0.4 0.4 {}
 T {drawn by hand} -500 -340 0 0 0.25 0.25 {}
