@@ -128,11 +128,18 @@ N 940 1180 940 1260 {}
 N 940 1260 940 1340 {}
 N 940 1180 980 1180 {}
 N 940 1340 980 1340 {}
-N 1020 1150 1020 1180 {}
+N 1020 1180 1050 1180 {}
+N 1020 1130 1020 1150 {}
+N 1020 1070 1020 1100 {}
+N 960 1100 980 1100 {}
 N 1020 1340 1020 1370 {}
 N 1020 1210 1020 1260 {}
 N 1020 1260 1020 1310 {}
-N 1020 1260 1700 1260 {}
+N 1020 1260 1120 1260 {}
+N 1120 1260 1700 1260 {}
+N 1120 1260 1120 1310 {}
+N 1120 1340 1120 1370 {}
+N 1160 1340 1180 1340 {}
 N 1700 1260 1900 1260 {}
 C {iopin.sym} -360 -160 0 1 {name=p0 lab=VDDA}
 C {iopin.sym} -360 -80 0 1 {name=p1 lab=VSSA}
@@ -208,7 +215,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 680 1180 0 0 {name=MEP2 model=sg13_lv_pmos spicep
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1180 0 0 {name=MEP1 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1320 0 0 {name=MEN1 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1420 0 0 {name=MEN2 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1180 0 0 {name=MEDP model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=7.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1180 0 0 {name=MEDP model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=9.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=MECP model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=9.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1340 0 1 {name=MECN model=sg13_lv_nmos spiceprefix=X w=3u l=0.13u ng=2 m=1 as=1.02p ad=0.57p ps=4.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1340 0 0 {name=MEDN model=sg13_lv_nmos spiceprefix=X w=3u l=0.13u ng=2 m=1 as=1.02p ad=0.57p ps=4.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {capa.sym} 1700 1290 0 0 {name=cw_EQ value=20f m=1 hide_texts=true}
 C {opin.sym} 1900 1260 0 0 {name=p5 lab=EQ}
@@ -223,7 +232,12 @@ C {lab_pin.sym} 640 1320 0 0 {name=l43 lab=CKS}
 C {gnd.sym} 730 1320 0 0 {name=l44 lab=VSSA global=false}
 C {lab_wire.sym} 700 1370 0 1 {name=l45 lab=EX}
 C {gnd.sym} 700 1450 0 0 {name=l46 lab=VSSA global=false}
-C {vdd.sym} 1020 1150 0 0 {name=l47 lab=VDDA global=false}
+C {vdd.sym} 1050 1180 0 0 {name=l47 lab=VDDA global=false}
+C {vdd.sym} 1020 1070 0 0 {name=l52 lab=VDDA global=false}
+C {lab_wire.sym} 1020 1140 0 1 {name=l53 lab=EY}
+C {lab_pin.sym} 960 1100 0 0 {name=l54 lab=CLK}
+C {gnd.sym} 1120 1370 0 0 {name=l55 lab=VSSA global=false}
+C {lab_pin.sym} 1180 1340 0 1 {name=l56 lab=CLK}
 C {gnd.sym} 1020 1370 0 0 {name=l48 lab=VSSA global=false}
 C {gnd.sym} 1700 1320 0 0 {name=l49 lab=VSSA global=false}
 T {MI0P 6u/0.13u ng=2
@@ -317,9 +331,15 @@ starts the pulse with CKS} 728 1290 0 0 0.2 0.2 {}
 T {MEN2 4u/0.13u ng=2
 as wide as MEN1, for a
 NAND threshold near VDDA/2} 728 1400 0 0 0.2 0.2 {}
-T {MEDP 6u/0.13u ng=2
+T {MEDP 8u/0.13u ng=2
 EQ driver: seven EQ inverters
-and wire, about 35 fF} 1048 1152 0 0 0.2 0.2 {}
+and wire, about 35 fF} 1068 1160 0 0 0.2 0.2 {}
+T {MECP 8u/0.13u ng=2
+as wide as MEDP in series,
+off once CLK rises} 1048 1060 0 0 0.2 0.2 {}
+T {MECN 3u/0.13u ng=2
+ends the pulse at the
+sampling edge at the latest} 1168 1380 0 0 0.2 0.2 {}
 T {MEDN 3u/0.13u ng=2
 balanced with MEDP} 1048 1312 0 0 0.2 0.2 {}
 T {cw_EQ 20f
@@ -328,6 +348,8 @@ along seven slices} 1716 1280 0 0 0.2 0.2 {}
 T {EQ rises with CKS and falls when ED, the RC copy of CKSB, falls through the NAND.
 Both edges pass the same NAND and driver, so the pulse is as wide as the CKSB
 inverter plus the RC and reaches the rail at every corner. A NOR driving EQ
-straight from CKSB peaked at 0.53 V at ss with bcs passives.} 320 1000 0 0 0.2 0.2 {}
+straight from CKSB peaked at 0.53 V at ss with bcs passives. CLK ends the pulse
+itself when the track phase is shorter than the pulse, which releases the preamps
+60 ps after the sampling edge at ss_cold instead of 180 ps through CKS and the NAND.} 320 960 0 0 0.2 0.2 {}
 T {clkgen: switch phases, preamp equaliser and latch clock from CLK} -500 -380 0 0 0.4 0.4 {}
 T {drawn by hand} -500 -340 0 0 0.25 0.25 {}
