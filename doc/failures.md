@@ -145,3 +145,22 @@ logic checks run a second instance from power-up without a reset.
 The trim bench set the seven bisection levels in slice order every cycle, so slice 1 always
 followed slice 7's +150 mV level and its held value was still 0.94 mV off at ss_cold. The order
 now alternates between 1 to 7 and 7 to 1, so consecutive samples are at most one tap apart.
+
+## EQ pulse a runt with fast passives at the slow corner
+
+At ss with bcs passives (1.08 V, -40 C) the track bench stopped with "a clock edge is missing",
+because EQ peaked at 0.529 V against the 0.54 V half supply. EQ came from a NOR of CKSB and
+CKSD, the inverted RC copy of CKSB, and the NOR pulled EQ up through two series PMOS devices.
+The bcs rppd and cap_cmim make that RC a third shorter than the wcs ones, while the slow cold
+gates still need their full time to drop CKSB and to pull EQ up, so CKSD ended the pulse before
+EQ reached the rail. The same circuit was weak at the locked corners too. EQ peaked at 0.76 V at
+ss_cold in the track bench and at 0.59 V in the decision bench, whose track phase is only 0.95 ns.
+
+EQ now comes from a NAND of CKS and the RC node ED (RE 0.5u/7u, CE 5u/5u), and an inverter
+drives the slices. Both edges of EQ pass through the same NAND and driver, so the pulse is as
+wide as the CKSB inverter plus the RC and EQ reaches the rail at all eight corners. With EQ at
+full swing the decision bench at ss_cold lost 25 ps (1.512 ns against 1.487 ns). Its short track
+phase kept the preamp outputs shorted until 180 ps after the sampling edge, where the runt had
+hardly shorted them at all. CLK now ends the pulse itself, through a PMOS in series with the
+driver's pull-up and an NMOS pull-down on EQ. That releases EQ 60 ps after the sampling edge at
+ss_cold, and the decision time is 1.486 ns again.
