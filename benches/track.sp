@@ -90,13 +90,21 @@ let d_close = -1
 let t_eqoff = -1
 let t_lck = -1
 let t_lckoff = -1
+let eq_peak = -1
 meas tran d_open trig v(CLK) val=$&half rise=1 td=$&tr targ v(CKSB) val=$&half rise=1 td=$&tr
 meas tran d_close trig v(CLK) val=$&half fall=1 td=$&tf targ v(CKS) val=$&half rise=1 td=$&tf
 meas tran t_eqoff when v(EQ)=$&half fall=1 td=$&tp
+meas tran eq_peak max v(EQ) from=$&tp to=$&tr
 meas tran t_lck trig v(CLK) val=$&half rise=1 td=$&tr targ v(LCK) val=$&half rise=1 td=$&tr
 meas tran t_lckoff trig v(CKS) val=$&half rise=1 td=$&tp targ v(LCK) val=$&half fall=1 td=$&tp
 if d_open < 0 or d_close < 0 or t_eqoff < 0 or t_lck < 0 or t_lckoff < 0
   echo "error: a clock edge is missing"
+  quit 1
+end
+
+* A runt EQ still crosses half supply but leaves the preamp outputs partly shorted.
+if eq_peak < 0.9*vsupply
+  echo "error: EQ peaks at $&eq_peak V, under 90 % of the supply"
   quit 1
 end
 let clkgen_open_ns = d_open*1e9
@@ -111,6 +119,7 @@ echo "clkgen_close_ns = $&clkgen_close_ns"
 echo "clkgen_hold_ns = $&clkgen_hold_ns"
 echo "clkgen_eq_margin_ns = $&clkgen_eq_margin_ns"
 echo "clkgen_eq_width_ns = $&clkgen_eq_width_ns"
+echo "clkgen_eq_peak_v = $&eq_peak"
 echo "clkgen_lck_ns = $&clkgen_lck_ns"
 echo "clkgen_lck_fall_ns = $&clkgen_lck_fall_ns"
 

@@ -209,16 +209,16 @@ C {lab_wire.sym} 1100 880 0 1 {name=l34 lab=LNB}
 C {gnd.sym} 1560 940 0 0 {name=l35 lab=VSSA global=false}
 C {vdd.sym} -300 -160 0 0 {name=l50 lab=VDDA global=false}
 C {gnd.sym} -300 -80 0 0 {name=l51 lab=VSSA global=false}
-C {sg13g2_pr/rppd.sym} 320 1260 3 0 {name=RE model=rppd spiceprefix=X w=0.5u l=7u b=0 m=1 body=VSSA hide_texts=true}
+C {sg13g2_pr/rppd.sym} 320 1260 3 0 {name=RE model=rppd spiceprefix=X w=0.5u l=6u b=0 m=1 body=VSSA hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 440 1290 0 0 {name=CE model=cap_cmim spiceprefix=X w=5u l=5u m=1 hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 1180 0 0 {name=MEP2 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1180 0 0 {name=MEP1 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1320 0 0 {name=MEN1 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1420 0 0 {name=MEN2 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1180 0 0 {name=MEDP model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=9.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=MECP model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=9.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1340 0 1 {name=MECN model=sg13_lv_nmos spiceprefix=X w=3u l=0.13u ng=2 m=1 as=1.02p ad=0.57p ps=4.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1340 0 0 {name=MEDN model=sg13_lv_nmos spiceprefix=X w=3u l=0.13u ng=2 m=1 as=1.02p ad=0.57p ps=4.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1180 0 0 {name=MEDP model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=2 m=1 as=4.08p ad=2.28p ps=13.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=MECP model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=2 m=1 as=4.08p ad=2.28p ps=13.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1340 0 1 {name=MECN model=sg13_lv_nmos spiceprefix=X w=10u l=0.13u ng=2 m=1 as=3.4p ad=1.9p ps=11.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1340 0 0 {name=MEDN model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {capa.sym} 1700 1290 0 0 {name=cw_EQ value=20f m=1 hide_texts=true}
 C {opin.sym} 1900 1260 0 0 {name=p5 lab=EQ}
 C {lab_pin.sym} 200 1260 0 0 {name=l36 lab=CKSB}
@@ -316,8 +316,8 @@ T {The NOR reads the RC node itself, so only one gate adds to the LCK delay and 
 spread over corners. Its output still follows the slow RC ramp, so two inverters
 square the edge: the StrongARM tail turns on over the whole rise, and a 500 ps
 rise at ss_cold cost 0.2 ns of decision time.} 320 480 0 0 0.2 0.2 {}
-T {RE rppd 0.5u/7u
-about 3.6 kohm with CE,
+T {RE rppd 0.5u/6u
+about 3.1 kohm with CE,
 sets most of the EQ width} 280 1200 0 0 0.2 0.2 {}
 T {CE cmim 5u/5u
 38 fF} 456 1280 0 0 0.2 0.2 {}
@@ -331,17 +331,18 @@ starts the pulse with CKS} 728 1290 0 0 0.2 0.2 {}
 T {MEN2 4u/0.13u ng=2
 as wide as MEN1, for a
 NAND threshold near VDDA/2} 728 1400 0 0 0.2 0.2 {}
-T {MEDP 8u/0.13u ng=2
+T {MEDP 12u/0.13u ng=2
 EQ driver: seven EQ inverters
-and wire, about 35 fF} 1068 1160 0 0 0.2 0.2 {}
-T {MECP 8u/0.13u ng=2
+and wire, about 65 fF} 1068 1160 0 0 0.2 0.2 {}
+T {MECP 12u/0.13u ng=2
 as wide as MEDP in series,
 off once CLK rises} 1048 1060 0 0 0.2 0.2 {}
-T {MECN 3u/0.13u ng=2
+T {MECN 10u/0.13u ng=2
 ends the pulse at the
-sampling edge at the latest} 1168 1380 0 0 0.2 0.2 {}
-T {MEDN 3u/0.13u ng=2
-balanced with MEDP} 1048 1312 0 0 0.2 0.2 {}
+sampling edge at the latest,
+one gate after CLK} 1168 1380 0 0 0.2 0.2 {}
+T {MEDN 4u/0.13u ng=2
+ends the pulse in track} 1048 1312 0 0 0.2 0.2 {}
 T {cw_EQ 20f
 estimated wire load
 along seven slices} 1716 1280 0 0 0.2 0.2 {}
@@ -349,7 +350,7 @@ T {EQ rises with CKS and falls when ED, the RC copy of CKSB, falls through the N
 Both edges pass the same NAND and driver, so the pulse is as wide as the CKSB
 inverter plus the RC and reaches the rail at every corner. A NOR driving EQ
 straight from CKSB peaked at 0.53 V at ss with bcs passives. CLK ends the pulse
-itself when the track phase is shorter than the pulse, which releases the preamps
-60 ps after the sampling edge at ss_cold instead of 180 ps through CKS and the NAND.} 320 960 0 0 0.2 0.2 {}
+itself when the track phase is shorter than the pulse, one gate after the sampling
+edge rather than three through CKS and the NAND, so the preamps are released early.} 320 960 0 0 0.2 0.2 {}
 T {clkgen: switch phases, preamp equaliser and latch clock from CLK} -500 -380 0 0 0.4 0.4 {}
 T {drawn by hand} -500 -340 0 0 0.25 0.25 {}
