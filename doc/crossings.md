@@ -20,46 +20,83 @@ print are not part of the sign-off.
 
 ## Results
 
-Run: `make crossings CROSSINGS_JOBS=3` on 2026-12-25 from 10:54 to 11:19 UTC, on commit 50daf33,
-schematic with estimated wire loads. The printed lines of ss_cold_hv were lost from its log, so
-that corner was run again alone with `make crossings CROSSINGS=ss_cold_hv` (RERUN) and gave the
-same figures.
+Run: `make crossings CROSSINGS_JOBS=2` on 2026-12-25 from 14:27 to 14:52 UTC, on commit 9277f11,
+with the extracted slice and the other blocks as schematics with estimated wire loads. Every row
+is met at every crossing.
 
 | figure | limit | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| decision.t_decide_ns | 1.6 ns or less | 0.524 | 0.557 | 1.187 | 0.347 |
-| track.bw_mhz | 600 MHz or more | 1898 | 1608 | not measured | 2047 |
-| track.pedestal_mv | 2.6 mV or less | 0.53 | 1.99 | not measured | 0.93 |
+| decision.t_decide_ns | 1.6 ns or less | 0.661 | 0.697 | 1.415 | 0.430 |
+| track.bw_mhz | 600 MHz or more | 1937 | 1702 | 790 | 2178 |
+| track.pedestal_mv | 2.6 mV or less | 1.10 | 1.86 | 1.53 | 1.14 |
 | startup.settle_us | 1 us or less | 0.084 | 0.221 | 0.072 | 0.089 |
 | ramp.missing_codes | 0 | 0 | 0 | 0 | 0 |
 | ramp.bubbles | 0 | 0 | 0 | 0 | 0 |
 
-Every row is met where it was measured. At ss_bcs the track bench stopped before it measured
-anything, as described below. The figures without a limit, from the same runs:
+The figures without a limit, from the same runs:
 
 | figure | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| decision, slowest to fastest of slices 1, 4 and 7 (ns) | 0.478 to 0.524 | 0.515 to 0.557 | 1.110 to 1.187 | 0.317 to 0.347 |
-| decision, dynamic threshold shift (mV) | 0.70 to 0.80 | 0.80 to 0.89 | 0.14 to 0.70 | 0.80 |
-| decision, LCK rise (ns) | 0.077 | 0.089 | 0.109 | 0.062 |
-| track, bandwidth at 0.6 V and 0.8 V (MHz) | 1898, 2010 | 1608, 1742 | | 2047, 2117 |
-| clkgen, hold phase (ns) | 2.41 | 2.30 | | 2.37 |
-| clkgen, EQ width and its margin to the sampling edge (ns) | 0.46, 1.05 | 0.37, 1.24 | | 0.38, 1.19 |
-| clkgen, CLK to LCK (ns) | 0.60 | 0.48 | | 0.51 |
+| decision, fastest to slowest of the six cases (ns) | 0.566 to 0.661 | 0.600 to 0.697 | 1.254 to 1.415 | 0.365 to 0.430 |
+| decision, dynamic threshold shift (mV) | 0.14 | 0.05 to 0.14 | -0.05 to 0.23 | 0.05 to 0.14 |
+| decision, LCK rise (ns) | 0.090 | 0.102 | 0.130 | 0.070 |
+| track, bandwidth at 0.6 V and 0.8 V (MHz) | 1937, 2047 | 1702, 1808 | 790, 1684 | 2178, 2219 |
+| clkgen, hold phase (ns) | 2.43 | 2.31 | 2.42 | 2.38 |
+| clkgen, EQ width and its margin to the sampling edge (ns) | 0.45, 1.05 | 0.39, 1.21 | 0.52, 0.94 | 0.37, 1.19 |
+| clkgen, EQ peak (V) | 1.35 | 1.08 | 1.04 | 1.35 |
+| clkgen, CLK to LCK (ns) | 0.61 | 0.49 | 0.68 | 0.51 |
 | startup, bias current (uA) | 9.90 | 10.92 | 10.47 | 8.31 |
 | startup, supply current (uA) | 99.4 | 109.3 | 100.0 | 83.8 |
 
-## EQ collapses at ss_bcs
+The decision times are higher than in the first crossings run (0.524, 0.557, 1.187 and 0.347 ns
+on commit 50daf33) because the decision bench now uses the extracted slice. The clkgen change
+below is not the cause. The decision decks of this run, run again in ngspice with the clkgen
+netlist of commit 8857ae5, give 0.663, 0.698, 1.417 and 0.428 ns.
 
-At ss_bcs the track bench ends with "a clock edge is missing": the measure of EQ's falling edge
-finds none. The EQ pulse that clkgen makes from CKSB and its rppd-cap_cmim delay (XRE, XCE) has
-become a runt. With the bench's waveform written out, EQ peaks at 0.529 V in every period, against
-the 0.54 V half-supply threshold at 1.08 V, where ss_cold (same transistors, wcs passives) gives a
-full pulse 0.56 ns wide. The bcs passives shorten the delay that sets the pulse width while the
-slow, cold gates still need their full time to swing, so the pulse no longer reaches the rail.
-The preamp's EQ inverter then sees no clean pulse and its outputs are equalised only partly, if at
-all. The ramp at the same corner still has every code and no bubble, but its codes 5 and 6 hold
-7 and 8 samples where every other corner has 8 and 7, so the threshold between them moved by about
-one ramp step (6 mV). The circuit was not changed here. The EQ delay in clkgen needs a design
-margin against the passives at the slow corner, and ss_bcs should become a corner of the track and
-ramp rows once it works.
+The ramp at ss_bcs holds 9 samples of code 0 and 8 of code 1, where the other crossings hold 10
+and 7, so the lowest threshold sits about one ramp step lower there. Codes 5 and 6 hold 7 and 8
+samples, as at ss_cold_hv and ff_hot_lv.
+
+## EQ at ss_bcs
+
+In the first crossings run the track bench stopped at ss_bcs with "a clock edge is missing".
+EQ was then a NOR of CKSB and CKSD, the inverted RC copy of CKSB, pulled up through two series
+PMOS devices, and it peaked at 0.529 V against the 0.54 V half supply. The bcs passives make the
+RC a third shorter than the wcs ones, while the slow cold gates still need their full time, so
+CKSD ended the pulse before EQ got near the rail. The failure is described in doc/failures.md.
+
+EQ is now a NAND of CKS and the RC node ED, followed by a 12u driver. Both edges of EQ pass the
+same NAND and driver, so the pulse lasts as long as the CKSB inverter plus the RC and reaches the
+rail at every corner. When the track phase is shorter than the pulse, CLK ends it one gate after the
+sampling edge. The track bench now prints EQ's peak and stops when it is under 90% of the
+supply. The old circuit fails that check at ss_cold as well (0.574 V).
+
+The width is set at the fast end and the margin at the slow end. Measured on commit 9277f11 with
+`signoff sim signoff/dervish.toml track --corner CORNER` at the locked corners:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| clkgen, EQ width and its margin to the sampling edge (ns) | 0.42, 1.13 | 0.59, 0.79 | 0.61, 0.73 | 0.32, 1.34 |
+| clkgen, EQ peak (V) | 1.22 | 1.08 | 1.10 | 1.34 |
+| track.pedestal_mv | 1.84 | 1.86 | 1.91 | 1.09 |
+
+The narrowest pulse is 0.32 ns at ff_cold, and the smallest margin is 0.73 ns at ss_cold, about
+three preamp time constants. The old circuit gave 0.82 ns of margin at ss_cold, but only because
+its runt ended early. The pulse width spreads by about two between these corners, because the RC
+and its reader move with the corner as well. At ss_cold the pedestal fell from 2.22 mV to 1.91 mV
+and the worst track bandwidth went from 785 MHz to 787 MHz. The decision time with the full EQ is
+1.488 ns at ss_cold (1.487 ns before) and 0.421 ns at ff_cold (unchanged), from
+`signoff sim signoff/dervish.toml decision --corner CORNER`. At ss_cold the hold phase grew from
+2.529 to 2.547 ns, because CKSB carries less load and CKS a little more, and CLK to LCK is
+unchanged (0.819 ns).
+
+## ss_bcs in the sign-off
+
+A row can narrow its corners with `corners = [...]` and a reason (`signoff help spec`), and a
+corner added in signoff/dervish.toml passes `signoff validate`. But a row without its own list
+runs at every corner of the configuration, and the locked rows convert_corners,
+ramp_missing_codes, ramp_bubbles, decision_time and bias_startup have none. A configuration with
+ss_bcs added ran the start-up bench at five corners (`signoff sim ... startup` without
+`--corner`). ss_bcs in signoff/dervish.toml would therefore add the sine, ramp, decision,
+start-up and track benches to every sign-off, about 12 CPU minutes at the README's rates, and
+not one short bench. It was not added, and the crossings stay a make target.

@@ -153,14 +153,20 @@ because EQ peaked at 0.529 V against the 0.54 V half supply. EQ came from a NOR 
 CKSD, the inverted RC copy of CKSB, and the NOR pulled EQ up through two series PMOS devices.
 The bcs rppd and cap_cmim make that RC a third shorter than the wcs ones, while the slow cold
 gates still need their full time to drop CKSB and to pull EQ up, so CKSD ended the pulse before
-EQ reached the rail. The same circuit was weak at the locked corners too. EQ peaked at 0.76 V at
-ss_cold in the track bench and at 0.59 V in the decision bench, whose track phase is only 0.95 ns.
+EQ reached the rail. The same circuit was weak at the locked corners too. Put back into the
+ss_cold track deck, it now stops that bench with "EQ peaks at 0.574 V, under 90 % of the
+supply".
 
-EQ now comes from a NAND of CKS and the RC node ED (RE 0.5u/7u, CE 5u/5u), and an inverter
+EQ now comes from a NAND of CKS and the RC node ED (RE 0.5u/6u, CE 5u/5u), and an inverter
 drives the slices. Both edges of EQ pass through the same NAND and driver, so the pulse is as
-wide as the CKSB inverter plus the RC and EQ reaches the rail at all eight corners. With EQ at
-full swing the decision bench at ss_cold lost 25 ps (1.512 ns against 1.487 ns). Its short track
-phase kept the preamp outputs shorted until 180 ps after the sampling edge, where the runt had
-hardly shorted them at all. CLK now ends the pulse itself, through a PMOS in series with the
-driver's pull-up and an NMOS pull-down on EQ. That releases EQ 60 ps after the sampling edge at
-ss_cold, and the decision time is 1.486 ns again.
+wide as the CKSB inverter plus the RC. An 8u driver, sized for the schematic's EQ load, reached
+only 0.99 V at ss_bcs with the drawn slices, whose EQ wiring adds about 5 fF each, so the
+driver is now 12u wide. The track bench prints EQ's peak and stops on one under 90% of
+the supply.
+
+With EQ at full swing the decision bench at ss_cold first lost 25 ps (1.512 ns against
+1.487 ns). That bench holds CLK low for only 0.95 ns, so at ss_cold its track phase is shorter
+than the EQ pulse, and EQ kept the preamp outputs shorted until three gates after the sampling
+edge, where the old runt had hardly shorted them. CLK now ends the pulse itself, through a PMOS in series with the
+driver's pull-up and an NMOS pull-down on EQ, one gate after the edge. The decision time at
+ss_cold is 1.488 ns.
