@@ -43,12 +43,12 @@ def pwl(start, edges):
     return "PWL(" + " ".join(points) + ")"
 
 
-def track_deck(cp="265.26f", cn="100f", step="10m", lck_rises=True):
+def track_deck(cp="265.26f", cn="100f", step="10m", lck_rises=True, eq_high=1.2):
     high = 1.2
     clk = pwl(0, [edge(15, 0, high, True), edge(17, 0, high, False)])
     cksb = pwl(0, [edge(15.10, 0, high, True)])
     cks = pwl(0, [edge(13.45, 0, high, True), edge(15.03, 0, high, False), edge(17.45, 0, high, True)])
-    eq = pwl(0, [edge(13.50, 0, high, True), edge(13.90, 0, high, False)])
+    eq = pwl(0, [edge(13.50, 0, eq_high, True), edge(13.90, 0, eq_high, False)])
     lck_edges = [edge(13.55, 0, high, False)] + ([edge(15.70, 0, high, True)] if lck_rises else [])
     lck = pwl(high, lck_edges)
     return f"""* synthetic track case
@@ -113,6 +113,17 @@ def test_track_worst_in_other_order():
     assert code == 0, f"exit {code}"
     assert near(figures["bw_mhz"], 600.0, 0.03), figures
     assert near(figures["bw_mhz_0p6"], 1591.5, 0.03), figures
+
+
+def test_track_eq_peak():
+    code, figures = run(track_deck())
+    assert abs(figures["clkgen_eq_peak_v"] - 1.2) < 0.003, figures
+
+
+def test_track_runt_eq_fails():
+    # 1.0 V still crosses half supply, so only the peak check can stop it
+    code, figures = run(track_deck(eq_high=1.0))
+    assert code != 0 and "clkgen_eq_width_ns" not in figures, (code, figures)
 
 
 def test_track_falling_step_fails():
