@@ -180,3 +180,37 @@ the NOR latch layout had stayed within 0.42 mV. In one of them the LCK couplings
 differed by 0.11 fF, and making them equal in the netlist moved the shift by 3 mV at tt. The
 final order keeps QN, QP and LCK about as balanced as the first layout did, and the shift stays
 within 0.52 mV at all four corners.
+
+## EQ pulse a runt with fast passives at the slow corner
+
+At ss with bcs passives (1.08 V, -40 C) the track bench stopped with "a clock edge is missing",
+because EQ peaked at 0.529 V against the 0.54 V half supply. EQ came from a NOR of CKSB and
+CKSD, the inverted RC copy of CKSB, and the NOR pulled EQ up through two series PMOS devices.
+The bcs rppd and cap_cmim make that RC a third shorter than the wcs ones, while the slow cold
+gates still need their full time to drop CKSB and to pull EQ up, so CKSD ended the pulse before
+EQ reached the rail. The same circuit was weak at the locked corners too. Put back into the
+ss_cold track deck, it now stops that bench with "EQ peaks at 0.574 V, under 90 % of the
+supply".
+
+EQ now comes from a NAND of CKS and the RC node ED (RE 0.5u/6u, CE 5u/5u), and an inverter
+drives the slices. Both edges of EQ pass through the same NAND and driver, so the pulse is as
+wide as the CKSB inverter plus the RC. An 8u driver, sized for the schematic's EQ load, reached
+only 0.99 V at ss_bcs with the drawn slices, whose EQ wiring adds about 5 fF each, so the
+driver is now 12u wide. The track bench prints EQ's peak and stops on one under 90% of
+the supply.
+
+With EQ at full swing the decision bench at ss_cold first lost 25 ps (1.512 ns against
+1.487 ns). That bench holds CLK low for only 0.95 ns, so at ss_cold its track phase is shorter
+than the EQ pulse, and EQ kept the preamp outputs shorted until three gates after the sampling
+edge, where the old runt had hardly shorted them. CLK now ends the pulse itself, through a PMOS in series with the
+driver's pull-up and an NMOS pull-down on EQ, one gate after the edge. The decision time at
+ss_cold is 1.488 ns.
+
+## Operating point at the StrongARM's balanced state
+
+Sample 8 of `make mc` stopped on its first time step ("timestep too small" at 2e-22 s). The
+benches take the operating point in hold, where LCK is high and the StrongARM is deciding, and for
+this sample the DC solution settled with QP and QN both near 0.6 V, the latch's balanced point,
+from which the transient could not start. The trim and mismatch benches now give each StrongARM a
+nodeset of one decided state (QP low, QN high). The first sampling edge overwrites it, and sample
+8 then runs.
