@@ -129,8 +129,7 @@ N 1180 1260 1180 1340 {}
 N 1180 1180 1220 1180 {}
 N 1180 1340 1220 1340 {}
 N 1260 1070 1260 1100 {}
-N 1200 1100 1220 1100 {}
-N 1260 1130 1260 1150 {}
+N 1260 1100 1260 1150 {}
 N 1260 1180 1290 1180 {}
 N 1260 1340 1260 1370 {}
 N 1260 1210 1260 1260 {}
@@ -138,9 +137,6 @@ N 1260 1260 1260 1310 {}
 N 1260 1260 1460 1260 {}
 N 1460 1260 1700 1260 {}
 N 1700 1260 1900 1260 {}
-N 1460 1260 1460 1310 {}
-N 1460 1340 1460 1370 {}
-N 1500 1340 1520 1340 {}
 C {iopin.sym} -360 -160 0 1 {name=p0 lab=VDDA}
 C {iopin.sym} -360 -80 0 1 {name=p1 lab=VSSA}
 C {ipin.sym} -200 80 0 0 {name=p2 lab=CLK}
@@ -215,10 +211,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 660 1180 0 0 {name=MEP2 model=sg13_lv_pmos spicep
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1180 0 0 {name=MEP1 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1320 0 0 {name=MEN1 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1420 0 0 {name=MEN2 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1100 0 0 {name=MECP model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=2 m=1 as=4.08p ad=2.28p ps=13.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1180 0 0 {name=MEDP model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=2 m=1 as=4.08p ad=2.28p ps=13.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1340 0 0 {name=MEDN model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=5.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1340 0 1 {name=MECN model=sg13_lv_nmos spiceprefix=X w=10u l=0.13u ng=2 m=1 as=3.4p ad=1.9p ps=11.36u pd=0.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {capa.sym} 1700 1290 0 0 {name=cw_EQ value=20f m=1 hide_texts=true}
 C {opin.sym} 1900 1260 0 0 {name=p5 lab=EQ}
 C {lab_pin.sym} 200 1260 0 0 {name=l36 lab=CKSB}
@@ -233,12 +227,8 @@ C {gnd.sym} 710 1320 0 0 {name=l44 lab=VSSA global=false}
 C {lab_wire.sym} 680 1370 0 1 {name=l45 lab=EX}
 C {gnd.sym} 680 1450 0 0 {name=l46 lab=VSSA global=false}
 C {vdd.sym} 1260 1070 0 0 {name=l47 lab=VDDA global=false}
-C {lab_pin.sym} 1200 1100 0 0 {name=l48 lab=CLK}
-C {lab_wire.sym} 1260 1140 0 1 {name=l49 lab=EY}
 C {vdd.sym} 1290 1180 0 0 {name=l52 lab=VDDA global=false}
 C {gnd.sym} 1260 1370 0 0 {name=l53 lab=VSSA global=false}
-C {gnd.sym} 1460 1370 0 0 {name=l54 lab=VSSA global=false}
-C {lab_pin.sym} 1520 1340 0 1 {name=l55 lab=CLK}
 C {gnd.sym} 1700 1320 0 0 {name=l56 lab=VSSA global=false}
 T {MI0P 6u/0.13u ng=2
 matches MI0N} 28 -28 0 0 0.2 0.2 {}
@@ -331,26 +321,20 @@ starts the pulse with CKS} 740 1285 0 0 0.2 0.2 {}
 T {MEN2 4u/0.13u ng=2
 as wide as MEN1, for a
 NAND threshold near VDDA/2} 708 1400 0 0 0.2 0.2 {}
-T {MECP 12u/0.13u ng=2
-as wide as MEDP in series,
-off once CLK rises} 1288 1060 0 0 0.2 0.2 {}
 T {MEDP 12u/0.13u ng=2
 EQ driver: seven EQ inverters
 and wire, about 65 fF} 1310 1150 0 0 0.2 0.2 {}
 T {MEDN 4u/0.13u ng=2
 ends the pulse in track} 1288 1400 0 0 0.2 0.2 {}
-T {MECN 10u/0.13u ng=2
-ends the pulse at the
-sampling edge at the latest,
-one gate after CLK} 1528 1380 0 0 0.2 0.2 {}
 T {cw_EQ 20f
 estimated wire load
 along seven slices} 1716 1280 0 0 0.2 0.2 {}
 T {EQ rises with CKS and falls when ED, the RC copy of CKSB, falls through the NAND.
 Both edges pass the same NAND and driver, so the pulse is as wide as the CKSB
 inverter plus the RC and reaches the rail at every corner. A NOR driving EQ
-straight from CKSB peaked at 0.53 V at ss with bcs passives. CLK ends the pulse
-itself when the track phase is shorter than the pulse, one gate after the sampling
-edge rather than three through CKS and the NAND, so the preamps are released early.} 320 1500 0 0 0.2 0.2 {}
+straight from CKSB peaked at 0.53 V at ss with bcs passives. When the track phase
+is shorter than the pulse, CKS falling at the sampling edge ends it through the NAND.
+A series PMOS on CLK above MEDP ended it sooner, but its floating source was kicked
+to 1.56 V at ff_cold, over the 1.5 V rule.} 320 1500 0 0 0.2 0.2 {}
 T {clkgen: switch phases, preamp equaliser and latch clock from CLK} -500 -380 0 0 0.4 0.4 {}
 T {drawn by hand} -500 -340 0 0 0.25 0.25 {}
