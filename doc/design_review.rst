@@ -146,8 +146,8 @@ reading of the plan that was done after the first circuits existed.
        mode only.
      - serious
      - clkgen releases EQ during track, a short pulse at the start of track, so the source absorbs
-       the charge before the sampling edge. The track bench measures the release 0.76 ns before
-       the sampling edge at ss_cold and 1.11 ns at tt. In the nominal trim run the mission-mode
+       the charge before the sampling edge. The track bench measures the release 0.72 ns before
+       the sampling edge at ss_cold and 1.12 ns at tt. In the nominal trim run the mission-mode
        thresholds of slices 1 and 7 move by -3.1 mV and +3.1 mV against slice 4, a gain error
        rather than the 9 to 12 mV shift of the failing case.
      - track bench (EQ margin); trim bench mission-mode thresholds of slices 1 and 7
@@ -167,7 +167,7 @@ reading of the plan that was done after the first circuits existed.
        and 2 gave 620 and 617 MHz at ss_cold against 693 MHz printed.
      - moderate
      - The bench reads all fourteen preamp gates at both levels and prints the worst. The tgmux
-       signal gates are twice as wide, which gives 808 MHz at ss_cold.
+       signal gates are twice as wide, which gives 787 MHz at ss_cold with the extracted slice.
      - track bench at ss_hot and ss_cold
    * - 22
      - The decision bench clocked the latch with 50 ps edges, while clkgen's LCK rose in 500 ps
@@ -176,7 +176,7 @@ reading of the plan that was done after the first circuits existed.
      - The bench takes EQ and LCK from clkgen with seven latches of load. Two inverters square
        LCK (108 ps at ss_cold). The bench bisects each instance's threshold with a steady input
        first, because the operating point missed a 0.7 mV dynamic offset at slice 1. The decision
-       time at ss_cold is 1.23 ns.
+       time at ss_cold is 1.16 ns on the extracted slice (row 30).
      - decision_time at every corner
    * - 23
      - The start-up bench rejected only a final current under 2 uA and measured settling against
@@ -233,7 +233,7 @@ reading of the plan that was done after the first circuits existed.
        1.4 fF of it from LCK running between them.
      - moderate
      - The SR latch drives D straight from QB, so both edges of D arrive within 30 ps. LCK runs two
-       tracks from QN and from QP. The decision time at ss_cold is 1.13 ns on the extracted slice.
+       tracks from QN and from QP. The decision time at ss_cold is 1.16 ns on the extracted slice.
      - decision_time at every corner, extracted slice (signoff/dervish.toml and signoff/slice.toml)
    * - 31
      - In the NOR latch that srlatch first held, the node between two stacked PMOS floated while
@@ -243,3 +243,12 @@ reading of the plan that was done after the first circuits existed.
      - Cross-coupled inverters with one NMOS set and one NMOS reset device, behind the input
        inverters. No node sits between two off devices, and the worst latch device sees 1.39 V.
      - ``make stress`` (doc/stress.md)
+   * - 32
+     - At ss with bcs passives (1.08 V, -40 C) the EQ pulse, a NOR of CKSB and its RC copy, peaked
+       at 0.53 V: the fast passives shortened the delay while the slow gates still needed their
+       full time, so the preamp outputs were hardly equalised.
+     - serious
+     - EQ is a NAND of CKS and the RC node, with a 12u driver, so both edges pass the same gates
+       and the pulse reaches the rail at every corner (1.11 V peak at ss_bcs). The track bench
+       stops on an EQ peak under 90% of the supply.
+     - track bench at every corner; ``make crossings`` (doc/crossings.md)

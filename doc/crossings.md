@@ -100,3 +100,22 @@ ss_bcs added ran the start-up bench at five corners (`signoff sim ... startup` w
 `--corner`). ss_bcs in signoff/dervish.toml would therefore add the sine, ramp, decision,
 start-up and track benches to every sign-off, about 12 CPU minutes at the README's rates, and
 not one short bench. It was not added, and the crossings stay a make target.
+
+## After the latch and EQ driver changes
+
+The SR latch changed after the run above (doc/failures.md, decision time on the extracted slice),
+and clkgen lost the devices on CLK that ended EQ at the sampling edge, because they broke the
+voltage rule. The decision and track benches were run again at the four crossings on commit
+23bab10 with `signoff sim benches/crossings.toml decision track --corner
+ss_bcs,ss_cold_hv,ff_hot_lv,ff_wcs -j 4` (2026-12-25), and every row is met:
+
+| figure | limit | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| decision.t_decide_ns | 1.6 ns or less | 0.458 | 0.493 | 1.080 | 0.296 |
+| track.bw_mhz | 600 MHz or more | 1937 | 1702 | 790 | 2178 |
+| track.pedestal_mv | 2.6 mV or less | 1.10 | 1.86 | 1.52 | 1.14 |
+| clkgen, EQ width and its margin to the sampling edge (ns) | | 0.45, 1.05 | 0.39, 1.21 | 0.53, 0.93 | 0.37, 1.19 |
+| clkgen, EQ peak (V) | | 1.34 | 1.09 | 1.11 | 1.33 |
+
+The start-up bench and the ramp were not run again at the crossings. The bias has not changed,
+and the ramp runs at the four locked corners in every sign-off.

@@ -202,9 +202,16 @@ the supply.
 With EQ at full swing the decision bench at ss_cold first lost 25 ps (1.512 ns against
 1.487 ns). That bench holds CLK low for only 0.95 ns, so at ss_cold its track phase is shorter
 than the EQ pulse, and EQ kept the preamp outputs shorted until three gates after the sampling
-edge, where the old runt had hardly shorted them. CLK now ends the pulse itself, through a PMOS in series with the
-driver's pull-up and an NMOS pull-down on EQ, one gate after the edge. The decision time at
-ss_cold is 1.488 ns.
+edge, where the old runt had hardly shorted them. CLK then ended the pulse itself, through a
+PMOS in series with the driver's pull-up and an NMOS pull-down on EQ, one gate after the edge.
+
+That series PMOS broke the voltage rule. With CLK high and the driver's PMOS off, the node
+between them floated, and the next rising CLK kicked it to 1.561 V at ff_cold (`make stress`,
+xclk.xmedp drain to source), the same mechanism as the NOR latch above. Both devices on CLK are
+gone, and CKS, which falls one gate after the sampling edge, ends a pulse that is cut short
+through the NAND. With the new SR latch the decision time at ss_cold is 1.158 ns against
+1.146 ns with the CLK release (`signoff sim signoff/dervish.toml decision --corner ss_cold`),
+and the worst device of `make stress` is 1.449 V.
 
 ## Operating point at the StrongARM's balanced state
 

@@ -39,29 +39,37 @@ worst device 3 mV lower (1.963 V against 1.966 V), so the grid was halved. The r
 
 ## Results
 
-Run: `make stress` on 2026-12-25 from 14:09 to 14:14 UTC, on commit e7e3c98, with the extracted
-slice (build/layout/slice_pex.spice) and the other blocks as schematics. The two runs took about
-270 s together, one after the other on one core.
+Run: `make stress` on 2026-12-25 from 15:18 to 15:23 UTC, on commit 23bab10, with the extracted
+slice (build/layout/slice_pex.spice) and the other blocks as schematics. The two runs ran one
+after the other on one core.
 
 | figure | ff, 1.32 V, -40 C | ff, 1.32 V, 85 C | limit |
 |---|---|---|---|
-| stress.vmax_v | 1.479 V | 1.459 V | 1.5 V |
+| stress.vmax_v | 1.441 V | 1.449 V | 1.5 V |
 | stress.devices_over | 0 | 0 | 0 |
 | stress.iso_forward | 0 | 0 | 0 |
-| worst device | xclk.xmed, d-s, 1.479 V | xclk.xmt1p, d-s, 1.459 V | 1.5 V |
-| worst device of th_switch | xthp.xmgc, d-b, 1.416 V | xthn.xmgc, d-b, 1.404 V | 1.5 V |
-| worst device of a slice | MNR, d-g, 1.427 V | MNR, d-g, 1.422 V | 1.5 V |
-| worst device of the latch core (QI, QB, D) | MP3, d-s, 1.389 V | MP3, d-s, 1.375 V | 1.5 V |
-| least reverse bias of an isolated junction | xthn.xic, 0.250 V | xthn.xic, 0.155 V | above 0 |
+| worst device | xclk.xmt1p, d-s, 1.441 V | xclk.xmt1p, d-s, 1.449 V | 1.5 V |
+| least reverse bias of an isolated junction | xthn.xic, 0.248 V | xthn.xic, 0.153 V | above 0 |
 
-Both runs meet the rule. The devices of the extracted slice carry Magic's numbers (MNR is x18 of
-xs5 in the cold run), so the table names them by the schematic device with the same nets in the
-run's cells.spice. In the slice, QN and QP rise to about 1.42 V, 0.1 V over VDDA, on the LCK edge
-that starts a decision, and the R input inverter then has QP on its gate and RI at VSSA. clkgen's
-xmed and xmt1p set the figure, 21 mV and 41 mV under the limit.
+Both runs meet the rule. The same bench on commit e7e3c98, with the new SR latch but the earlier
+clkgen, gave these figures for the slice and the switch, whose circuits have not changed since:
 
-The NOR latch that srlatch held before put xmp2 and xmp4 of every slice at 1.557 to 1.559 V (cold)
-and 1.506 to 1.509 V (hot) in the same bench. doc/failures.md gives the cause and the change.
+| figure | ff, 1.32 V, -40 C | ff, 1.32 V, 85 C |
+|---|---|---|
+| worst device of th_switch | xthp.xmgc, d-b, 1.416 V | xthn.xmgc, d-b, 1.404 V |
+| worst device of a slice | MNR, d-g, 1.427 V | MNR, d-g, 1.422 V |
+| worst device of the latch core (QI, QB, D) | MP3, d-s, 1.389 V | MP3, d-s, 1.375 V |
+
+The devices of the extracted slice carry Magic's numbers (MNR is x18 of xs5 in the cold run), so
+the table names them by the schematic device with the same nets in the run's cells.spice. In the
+slice, QN and QP rise to about 1.42 V, 0.1 V over VDDA, on the LCK edge that starts a decision,
+and the R input inverter then has QP on its gate and RI at VSSA. In clkgen, xmt1p is the PMOS of
+the inverter after the RC delay of the switch phases.
+
+A clkgen with a PMOS on CLK in series with the EQ driver's pull-up put that driver's PMOS at
+1.561 V (cold) in the same bench, and the NOR latch that srlatch held before put xmp2 and xmp4 of
+every slice at 1.557 to 1.559 V (cold) and 1.506 to 1.509 V (hot). doc/failures.md gives the
+causes and the changes.
 
 ## Check on the switch without isolated wells
 
