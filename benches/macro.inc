@@ -23,3 +23,11 @@ xmacro vdda 0 vddd 0 vinp vinn vrefp vrefn clk rst_n test
 + 0 0 0 0 fhi 0 0 0 0 fhi 0 0 0 0 fhi 0 0 0
 + 0 fhi 0 0 0 0 fhi 0 0 0 0 fhi 0 0 0 0 fhi
 + d0 d1 d2 d3 d4 d5 d6 done sdo dervish
+
+* The operating point is taken in hold with LCK high. Without a hint it can land on the
+* StrongARMs' balanced point and fail (ramp at ss_hot), so each starts from one decided state,
+* which the first sampling edge overwrites.
+.nodeset v(xmacro.xadc.xs1.qp)=0 v(xmacro.xadc.xs1.qn)=1.2 v(xmacro.xadc.xs2.qp)=0 v(xmacro.xadc.xs2.qn)=1.2
+.nodeset v(xmacro.xadc.xs3.qp)=0 v(xmacro.xadc.xs3.qn)=1.2 v(xmacro.xadc.xs4.qp)=0 v(xmacro.xadc.xs4.qn)=1.2
+.nodeset v(xmacro.xadc.xs5.qp)=0 v(xmacro.xadc.xs5.qn)=1.2 v(xmacro.xadc.xs6.qp)=0 v(xmacro.xadc.xs6.qn)=1.2
+.nodeset v(xmacro.xadc.xs7.qp)=0 v(xmacro.xadc.xs7.qn)=1.2
