@@ -101,12 +101,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 1 {name=MRB model=sg13_lv_nmos spicepre
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MT model=sg13_lv_nmos spiceprefix=X w=8u l=1u ng=4 m=1 as=2.12p ad=1.52p ps=6.12u pd=1.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 400 0 1 {name=MD model=sg13_lv_nmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA model=sg13_lv_pmos spiceprefix=X w=21u l=1u ng=21 m=1 as=4.14p ad=4.14p ps=9.28u pd=9.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} -240 0 0 1 {name=MPA1 model=sg13_lv_pmos spiceprefix=X w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} -280 250 0 0 {name=MNA model=sg13_lv_nmos spiceprefix=X w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} -480 250 0 1 {name=MNA1 model=sg13_lv_nmos spiceprefix=X w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 0 0 1 {name=MPA1 model=sg13_lv_pmos spiceprefix=X w=16u l=1u ng=16 m=1 as=3.34p ad=3.04p ps=8.68u pd=6.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 250 0 0 {name=MNA model=sg13_lv_nmos spiceprefix=X w=16u l=2u ng=16 m=1 as=3.34p ad=3.04p ps=8.68u pd=6.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 250 0 1 {name=MNA1 model=sg13_lv_nmos spiceprefix=X w=16u l=2u ng=16 m=1 as=3.34p ad=3.04p ps=8.68u pd=6.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 1 {name=MPB model=sg13_lv_pmos spiceprefix=X w=21u l=1u ng=21 m=1 as=4.14p ad=4.14p ps=9.28u pd=9.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MPB1 model=sg13_lv_pmos spiceprefix=X w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 1 {name=MPY model=sg13_lv_pmos spiceprefix=X w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MPB1 model=sg13_lv_pmos spiceprefix=X w=16u l=1u ng=16 m=1 as=3.34p ad=3.04p ps=8.68u pd=6.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 1 {name=MPY model=sg13_lv_pmos spiceprefix=X w=16u l=2u ng=16 m=1 as=3.34p ad=3.04p ps=8.68u pd=6.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 0 0 0 {name=MO0 model=sg13_lv_pmos spiceprefix=X w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 120 0 0 {name=MO1 model=sg13_lv_pmos spiceprefix=X w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 240 0 0 {name=MO2 model=sg13_lv_pmos spiceprefix=X w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" hide_texts=true}
@@ -154,24 +154,26 @@ T {MT 8u/1u ng=4
 T {MD 2u/1u
 10 uA diode from bias} -88 440 0 1 0.2 0.2 {}
 T {MPA 21u/1u ng=21
-21 fingers, so the copy
-below divides by 21. This
-sets the step near 3.7 mV
-and the reach near 57 mV at tt} 28 -28 0 0 0.2 0.2 {}
+21 fingers, so MPA1 copies
+16/21 of I_A. This sets the
+step near 4.1 mV and the
+reach near 60 mV at tt} 28 -28 0 0 0.2 0.2 {}
 T {MPB 21u/1u ng=21
 matched to MPA} 372 -28 0 1 0.2 0.2 {}
-T {MPA1 1u/1u
-one finger of MPA} -268 -28 0 1 0.2 0.2 {}
-T {MNA 1u/2u
+T {MPA1 16u/1u ng=16
+16 fingers of MPA's kind, so the
+subtraction at X sees little mismatch} -268 -28 0 1 0.2 0.2 {}
+T {MNA 16u/2u ng=16
 turns the A copy
 into a sink} -252 302 0 0 0.2 0.2 {}
-T {MNA1 1u/2u
-sinks I_A/21 from X} -508 222 0 1 0.2 0.2 {}
-T {MPB1 1u/1u
-sources I_B/21 into X} 668 40 0 0 0.2 0.2 {}
-T {MPY 1u/2u
-carries the difference
-(I_A - I_B)/21, the DAC unit} 892 -28 0 1 0.2 0.2 {}
+T {MNA1 16u/2u ng=16
+sinks 16 I_A/21 from X} -508 222 0 1 0.2 0.2 {}
+T {MPB1 16u/1u ng=16
+sources 16 I_B/21 into X} 668 40 0 0 0.2 0.2 {}
+T {MPY 16u/2u ng=16
+carries 16 (I_A - I_B)/21, so
+each 1u/2u MO gives the DAC unit
+(I_A - I_B)/21} 892 -28 0 1 0.2 0.2 {}
 T {cw_X 5f
 unit gate line} 784 140 0 1 0.2 0.2 {}
 T {MO0 1u/2u, unit to slice 1} 1108 -28 0 0 0.2 0.2 {}

@@ -221,3 +221,17 @@ this sample the DC solution settled with QP and QN both near 0.6 V, the latch's 
 from which the transient could not start. The trim and mismatch benches now give each StrongARM a
 nodeset of one decided state (QP low, QN high). The first sampling edge overwrites it, and sample
 8 then runs.
+
+## Trim reach of one mismatch sample
+
+In the sign-off of commit c788d57 the trim reach of mismatch sample 4 at tt was 38.8 mV against
+40 mV. All seven slices of that sample had lost about a third of their DAC range (78 to 90 mV
+from code 0 to code 31, against 126 mV without mismatch), so the cause was shared: trimref, whose
+DAC unit is the difference (I_A - I_B)/21 of the replica pair's two currents. Each current was
+copied through one 1 um finger (MPA1, MPB1) and a 1u/2u mirror (MNA, MNA1), and at 1.12 and
+0.75 uA (operating point at tt) against a 0.37 uA difference, the subtraction multiplied their
+mismatch about threefold. An operating point of trimref alone, with the kit's mismatch models
+over seeds 1 to 60 (tt, 1.2 V, REFA and REFB at 0.7 and 0.675 V, 10 uA into IBN), gave a unit of
+0.551 uA with a spread of 15.8%. With MPA1, MPB1, MNA, MNA1 and MPY 16 fingers wide, so that X carries 16/21 of each
+current and every MO still gives (I_A - I_B)/21, the same run gives 0.543 uA with 5.2%, and
+the nominal unit is unchanged (0.537 uA). The mirrors draw about 34 uA more.
