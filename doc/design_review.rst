@@ -252,3 +252,56 @@ reading of the plan that was done after the first circuits existed.
        and the pulse reaches the rail at every corner (1.11 V peak at ss_bcs). The track bench
        stops on an EQ peak under 90% of the supply.
      - track bench at every corner; ``make crossings`` (doc/crossings.md)
+
+Threshold budget
+----------------
+
+The threshold error after trim must stay within 12.5 mV over supply and temperature. The budget
+below is a worst-case sum. Its first column is the plan's, and the second gives the measured
+figure where a run measures that line on its own. The step is the mean of the 31 code steps,
+(threshold at code 31 minus threshold at code 0) / 31, from the trim bench of the sign-off of
+commit c788d57. The pedestal is the worst of the pedestal row at the four corners of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Source
+     - Budget
+     - Measured
+   * - trim quantization after rounding, half a step
+     - 2.1 mV
+     - 2.23 mV, half of the 4.46 mV step at ff_cold (4.07 mV at tt, 3.74 mV at ss_hot)
+   * - a 4-of-8 tie clears the bit, 0.15 sigma toward the lower code (row 28)
+     - 0.3 mV
+     - not measured; the transient runs are noiseless
+   * - search noise, 3 sigma of a majority of eight at 2 mV rms
+     - 2.6 mV
+     - not measured in transient; the comparator noise is 1.35 mV rms at tt (noise bench)
+   * - trim step drift with temperature and supply
+     - 1.2 mV
+     - -4.8% and +6.5% of the correction from 27 C (doc/slice_dc.md), 1.7 mV at the largest
+       correction of ``make mc`` (26 mV)
+   * - untrimmed offset drift
+     - 1.0 mV
+     - inside the trim bench's figures, not separated
+   * - track-and-hold pedestal, never trimmed
+     - 1.7 mV
+     - 1.90 mV at ss_cold (1.09 to 1.85 mV at the other corners)
+   * - latch kickback through the shared hold node
+     - 1.5 mV
+     - inside the trim bench's figures, not separated
+   * - ladder mismatch and tap loading
+     - 0.5 mV
+     - not measured on its own
+   * - held common mode against the taps
+     - 0.5 mV
+     - not measured on its own
+   * - total, worst-case sum
+     - 11.4 mV
+     - 12.2 mV with the measured lines in place of the plan's
+
+With the measured step, drift and pedestal the sum still closes, with 0.3 mV to spare. The trim
+bench, which holds every line but the two noise lines, gives 4.5 mV at all three process corners
+and 4.5 to 8.5 mV over its five mismatch samples. ``make mc`` gives 8.4 mV at worst over 50
+samples of slice 1 alone (doc/mc.md).

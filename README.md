@@ -89,6 +89,12 @@ and temperature. Other targets:
 | `make schematics` | types out again the trim DAC schematic (cells/trimdac.py) and spice/adc.sp |
 | `make testmode CORNER=ff TEMP=27` | the tester sequence: TEST high, the search, 35 bits on SDO |
 | `make slice-dc` | preamp gain and trim step at the taps of slices 1, 4 and 7 at -40, 27 and 85 C |
+| `make slice-gds` | draws the comparator slice (layout/slice.py) and runs the project's own rule script on it |
+| `make slice-pex` | extracts the drawn slice for the benches and checks its DRC, LVS and extraction |
+| `make slice-plot` | the layout picture in doc/slice_layout.png |
+| `make stress` | device voltages of the whole converter at ff, 1.32 V, -40 and 85 C, with overrange (doc/stress.md) |
+| `make mc` | 50 fixed-seed mismatch samples of slice 1 before and after trim (doc/mc.md) |
+| `make crossings` | the shortest bench of each block at four crossings of process, supply, temperature and passives (doc/crossings.md) |
 | `make signoff` | `signoff run signoff/dervish.toml` |
 
 The d_cosim link in ngspice lowers the case of the logic's file name. A checkout whose path has
@@ -128,4 +134,5 @@ tester blows the fuses with that word and lowers TEST. The sequence is 87 cycles
 | tools | measurement code: thermometer codes, bisection, the trim bench and its ngspice session |
 | tests | tests of the measurement code and the logic; tests/cases holds inputs written here |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design failures, slice DC results |
+| layout | the slice layout script, the finger merge of the extracted netlist and the layout plot |
+| doc | design review, design failures, slice DC, slice layout, device stress, mismatch and crossing results |
