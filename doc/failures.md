@@ -235,3 +235,14 @@ over seeds 1 to 60 (tt, 1.2 V, REFA and REFB at 0.7 and 0.675 V, 10 uA into IBN)
 0.551 uA with a spread of 15.8%. With MPA1, MPB1, MNA, MNA1 and MPY 16 fingers wide, so that X carries 16/21 of each
 current and every MO still gives (I_A - I_B)/21, the same run gives 0.543 uA with 5.2%, and
 the nominal unit is unchanged (0.537 uA). The mirrors draw about 34 uA more.
+
+## Time reversal in the Icarus shim during make mc
+
+In the `make mc` run of 2026-12-25 (finished 16:45 UTC, doc/mc.md), samples 15, 26 and 43 each
+printed "Error: time reversal (... -> ...) in Icarus Shim VPI!" once, for a step back of about
+10 fs at one of the bench's stops, and signoff counts those three runs as failed, so the target
+exits with an error. Their benches ran to the end and wrote their results, which doc/mc.md
+includes. The message comes from d_cosim's Icarus shim when ngspice retreats from a time point
+that it has already passed to the logic. The cause inside the stop-and-resume sequence of the
+mismatch and trim benches has not been found, and the earlier 50-sample run and the trim runs of
+the sign-off did not print it.
