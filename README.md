@@ -20,28 +20,35 @@ the codes in fuses. Every threshold is meant to land within 0.25 LSB (12.5 mV) a
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, since no block is drawn yet. They
-come from one `bash .ci/run` on a clean clone (its `signoff run signoff/dervish.toml` leaves
-spec/table.md and spec/values.csv in build/signoff/dervish), which ended SIGNOFF OPEN.
+The comparator slices are simulated as extracted from their drawn layout (doc/slice_layout.md);
+th_switch, the ladder, bias, trimref and clkgen are schematics with estimated wire loads. The
+figures come from one `bash .ci/run` on a clean clone of commit 1d8a56c (its
+`signoff run signoff/dervish.toml` leaves spec/table.md and spec/values.csv in
+build/signoff/dervish). Every row not on the pending list was met there. The run ended SIGNOFF
+FAIL only because the pending list still held trim_reach_mismatch, which that run met, and
+commit 5fd96d7 removes the row. `signoff run signoff/slice.toml` in the same CI run ended
+SIGNOFF PASS: DRC, LVS and extraction of the slice, its planted layout fault, and its decision
+time at tt, ss_cold and ff_cold.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | sine, max code error (convert_typical, convert_corners) | 1 LSB or less | 1 | 1 | 1 | 1 |
 | ramp, missing codes | 0 | 0 | 0 | 0 | 0 |
 | ramp, bubbles | 0 | 0 | 0 | 0 | 0 |
-| threshold error after trim | 12.5 mV or less | 4.5 mV | 4.5 mV | (as ss_hot) | 5.5 mV |
-| threshold error, five mismatch samples at tt | 12.5 mV or less | 4.5 to 8.5 mV | | | |
-| trim reach, either way | 40 mV or more | 63.5 mV | 57.3 mV | (as ss_hot) | 70.4 mV |
-| trim reach, five mismatch samples at tt | 40 mV or more | 52.6 to 70.5 mV | | | |
-| offset before trim (reported) | none | 4.7 mV; 12.2 to 28.4 mV over samples | | | |
-| decision time at 1 mV | 1.6 ns or less | 0.60 ns | 1.07 ns | 1.37 ns | 0.41 ns |
-| track bandwidth, worst level | 600 MHz or more | | 1173 MHz | 693 MHz | |
-| comparator noise, an estimate from .noise | 3 mV rms or less | 1.57 mV | | | |
-| power at 1.2 V, 27 C, 250 MS/s | 3 mW or less | 1.39 mW | | | |
-| bias start-up | 1 us or less | 0.13 us | 0.17 us | 0.09 us | 0.09 us |
+| threshold error after trim | 12.5 mV or less | 4.5 mV | 4.5 mV | (as ss_hot) | 4.5 mV |
+| threshold error, five mismatch samples at tt | 12.5 mV or less | 4.5 to 7.5 mV | | | |
+| trim reach, either way | 40 mV or more | 60.9 mV | 55.4 mV | (as ss_hot) | 66.5 mV |
+| trim reach, five mismatch samples at tt | 40 mV or more | 51.3 to 63.4 mV | | | |
+| offset before trim (reported) | none | 4.1 mV; 10.9 to 29.1 mV over samples | | | |
+| decision time at 1 mV, extracted slice | 1.6 ns or less | 0.48 ns | 0.94 ns | 1.16 ns | 0.29 ns |
+| track bandwidth, worst of 14 gates and both levels | 600 MHz or more | | 1238 MHz | 787 MHz | |
+| comparator noise, an estimate from .noise | 3 mV rms or less | 1.35 mV | | | |
+| power at 1.2 V, 27 C, 250 MS/s | 3 mW or less | 1.57 mW | | | |
+| bias start-up | 1 us or less | 0.12 us | 0.18 us | 0.09 us | 0.09 us |
+| pedestal of the track-and-hold (the project's own row) | 2.6 mV or less | 1.84 mV | 1.85 mV | 1.90 mV | 1.09 mV |
 | reset test, unknown outputs | 0 | 0 | | | |
 | ramp at 500 MS/s (stretch) | 0 and 0 | 0 and 0 | | | |
-| threshold error 5 mV (stretch, missed) | 5 mV or less | 4.5 mV; 8.5 mV worst sample | 4.5 mV | | 5.5 mV |
+| threshold error 5 mV (stretch, missed) | 5 mV or less | 4.5 mV; 7.5 mV worst sample | 4.5 mV | | 4.5 mV |
 
 The trim bench runs its search at 1.2 V and 27 C for each process and then measures at 1.08 and
 1.32 V, -40 and 85 C, so its ss_hot column stands for ss_cold too. The model rows (SNDR, model
@@ -50,23 +57,25 @@ in signoff/pending.
 
 ## Verification cost
 
-CPU time of one run at tt, read from the same sign-off, where eight runs shared the eight cores:
+Wall time of one run at tt in the CI run of commit c788d57 on a clean clone, where eight runs
+shared the eight cores, so each is close to its CPU time. The extracted slice was in every bench
+that includes a slice. The later CI runs shared the machine with `make mc` and are slower.
 
-| bench | clock cycles | CPU time |
+| bench | clock cycles | time |
 |---|---|---|
-| trim | about 350 | 24 min |
-| sine | 69 | 5.2 min |
-| ramp | 69 | 4.9 min |
-| ramp_fast | 69 | 3.0 min |
-| power | 24 | 1.7 min |
-| track (ss corners) | 6 | 1.4 min |
-| decision | 2 | 13 s |
+| trim | 387 | 25.4 min |
+| sine | 69 | 6.2 min |
+| ramp | 69 | 5.7 min |
+| ramp_fast | 69 | 3.6 min |
+| power | 24 | 2.3 min |
+| decision | 2 | 1.9 min |
+| track | 6 | 1.6 min |
 | noise | | 3 s |
 | startup | | 1 s |
 
-The whole CI took 27.5 min of wall time and 203 CPU minutes on eight cores. The eight trim runs
-(three processes and five mismatch samples) set the wall time. The whole converter costs about
-3 s of CPU per clock cycle at tt.
+The whole CI took 38.0 min of wall time and 273 CPU minutes on eight cores. The eight trim runs
+(three processes and five mismatch samples) set the wall time. The converter with the extracted
+slices costs about 3.9 s of CPU per clock cycle in the trim bench at tt.
 
 ## Getting started
 
