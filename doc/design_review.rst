@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each finding
-below names the case that broke the plan, how the design answers it, and the run that covers it.
-Where the cover comes with later work, the row says so. Rows 19 onwards come from a second
-reading of the plan that was done after the first circuits existed.
+The architecture in doc/design.md was reviewed before any circuit was drawn, by reading and
+arithmetic only. Each finding below names the case that broke it, how the design answers it, and
+the run that covers it. Where the cover comes with later work, the row says so. Rows 19 onwards
+come from a second reading of the architecture that was done after the first circuits existed.
+Each block's section in doc/design.md names the rows that concern it.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +58,8 @@ reading of the plan that was done after the first circuits existed.
      - A resistively loaded preamp at 1.08 V cannot reach a gain of 3 to 4, so a latch allowed
        8.75 mV of noise at its own input is too noisy.
      - serious
-     - The gain is planned at about 1.5 to 2 (1.54 at tt in ``make slice-dc``) and the latch is
-       sized for its own noise. A PMOS bleeder stays in reserve.
+     - doc/design.md (preamp) plans the gain at about 1.5 to 2 (1.54 at tt in ``make slice-dc``)
+       and the latch is sized for its own noise. A PMOS bleeder stays in reserve.
      - noise bench at the operating points of slices 1, 4 and 7
    * - 7
      - The CPU cost of the trim runs, the transistor count and the repeated searches were
@@ -257,8 +258,8 @@ Threshold budget
 ----------------
 
 The threshold error after trim must stay within 12.5 mV over supply and temperature. The budget
-below is a worst-case sum. Its first column is the plan's, and the second gives the measured
-figure where a run measures that line on its own. The step is the mean of the 31 code steps,
+below is a worst-case sum. Its first column is the budget of doc/design.md (Budgets), and the
+second gives the measured figure where a run measures that line on its own. The step is the mean of the 31 code steps,
 (threshold at code 31 minus threshold at code 0) / 31, from the trim bench of the sign-off of
 commit c788d57. The pedestal is the worst of the pedestal row at the four corners of that run.
 
@@ -299,7 +300,7 @@ commit c788d57. The pedestal is the worst of the pedestal row at the four corner
      - not measured on its own
    * - total, worst-case sum
      - 11.4 mV
-     - 12.2 mV with the measured lines in place of the plan's
+     - 12.2 mV with the measured lines in place of the budgeted ones
 
 With the measured step, drift and pedestal the sum still closes, with 0.3 mV to spare. The trim
 bench, which holds every line but the two noise lines, gives 4.5 mV at all three process corners

@@ -27,7 +27,8 @@ threshold within 0.25 LSB (12.5 mV) after that trim, over the whole supply and t
 The leaf cells are xschem schematics in cells/ (doc/schematics.md says how they are drawn), the
 slice and the converter `adc` are SPICE in spice/, and dervish_logic is SystemVerilog in rtl/.
 The macro is `adc` plus `dervish_logic`. Only the slice is drawn. The other blocks are simulated
-as schematics with junction areas and estimated wire loads.
+as schematics with junction areas and estimated wire loads. A review row named below is a row of
+doc/design_review.rst, which keeps the faults found in this architecture and their fixes.
 
 ## Signal levels
 
@@ -392,9 +393,24 @@ The real-number model is described in model/, and its fit from the block runs in
 
 ## Budgets
 
-The threshold budget, with the measured figure beside each planned line, is kept in
-doc/design_review.rst (Threshold budget). With the measured step, drift and pedestal its
-worst-case sum is 12.2 mV against 12.5 mV.
+Threshold error after trim, over the supply and temperature range, against 12.5 mV (5 mV is the
+stretch goal). The lines add as a worst case.
+
+| source | budget |
+|---|---|
+| trim quantization after rounding, half a step | 2.1 mV |
+| a 4-of-8 tie clears the bit, 0.15 sigma toward the lower code | 0.3 mV |
+| search noise, 3 sigma of a majority of eight at 2 mV rms | 2.6 mV |
+| trim step drift with temperature and supply, 3% of a 40 mV correction | 1.2 mV |
+| untrimmed offset drift (beta and load mismatch) | 1.0 mV |
+| track-and-hold pedestal, never trimmed | 1.7 mV |
+| latch kickback through the shared hold node, mission mode only | 1.5 mV |
+| ladder mismatch and tap loading | 0.5 mV |
+| held common mode against the taps | 0.5 mV |
+| total | 11.4 mV |
+
+doc/design_review.rst (Threshold budget) puts the measured figure beside each line. With the
+measured step, drift and pedestal the sum is 12.2 mV, so the pedestal has its own row at 2.6 mV.
 
 Power at 1.2 V, 27 C and 250 MS/s, against 3 mW, with the ladder and the logic supply excluded:
 
