@@ -1,0 +1,235 @@
+# dervish-trim datasheet
+
+dervish-trim is a 3-bit, 250 MS/s pseudo-differential flash ADC hard macro in IHP SG13G2, made for
+the fast AGC and signal-strength path of a receiver. It takes a 400 mV differential input around
+0.7 V and gives a 7-bit thermometer code on D[6:0] one clock after each sample. A bootstrapped
+track-and-hold samples the input at the rising edge of CLK, and seven comparator slices decide on
+the held voltage. Each slice carries a 5-bit trim. The production tester runs the trim once at
+27 C through a test mode and blows the result into the chip's fuses, which the chip then drives on
+TRIM_FUSE. After that trim every threshold is meant to stay within 12.5 mV (0.25 LSB) over the
+full supply and temperature range. doc/design.md describes the circuits.
+
+## Block diagram
+
+```
+            +--------------------------- dervish -------------------------------+
+ VINP  ---->| th_switch P --HP--+                                               |
+ VINN  ---->| th_switch N --HN--+--> 7 slices: tgmux, preamp + trimdac,        |----> D[6:0]
+ VREFP ---->| ladder, taps T1..T7 -->     strongarm, srlatch                     |
+ VREFN ---->|                          ^ TRIM[34:0]      | D                      |
+ CLK   ---->| clkgen (CKS, CKSB, EQ, LCK)|                v                       |
+            | bias, trimref            dervish_logic: synchroniser, trim search, |----> DONE
+ TEST  ---->|                          fuse multiplexer, SDO shifter            |----> SDO
+ RST_N ---->|                                                                   |
+ TRIM_FUSE[34:0] -->                                                            |
+            +-------------------------------------------------------------------+
+              VDDA/VSSA: analog and clocks        VDDD/VSSD: dervish_logic
+```
+
+## Pins
+
+| pin | direction | level | source or load in the benches | use |
+|---|---|---|---|---|
+| VDDA, VSSA | supply | 1.08 to 1.32 V | about 1.3 mA at 1.2 V, 27 C, 250 MS/s | analog blocks and clocks |
+| VDDD, VSSD | supply | as VDDA | | dervish_logic, outside the power figure |
+| VINP, VINN | input | 0.7 V plus or minus 100 mV each | 50 ohm source each, 100 fF hold capacitor and seven preamp gates behind the switch (450 to 550 fF in track) | signal, 400 mV differential full scale |
+| VREFP, VREFN | input | 0.8 V and 0.6 V | ideal sources, about 920 ohm of ladder between them (0.22 mA) | ladder reference from the chip |
+| CLK | input | CMOS, VDDA levels | 50 ohm source, 50 ps edges, 50% duty; 21 um of gate at 0.13 um in clkgen | sampling on the rising edge |
+| D[6:0] | output | CMOS, VDDA levels | the extracted slice's own wiring, then the logic through an ideal bridge | thermometer code, D[k-1] from slice k |
+| TEST | input | CMOS, VDDD levels | asynchronous, synchronised in dervish_logic | 1 selects test mode |
+| RST_N | input | CMOS, VDDD levels | asynchronous | logic reset, active low |
+| TRIM_FUSE[34:0] | input | CMOS, VDDD levels | static | mission-mode trim, slice k in bits 5k-1 to 5k-5 |
+| DONE, SDO | output | CMOS, VDDD levels | 50 ps edges from the logic model | test-mode result |
+
+The logic inputs switch at 0.4 and 0.6 of VDDD in the benches. D[k-1] is 1 when VINP - VINN is
+above the threshold of slice k, (k - 4) x 50 mV, so D[0] rises first as the input goes up. The
+benches load D only with the slice's extracted wiring. The route from D to the logic, and the
+reference's own output impedance, are not covered and must be checked when the macro is placed.
+
+## Operating conditions
+
+| parameter | minimum | typical | maximum |
+|---|---|---|---|
+| VDDA, VDDD | 1.08 V | 1.2 V | 1.32 V |
+| temperature | -40 C | 27 C | 85 C |
+| clock | | 250 MHz | 500 MHz (stretch, tested at tt only) |
+| input common mode | | 0.7 V | |
+| differential full scale | | 400 mV (one LSB is 50 mV) | |
+| trim, run by the tester | | 1.2 V, 27 C | |
+
+Every figure below is judged at these corners:
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| ss_hot | ss | 1.08 V | 85 C | wcs |
+| ss_cold | ss | 1.08 V | -40 C | wcs |
+| ff_cold | ff | 1.32 V | -40 C | bcs |
+
+The trim bench trims at each process, 1.2 V and 27 C, then measures at 1.08 and 1.32 V and at
+-40 and 85 C itself, so its ss_hot run stands for ss_cold too.
+
+## Mission-mode timing
+
+The sample taken at a rising edge of CLK appears on D after the latch clock and the decision, and
+stays there until the next decision. Capture D with the next rising edge of CLK.
+
+| interval | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| sampling edge to D valid (CLK to LCK plus the decision at 1 mV) | 1.0 ns | 2.0 ns | 0.7 ns |
+| next rising edge to the earliest change of D (CLK to LCK) | 0.55 ns | 0.82 ns | 0.41 ns |
+
+A larger overdrive decides sooner than 1 mV, but D cannot change before LCK rises.
+
+These come from the track and decision benches of the CI run of commit 5fd96d7.
+
+## Results
+
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 5fd96d7, whose
+`signoff run signoff/dervish.toml` wrote build/signoff/dervish/spec/table.md and values.csv. In
+every bench that contains a comparator slice, the slice is the netlist extracted from its drawn
+layout and the other blocks are schematics with estimated wire loads. Each row can be run alone
+with `signoff sim signoff/dervish.toml BENCH --corner CORNER`. The rows marked stretch are printed
+and gate nothing.
+
+| row | limit | corners | netlist | bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| convert_typical, sine, max code error | 1 LSB or less | tt | extracted slice | sine | 1 | | | |
+| convert_corners, sine, max code error | 1 LSB or less | all | extracted slice | sine | 1 | 1 | 1 | 1 |
+| ramp_missing_codes | 0 | all | extracted slice | ramp | 0 | 0 | 0 | 0 |
+| ramp_bubbles | 0 | all | extracted slice | ramp | 0 | 0 | 0 | 0 |
+| threshold_error, after trim | 12.5 mV or less | tt, ss_hot, ff_cold | extracted slice | trim | 4.5 mV | 4.5 mV | (as ss_hot) | 4.5 mV |
+| threshold_error_mismatch, five samples | 12.5 mV or less | tt | extracted slice | trim | 4.5 to 7.5 mV | | | |
+| trim_reach, either way | 40 mV or more | tt, ss_hot, ff_cold | extracted slice | trim | 60.9 mV | 55.4 mV | (as ss_hot) | 66.5 mV |
+| trim_reach_mismatch, five samples | 40 mV or more | tt | extracted slice | trim | 51.3 to 63.4 mV | | | |
+| offset_before_trim, five samples (reported) | none | tt | extracted slice | trim | 10.9 to 29.1 mV | | | |
+| decision_time at 1 mV | 1.6 ns or less | all | extracted slice | decision | 0.48 ns | 0.94 ns | 1.16 ns | 0.29 ns |
+| comparator_noise, an estimate from .noise | 3 mV rms or less | tt | extracted slice | noise | 1.35 mV | | | |
+| track_bandwidth, worst preamp gate | 600 MHz or more | ss_hot, ss_cold | extracted slice, th_switch schematic | track | | 1238 MHz | 787 MHz | |
+| power at 250 MS/s | 3 mW or less | tt | extracted slice | power | 1.57 mW | | | |
+| bias_startup | 1 us or less | all | schematic | startup | 0.12 us | 0.18 us | 0.09 us | 0.09 us |
+| pedestal of the track-and-hold (the project's own row) | 2.6 mV or less | all | extracted slice, th_switch schematic | track | 1.84 mV | 1.85 mV | 1.90 mV | 1.09 mV |
+| sndr, -1 dBFS near 120 MHz | 16 dB or more | ss_hot, ss_cold | model | model | | not yet measured | not yet measured | |
+| sndr_ideal (reported) | none | ss_hot, ss_cold | model | model | | not yet measured | not yet measured | |
+| model_agreement, post-trim thresholds | 3 mV or less | all | model against extracted slice | model | not yet measured | not yet measured | not yet measured | not yet measured |
+| model_agreement_mismatch, three samples | 3 mV or less | tt | model against extracted slice | model | not yet measured | | | |
+| logic_bench, failures | 0 | tt | RTL with the model | logic bench | not yet measured | | | |
+| logic_reset, unknown outputs | 0 | tt | RTL in Icarus | logic | 0 | | | |
+| flow_violations | 0 | tt | routed logic | flow | not yet measured | | | |
+| flow_setup_slack, slow and fast, 5% derate | 0 ns or more | tt | routed logic | flow | not yet measured | | | |
+| flow_hold_slack, slow and fast, 5% derate | 0 ns or more | tt | routed logic | flow | not yet measured | | | |
+| ramp_500_missing_codes (stretch) | 0 | tt | extracted slice | ramp_fast | 0 | | | |
+| ramp_500_bubbles (stretch) | 0 | tt | extracted slice | ramp_fast | 0 | | | |
+| threshold_error_5mv (stretch) | 5 mV or less | tt, ss_hot, ff_cold | extracted slice | trim | 4.5 mV | 4.5 mV | | 4.5 mV |
+| threshold_error_5mv_mismatch (stretch, missed) | 5 mV or less | tt | extracted slice | trim | 4.5 to 7.5 mV, three of five samples over | | | |
+
+signoff's own table labels these netlists "schematic", although its note lists only th_switch,
+clkgen, ladder, bias and trimref as simulated without layout, and the slice's cells.spice in
+each run folder is the extracted one. The same CI run also signed off the drawn slice alone
+(`signoff run signoff/slice.toml`, SIGNOFF PASS): DRC, LVS and extraction are clean, and its
+decision time on the extracted netlist is 0.48 ns at tt, 1.16 ns at ss_cold and 0.29 ns at
+ff_cold.
+
+Outside the sign-off, `make stress` found at most 1.449 V across any two terminals of any device
+at ff, 1.32 V, -40 and 85 C with 100 mV of overrange, against 1.5 V (doc/stress.md). `make mc`
+gave at most 9.1 mV of threshold error after trim over 50 mismatch samples of slice 1
+(doc/mc.md).
+
+## Tester procedure
+
+1. Apply VDDA and VDDD at 1.2 V at 27 C, VREFP at 0.8 V and VREFN at 0.6 V. Park VINP and VINN at
+   0.7 V, since test mode does not use them. The bias settles within 1 us.
+2. Run CLK at 250 MHz with 50% duty, and hold TEST low.
+3. Pulse RST_N low, then hold it high.
+4. Raise TEST between two rising edges of CLK, for example at a falling edge. The first rising
+   edge that samples TEST high is edge 0.
+5. Wait for DONE. It rises after edge 52, 208 ns after edge 0 at 250 MHz. A part whose DONE is
+   not high by edge 60 has failed.
+6. Read SDO at the rising edges 53 to 87, one bit for each edge. The bit read at edge 53 + i is
+   fuse bit i (i = 0 to 34).
+7. Blow the fuses with that word, TRIM_FUSE[i] = SDO bit i.
+8. Lower TEST at any time after edge 87. TRIM follows TRIM_FUSE from the second rising edge after
+   that and DONE falls at the third.
+9. The part is now in mission mode and D[6:0] carries the thermometer code.
+
+The whole sequence from edge 0 to the last bit is 87 cycles, 348 ns at 250 MHz. If TEST is raised
+close to a rising edge, edge 0 may come one edge later. DONE marks edge 52 in either case, so the
+tester should count from DONE rather than from TEST. While TEST is high the searched codes are in
+force, and once TEST falls the slices run on TRIM_FUSE, so the fuses must hold the word before
+the part is used.
+
+## Test-mode timing
+
+Edge 0 is the first rising edge of CLK that samples TEST high, and "after edge n" means the value
+that the logic launches at edge n, which a tester strobes at edge n + 1.
+
+| edge | what happens |
+|---|---|
+| before 0 | TEST rises, asynchronously |
+| 0 | the first synchroniser flip-flop takes TEST |
+| 1 | the synchronised TEST is high, and TRIM shows the cleared search register (code 0) |
+| 2 | the search starts with code 16 (bit 4 set) on every slice |
+| 3, 4 | settle, decisions not counted |
+| 5 to 12 | eight decisions counted for bit 4; at edge 12 bit 4 is kept or cleared and bit 3 is set |
+| 15 to 22 | eight decisions for bit 3; at edge 22 bit 3 is decided and bit 2 is set |
+| 25 to 32 | eight decisions for bit 2; at edge 32 bit 2 is decided and bit 1 is set |
+| 35 to 42 | eight decisions for bit 1; at edge 42 bit 1 is decided and bit 0 is set |
+| 45 to 52 | eight decisions for bit 0; at edge 52 the codes are final |
+| 52 | DONE rises and SDO carries fuse bit 0 |
+| 53 + i | the tester reads fuse bit i on SDO (i = 0 to 34) |
+| 87 | the last bit (fuse bit 34, bit 4 of slice 7) is read |
+| after 87 | SDO stays low and DONE high while TEST is high |
+| TEST falls, then 2 | TRIM shows TRIM_FUSE |
+| TEST falls, then 3 | DONE falls |
+
+A decision counted at edge n is the one that the comparator took at the sampling edge n - 1.
+Five or more ones out of eight keep the trial bit, and a one means the slice's threshold is still
+below its tap.
+
+![test-mode timing](testmode_timing.png)
+
+The picture comes from `python3 tools/testmode_wave.py`, an Icarus run of rtl/dervish_logic.sv
+with a behavioural slice model of fixed offsets (tools/testmode_wave_tb.sv). With offsets of +12,
+-7, +3, -1, +24, -17 and +6 mV on slices 1 to 7 and 2.04 mV per DAC unit, the search returns the
+codes 13, 17, 15, 16, 10, 20 and 14, and SDO carries the word 0x3a8a83e2d.
+
+## Fuse map
+
+| fuse bits | slice | code bits |
+|---|---|---|
+| 4 to 0 | 1 (D[0], threshold -150 mV) | 4 to 0 |
+| 9 to 5 | 2 (D[1], -100 mV) | 4 to 0 |
+| 14 to 10 | 3 (D[2], -50 mV) | 4 to 0 |
+| 19 to 15 | 4 (D[3], 0 mV) | 4 to 0 |
+| 24 to 20 | 5 (D[4], +50 mV) | 4 to 0 |
+| 29 to 25 | 6 (D[5], +100 mV) | 4 to 0 |
+| 34 to 30 | 7 (D[6], +150 mV) | 4 to 0 |
+
+Fuse bit 5(k - 1) + b is bit b of the code of slice k, and SDO sends the bits in that order.
+
+Code c (0 to 31) moves the slice's threshold by (2c - 31) DAC units, so one code is two units and a
+higher code raises the threshold. The trim bench's step gives about 2.0 mV per unit at tt
+(4.07 mV per code), 1.85 mV at ss_hot and 2.2 mV at ff_cold. For example, code 16 raises the
+threshold by one unit (about 2 mV at tt) from its untrimmed value, code 31 by about 63 mV and
+code 0 lowers it by about 63 mV. Code 16 (fuse bits 10000 for each slice) is the untrimmed
+setting that the converter benches use. The macro has no default of its own, so a word of
+unblown fuses (all 0) runs every slice at code 0.
+
+## Area
+
+| part | area | how it was found |
+|---|---|---|
+| comparator slice | 97.3 x 39.4 um, 3835 um2 | drawn (doc/slice_layout.md) |
+| seven slices | 97.3 x 275.8 um, 26846 um2 | stacked at the slice's pitch |
+| two th_switch, clkgen, ladder, bias, trimref | about 16300 um2 | estimate, below |
+| analog part | about 43100 um2 | sum of the above |
+| dervish_logic | from the routed flow, to be filled | |
+| macro | the analog part plus the logic and their routing, to be filled | |
+
+The blocks that are not drawn are estimated by `python3 tools/area_estimate.py` from their
+netlists (`make netlist`). Each device gets its own footprint (each MOS finger with 0.5 um of
+diffusion and 1 um of spacing, each cap_cmim and rppd with a margin around it), and the sum is
+scaled by the ratio that the drawn slice shows between its cell area and the same sum over its
+own devices, 5.33. The estimate gives th_switch 2980 um2 each, bias 4600 um2, trimref 3410 um2,
+clkgen 1660 um2 and the ladder 670 um2. The factor comes from a cell full of small devices and
+tracks, so it probably overstates th_switch, whose area is mostly cap_cmim.
