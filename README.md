@@ -55,6 +55,34 @@ The trim bench runs its search at 1.2 V and 27 C for each process and then measu
 agreement), the logic bench around the model and the OpenROAD flow are not built yet and stand
 in signoff/pending.
 
+## Testbenches
+
+Each bench of the sign-off runs alone with the command in the last column. The times are those of
+the verification cost table below, and the logic bench was timed on its own.
+
+| bench | block | what it measures | CPU time at tt | command |
+|---|---|---|---|---|
+| trim | whole converter with dervish_logic | test-mode search, offset before trim, reach at codes 0 and 31, thresholds after trim at 1.08 and 1.32 V, -40 and 85 C | 25.4 min | `signoff sim signoff/dervish.toml trim --corner tt` |
+| sine | whole converter | largest code error on a -1 dBFS tone near 120 MHz | 6.2 min | `signoff sim signoff/dervish.toml sine --corner tt` |
+| ramp | whole converter, ladder, clkgen | missing codes and bubbles on a 64-clock ramp | 5.7 min | `signoff sim signoff/dervish.toml ramp --corner tt` |
+| ramp_fast | whole converter | the ramp at 500 MS/s | 3.6 min | `signoff sim signoff/dervish.toml ramp_fast --corner tt` |
+| power | whole converter | VDDA power on the sine at 250 MS/s | 2.3 min | `signoff sim signoff/dervish.toml power --corner tt` |
+| decision | slice, clocked by clkgen | decision time at 1 mV at the operating points of slices 1, 4 and 7 | 1.9 min | `signoff sim signoff/dervish.toml decision --corner tt` |
+| track | th_switch, clkgen, seven slices | track bandwidth at all fourteen preamp gates, pedestal, clock phases and EQ | 1.6 min | `signoff sim signoff/dervish.toml track --corner tt` |
+| noise | slice | input-referred comparator noise, an estimate from .noise | 3 s | `signoff sim signoff/dervish.toml noise --corner tt` |
+| startup | bias | settling after a 10 ns and a 10 us supply ramp | 1 s | `signoff sim signoff/dervish.toml startup --corner tt` |
+| logic | dervish_logic | unknown outputs during and after reset, in Icarus | 1 s | `signoff sim signoff/dervish.toml logic --corner tt` |
+
+The benches of the make targets are in benches/extra.toml, outside the sign-off. Their times were
+not recorded.
+
+| bench | block | what it measures | command |
+|---|---|---|---|
+| slice_dc | slice with trimref | preamp gain and trim step at slices 1, 4 and 7 (`make slice-dc`) | `signoff sim benches/extra.toml slice_dc --corner tt` |
+| testmode | whole converter with dervish_logic | the tester sequence and the 35 bits on SDO (`make testmode`) | `signoff sim benches/extra.toml testmode --corner tt` |
+| stress | whole converter | device voltages with 100 mV of overrange (`make stress`) | `signoff sim benches/extra.toml stress --corner ff_cold` |
+| mc | slice 1 alone in the converter | threshold error before and after trim over mismatch samples (`make mc`) | `signoff sim benches/extra.toml mc --corner tt --samples 50` |
+
 ## Verification cost
 
 Wall time of one run at tt in the CI run of commit c788d57 on a clean clone, where eight runs
