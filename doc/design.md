@@ -50,8 +50,8 @@ outer slices 150 mV off balance (review row 1).
 
 The period is 4 ns. CLK rising is the sampling instant. The switches turn off at once, and they
 turn on again a fixed RC delay after CLK falls, so the hold phase is about 2.4 ns and the track
-phase about 1.6 ns. EQ shorts the preamp outputs for a short pulse at the start of track and releases them
-well before the next sampling edge, while the source still drives the hold nodes. LCK rises after
+phase about 1.6 ns. EQ shorts the preamp outputs for a short pulse at the start of track and
+releases them well before the next sampling edge, while the source still drives the hold nodes. LCK rises after
 the preamp has built its output, the StrongARM decides, and the SR latch holds D until the next
 decision. dervish_logic samples D at the following CLK rising edge.
 
@@ -84,11 +84,12 @@ input (BOT) once the gate is boosted, and MGP with its cascode MGC turns MTB off
 The sizes come from the hold node budget. The hold node carries CH, seven tgmux junctions and
 seven preamp gates with their Miller charge, 450 to 550 fF in all, so the 50 ohm source plus the
 switch must stay under about 480 ohm for 600 MHz at the slow corner (review row 3). MS gives
-130 ohm at ss, 1.08 V and 0.8 V in, and is kept that small because its channel charge and gate
-load set the pedestal. CB (16 x 16 um, 380 fF) gives the 0.88 boost ratio against the gate load,
+130 ohm at ss, 1.08 V and 0.8 V in, and is kept that small for the pedestal and for the load that
+its gate puts on CB. CB (16 x 16 um, 380 fF) gives the 0.88 boost ratio against the gate load,
 and MTB (4u) sets how fast the gate turns on. CBN (150 fF) on BOT keeps the dip of BOT at the
-track edge to 0.1 V, since the gate charges through CB before MBI conducts. Without it, BOT
-went to -0.25 V and MGP saw more than 1.5 V.
+track edge to 0.1 V, since the gate charges through CB before MBI conducts. Without it BOT went
+to -0.25 V and put 1.56 V across MGP at ff_cold, and the cascode MGC takes the rest of the dip
+off MGP.
 
 The boosted gate reaches about 2.0 V at ff_cold with 100 mV of overrange, more than the 1.5 V
 that a thin-oxide device may see across any two terminals. We therefore put every device that the
@@ -118,7 +119,7 @@ or gate. An RC moves about 20% over the corners, while a chain of gates moved mo
 that, and an EQ pulse timed by gates vanished at ss_cold (doc/failures.md).
 
 The sampling edge has no RC in its path. CLK drives the NOR directly, so the edge reaches CKS one
-gate and CKSB two gates after CLK. The closing edge comes from CLK falling through RT and CT
+gate and CKSB two gates after CLK. The track edge comes from CLK falling through RT and CT
 (5 kohm, 54 fF), which gives the 0.45 ns at tt in the timing table.
 
 LCK comes from RL and CL (8.9 kohm, 38 fF), read by a NOR and squared by two inverters. An LCK
@@ -326,7 +327,8 @@ and the DAC sinks are unit fingers in two rows with a common centroid and five d
 StrongARM and the latch's input inverters are drawn as a mirror image, because a few fF of
 difference between QP and QN moved the extracted threshold by more than 10 mV in early drafts.
 LCK runs two tracks away from QN and QP. The 7.4 fF of wiring on each of them had set 0.34 ns of
-the decision time at ss_cold, and 1.4 fF of that came from LCK running between them. doc/slice_layout.md gives the floorplan and the checks.
+the decision time at ss_cold, and 1.4 fF of that came from LCK running between them.
+doc/slice_layout.md gives the floorplan and the checks.
 
 `make slice-pex` extracts the slice with Magic and joins the parallel fingers back into
 multi-finger devices, and every bench of signoff/dervish.toml that contains a slice simulates
@@ -385,7 +387,7 @@ the same seed for every supply and temperature point after the search.
 | self-checking bench around the model | logic bench | logic_bench, 0 | not built yet |
 | routed flow on sg13g2_stdcell at 4 ns | flow | flow_violations, flow_setup_slack, flow_hold_slack | not built yet |
 | logic quick checks (tests/logic) | `make test` | outside the sign-off | 110 checks, the reset check and the d_cosim wiring |
-| tester sequence on transistors | testmode (`make testmode`) | outside the sign-off | |
+| tester sequence on transistors | testmode (`make testmode`) | outside the sign-off | no recorded run |
 
 ## Real-number model
 
