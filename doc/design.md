@@ -51,9 +51,9 @@ outer slices 150 mV off balance (review row 1).
 The period is 4 ns. CLK rising is the sampling instant. The switches turn off at once, and they
 turn on again a fixed RC delay after CLK falls, so the hold phase is about 2.4 ns and the track
 phase about 1.6 ns. EQ shorts the preamp outputs for a short pulse at the start of track and
-releases them well before the next sampling edge, while the source still drives the hold nodes. LCK rises after
-the preamp has built its output, the StrongARM decides, and the SR latch holds D until the next
-decision. dervish_logic samples D at the following CLK rising edge.
+releases them well before the next sampling edge, while the source still drives the hold nodes.
+LCK rises after the preamp has built its output, the StrongARM decides, and the SR latch holds D
+until the next decision. dervish_logic samples D at the following CLK rising edge.
 
 | interval (from the track bench and the decision bench) | tt | ss_cold | ff_cold |
 |---|---|---|---|
