@@ -12,18 +12,19 @@ full supply and temperature range. doc/design.md describes the circuits.
 ## Block diagram
 
 ```
-            +--------------------------- dervish -------------------------------+
- VINP  ---->| th_switch P --HP--+                                               |
- VINN  ---->| th_switch N --HN--+--> 7 slices: tgmux, preamp + trimdac,        |----> D[6:0]
- VREFP ---->| ladder, taps T1..T7 -->     strongarm, srlatch                     |
- VREFN ---->|                          ^ TRIM[34:0]      | D                      |
- CLK   ---->| clkgen (CKS, CKSB, EQ, LCK)|                v                       |
-            | bias, trimref            dervish_logic: synchroniser, trim search, |----> DONE
- TEST  ---->|                          fuse multiplexer, SDO shifter            |----> SDO
- RST_N ---->|                                                                   |
- TRIM_FUSE[34:0] -->                                                            |
-            +-------------------------------------------------------------------+
-              VDDA/VSSA: analog and clocks        VDDD/VSSD: dervish_logic
+                  +------------------- dervish --------------------+
+VINP, VINN ------>| th_switch P and N, hold nodes HP and HN        |
+VREFP, VREFN ---->| ladder, taps T1 to T7                          |
+CLK ------------->| clkgen: CKS, CKSB, EQ, LCK     bias, trimref   |
+                  |                                                |
+                  | seven slices: tgmux, preamp and trimdac,       |
+                  | strongarm, srlatch                             |---> D[6:0]
+                  |      ^ TRIM[34:0]                   | D[6:0]   |
+                  |      |                              v          |
+TEST, RST_N ----->| dervish_logic: TEST synchroniser, trim         |---> DONE
+TRIM_FUSE[34:0] ->| search, fuse multiplexer, SDO shifter          |---> SDO
+                  +------------------------------------------------+
+   VDDA, VSSA: analog blocks and clocks      VDDD, VSSD: dervish_logic
 ```
 
 ## Pins
