@@ -28,7 +28,9 @@ The leaf cells are xschem schematics in cells/ (doc/schematics.md says how they 
 slice and the converter `adc` are SPICE in spice/, and dervish_logic is SystemVerilog in rtl/.
 The macro is `adc` plus `dervish_logic`. Only the slice is drawn. The other blocks are simulated
 as schematics with junction areas and estimated wire loads. A review row named below is a row of
-doc/design_review.rst, which keeps the faults found in this architecture and their fixes.
+doc/design_review.rst, which keeps the faults found in this architecture and their fixes. The
+schematic pictures in doc/sch are made from the sheets by `python3 tools/schematic_png.py`, which
+exports SVG from xschem without a display and rasterises it with the system's librsvg.
 
 ## Signal levels
 
