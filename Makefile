@@ -18,11 +18,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 corner_tt := tt
 corner_ss := ss_hot
 corner_ff := ff_cold
-SIM_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
+corner_ss_hot := ss_hot
+corner_ss_cold := ss_cold
+corner_ff_cold := ff_cold
+SIM_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss, ff, ss_hot, ss_cold or ff_cold))
 SIM_AT = --at vdd=$(VDD) --at vddd=$(VDD) --at temp=$(TEMP)
 
 .PHONY: all netlist schematics check-generated cosim-link tb testmode slice-dc test signoff clean
-.PHONY: stress mc crossings
+.PHONY: stress mc crossings model-fit sndr
 
 all: netlist cosim-link
 
@@ -122,6 +125,21 @@ slice-pex: slice-gds
 
 slice-plot: slice-gds
 	$(PYTHON) layout/plot.py build/layout/slice.gds doc/slice_layout.png
+
+# real-number model: the fit at one corner, then long records on it
+MODEL_DIR = build/model/$(SIM_CORNER)
+MODEL_RUN = signoff sim $(CONFIG) model --corner $(SIM_CORNER) --samples 0 --out $(MODEL_DIR)
+model-fit: netlist cosim-link
+	@mkdir -p $(MODEL_DIR)
+	$(MODEL_RUN) > $(MODEL_DIR).log 2>&1; status=$$?; cat $(MODEL_DIR).log; \
+	cp $(MODEL_DIR)/spec/model/$(SIM_CORNER)/model.params $(MODEL_DIR)/spec/model/$(SIM_CORNER)/model_codes.txt $(MODEL_DIR)/ \
+	  && echo "parameters in $(MODEL_DIR)/model.params"; exit $$status
+
+sndr:
+	@test -f $(MODEL_DIR)/model.params || { echo "no fit at $(SIM_CORNER): run make model-fit CORNER=$(CORNER) first"; exit 1; }
+	$(PYTHON) tools/sndr_sweep.py $(MODEL_DIR)/model.params $(MODEL_DIR)/model_codes.txt \
+	  --folder $(MODEL_DIR)/records --run '$(MODEL_RUN)' \
+	  --markdown doc/sndr_$(SIM_CORNER).md --plot doc/sndr_$(SIM_CORNER).png
 
 signoff: netlist cosim-link
 	signoff run $(CONFIG)

@@ -205,11 +205,16 @@ def slice_order(round_number):
     return order if round_number % 2 == 0 else order[::-1]
 
 
-def thresholds(session, window, expected_code, what):
-    """Bisect all seven thresholds at once, one slice per clock cycle."""
+def thresholds(session, window, expected_code, what, trials=None, centers=None):
+    """Bisect all seven thresholds at once, one slice per clock cycle.
+
+    The window lies about each ideal threshold, or about the given centers. Each trial can be recorded
+    as (slice index, input difference, time of its sampling edge).
+    """
     low, high, steps = window
-    lows = [ideal(k) + low * 1e-3 for k in range(1, SLICES + 1)]
-    highs = [ideal(k) + high * 1e-3 for k in range(1, SLICES + 1)]
+    centers = [ideal(k) for k in range(1, SLICES + 1)] if centers is None else list(centers)
+    lows = [center + low * 1e-3 for center in centers]
+    highs = [center + high * 1e-3 for center in centers]
 
     calls = []
 
@@ -227,6 +232,8 @@ def thresholds(session, window, expected_code, what):
         answers = [False] * SLICES
         for position, index in enumerate(order):
             answers[index] = bool(words[position][index])
+            if trials is not None:
+                trials.append((index, levels[index], session.edge(first + position)))
         return answers
 
     # a result in the outermost bin of the window cannot be told from one beyond it, so both fail
