@@ -22,7 +22,7 @@ SIM_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 SIM_AT = --at vdd=$(VDD) --at vddd=$(VDD) --at temp=$(TEMP)
 
 .PHONY: all netlist schematics check-generated cosim-link tb testmode slice-dc test signoff clean
-.PHONY: stress mc crossings
+.PHONY: stress mc crossings flow
 
 all: netlist cosim-link
 
@@ -122,6 +122,10 @@ slice-pex: slice-gds
 
 slice-plot: slice-gds
 	$(PYTHON) layout/plot.py build/layout/slice.gds doc/slice_layout.png
+
+# dervish_logic through the stock OpenROAD flow, timed at slow and fast (build/flow)
+flow:
+	bash flow/run.sh
 
 signoff: netlist cosim-link
 	signoff run $(CONFIG)

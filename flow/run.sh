@@ -15,7 +15,8 @@ liberty="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 if [ "${1:-}" != "--timing" ]; then
     rm -rf "$work"
     mkdir -p "$work"
-    if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    # a make above this script would hand its command-line variables down to the flow
+    if ! env -u MAKEFLAGS -u MFLAGS make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         > "$work/flow.log" 2>&1; then
         tail -n 30 "$work/flow.log" >&2
         echo "flow: the OpenROAD flow failed, see $work/flow.log" >&2
