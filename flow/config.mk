@@ -35,7 +35,7 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(DERVISH_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(DERVISH_ROOT)/flow/fastroute.tcl
 
-# no decap cells in the fill
+# filler only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES = 2

@@ -1,6 +1,6 @@
 # Routing tracks on the cells' own grid
-# The platform's tracks miss the sg13g2_stdcell pin grid, which leaves the
-# detailed router a lot of off-grid access to repair.
+# The platform's tracks miss the sg13g2_stdcell pin grid. The site is 0.48 um
+# wide and the row 9 x 0.42 um high, so Metal1 to Metal5 take those pitches.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
