@@ -25,7 +25,7 @@ SIM_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss, ff, ss_hot,
 SIM_AT = --at vdd=$(VDD) --at vddd=$(VDD) --at temp=$(TEMP)
 
 .PHONY: all netlist schematics check-generated cosim-link tb testmode slice-dc test signoff clean
-.PHONY: stress mc crossings model-fit sndr
+.PHONY: stress mc crossings model-fit sndr flow
 
 all: netlist cosim-link
 
@@ -131,15 +131,21 @@ MODEL_DIR = build/model/$(SIM_CORNER)
 MODEL_RUN = signoff sim $(CONFIG) model --corner $(SIM_CORNER) --samples 0 --out $(MODEL_DIR)
 model-fit: netlist cosim-link
 	@mkdir -p $(MODEL_DIR)
-	$(MODEL_RUN) > $(MODEL_DIR).log 2>&1; status=$$?; cat $(MODEL_DIR).log; \
-	cp $(MODEL_DIR)/spec/model/$(SIM_CORNER)/model.params $(MODEL_DIR)/spec/model/$(SIM_CORNER)/model_codes.txt $(MODEL_DIR)/ \
-	  && echo "parameters in $(MODEL_DIR)/model.params"; exit $$status
+	@status=0; $(MODEL_RUN) > $(MODEL_DIR).log 2>&1 || status=1; cat $(MODEL_DIR).log; \
+	cp $(MODEL_DIR)/spec/model/$(SIM_CORNER)/model.params $(MODEL_DIR)/spec/model/$(SIM_CORNER)/model_codes.txt \
+	  $(MODEL_DIR)/ || status=1; \
+	grep -h '^fit_' $(MODEL_DIR)/spec/model/$(SIM_CORNER)/command.log || status=1; \
+	echo "parameters in $(MODEL_DIR)/model.params"; exit $$status
 
 sndr:
 	@test -f $(MODEL_DIR)/model.params || { echo "no fit at $(SIM_CORNER): run make model-fit CORNER=$(CORNER) first"; exit 1; }
 	$(PYTHON) tools/sndr_sweep.py $(MODEL_DIR)/model.params $(MODEL_DIR)/model_codes.txt \
 	  --folder $(MODEL_DIR)/records --run '$(MODEL_RUN)' \
 	  --markdown doc/sndr_$(SIM_CORNER).md --plot doc/sndr_$(SIM_CORNER).png
+
+# dervish_logic through the stock OpenROAD flow, timed at slow and fast (build/flow)
+flow:
+	bash flow/run.sh
 
 signoff: netlist cosim-link
 	signoff run $(CONFIG)
