@@ -32,9 +32,9 @@ SLICES = 7
 MID_CODE = 16
 UNITS_AT = {0: -31, 31: 31}
 
-# Bisection windows (mV) and steps. The window at mid-code lies about the threshold that the search
-# foretells, which was seen within 4.2 mV of the one measured over a mismatch sample, so the run can
-# afford 0.75 mV of resolution in five steps. A threshold outside either window fails the run.
+# Bisection windows (mV) and steps, about each slice's own tap as the DC run measures it. The window at
+# mid-code lies about the threshold that the search foretells, which was seen within 4.2 mV of the one
+# measured over a mismatch sample, so five steps give 0.75 mV. A threshold outside its window fails the run.
 OFFSET_WINDOW = (-12.0, 12.0, 5)
 TRIMMED_WINDOW = (-16.0, 16.0, 5)
 UNIT_GUESS = 2.0e-3
@@ -192,7 +192,7 @@ def decision_times(spice, vdd, groups):
     return np.array(overdrives), np.array(splits) + latch, latch
 
 
-def transistor_stage(folder):
+def transistor_stage(folder, taps):
     spice = NgSpice()
     spice.load_kit_models()
     spice.cmd("set ng_nomodcheck")
@@ -217,14 +217,13 @@ def transistor_stage(folder):
         session.set_fuses(mid)
         trim_bench.settle(session)
         trials = []
-        foretold = [trim_bench.ideal(k) - UNIT_GUESS * (2 * code - 2 * MID_CODE - 1)
-                    for k, code in zip(range(1, SLICES + 1), codes.slice_codes(word))]
+        foretold = [tap - UNIT_GUESS * (2 * code - 2 * MID_CODE - 1) for tap, code in zip(taps, codes.slice_codes(word))]
         mid_thresholds = trim_bench.thresholds(session, OFFSET_WINDOW, mid, f"code {MID_CODE}", trials, foretold)
 
         session.set_fuses(word)
         trim_bench.settle(session)
         trimmed_trials = []
-        trimmed = trim_bench.thresholds(session, TRIMMED_WINDOW, word, "trimmed at 1.2 V +27 C", trimmed_trials)
+        trimmed = trim_bench.thresholds(session, TRIMMED_WINDOW, word, "trimmed at 1.2 V +27 C", trimmed_trials, taps)
 
         overdrives, times, latch = decision_times(
             spice, 1.2, [(trials, mid_thresholds), (trimmed_trials, trimmed)])
@@ -309,7 +308,13 @@ def dc_stage(folder):
 def stage(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        result = transistor_stage(folder) if arguments.stage == "transistor" else dc_stage(folder)
+        if arguments.stage == "transistor":
+            taps = [float(value) for value in arguments.taps.split(",")]
+            if len(taps) != SLICES:
+                raise ValueError(f"--taps holds {len(taps)} values, not {SLICES}")
+            result = transistor_stage(folder, taps)
+        else:
+            result = dc_stage(folder)
     except (NgSpiceError, BenchError, trim_bench.BenchError, ValueError) as error:
         print(f"{arguments.stage}: {error}", file=sys.stderr)
         return 1
@@ -317,10 +322,10 @@ def stage(arguments):
     return 0
 
 
-def run_stage(folder, name):
+def run_stage(folder, name, *extra):
     out = folder / f"model_{name}.json"
     out.unlink(missing_ok=True)
-    command = [sys.executable, str(Path(__file__).resolve()), "--stage", name, "--out", str(out)]
+    command = [sys.executable, str(Path(__file__).resolve()), "--stage", name, "--out", str(out), *extra]
     done = subprocess.run(command, text=True, capture_output=True)
     sys.stderr.write(done.stderr)
     if done.returncode != 0 or not out.is_file():
@@ -409,11 +414,13 @@ def model_search(folder, params, seed):
 
 def model_record(folder, params, code_list, seed, samples, rate, frequency, amplitude):
     out = folder / f"record_{frequency / 1e6:.3f}MHz_{rate / 1e6:.0f}MSs.txt"
-    model_run(folder, "record_tb", [
+    figures = model_run(folder, "record_tb", [
         f"+params={params}", codes_argument(code_list), f"+seed={seed}", "+noise=1",
         f"+amplitude={amplitude:.9g}", f"+frequency={frequency:.9g}", f"+period={1 / rate:.9g}",
         f"+samples={samples}", f"+out={out}"])
-    return spectrum.read_record(out, samples)
+    if "misses" not in figures:
+        raise BenchError("the record printed no count of lost decisions")
+    return spectrum.read_record(out, samples), int(figures["misses"])
 
 
 def sndr_pair(folder, params, code_list, seed, rate=RECORD_RATE, frequency=None, samples=RECORD_SAMPLES):
@@ -421,15 +428,16 @@ def sndr_pair(folder, params, code_list, seed, rate=RECORD_RATE, frequency=None,
     frequency = frequency or spectrum.coherent_frequency(samples, rate, RECORD_TONE)
     cycles = spectrum.coherent_cycles(samples, rate, frequency)
     amplitude = spectrum.FULL_SCALE * 10 ** (RECORD_LEVEL_DB / 20)
-    recorded = model_record(folder, params, code_list, seed, samples, rate, frequency, amplitude)
+    recorded, misses = model_record(folder, params, code_list, seed, samples, rate, frequency, amplitude)
     ideal = spectrum.ideal_codes(spectrum.sine(samples, rate, frequency, amplitude))
-    return frequency, spectrum.sndr_db(recorded, cycles), spectrum.sndr_db(ideal, cycles)
+    return frequency, spectrum.sndr_db(recorded, cycles), spectrum.sndr_db(ideal, cycles), misses
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stage", choices=["transistor", "dc"])
     parser.add_argument("--out")
+    parser.add_argument("--taps", default="", help="the DC run's slice references, V, slice 1 first")
     arguments = parser.parse_args(argv)
     if arguments.stage:
         return stage(arguments)
@@ -451,7 +459,7 @@ def main(argv=None):
         track = track_parameters(block_run(folder, "track", header, netlist))
         noise = noise_parameters(block_run(folder, "noise", header, netlist))
         dc = run_stage(folder, "dc")
-        transistors = run_stage(folder, "transistor")
+        transistors = run_stage(folder, "transistor", "--taps", ",".join(f"{tap:.9g}" for tap in dc["taps"]))
         if dc["fingerprint"] != transistors["fingerprint"]:
             raise BenchError("the DC sweep's mismatch sample differs from the converter run's")
 
@@ -500,11 +508,12 @@ def main(argv=None):
 
     if corner in SNDR_CORNERS:
         try:
-            frequency, model_db, ideal_db = sndr_pair(folder, corner_params, searched, seed)
+            frequency, model_db, ideal_db, misses = sndr_pair(folder, corner_params, searched, seed)
         except (BenchError, spectrum.SpectrumError, ValueError) as error:
             print(f"model bench failed: {error}", file=sys.stderr)
             return 1
         print(f"tone_mhz = {frequency / 1e6:.4f}")
+        print(f"record_lost_decisions = {misses}")
         print(f"sndr_db = {model_db:.3f}")
         print(f"sndr_ideal_db = {ideal_db:.3f}")
     return 0

@@ -39,11 +39,11 @@ def main(argv=None):
     for rate, targets in RATES.items():
         for target in targets:
             frequency = spectrum.coherent_frequency(arguments.samples, rate, target)
-            _, model_db, ideal_db = model_bench.sndr_pair(
+            _, model_db, ideal_db, misses = model_bench.sndr_pair(
                 folder, Path(arguments.params).resolve(), code_list, arguments.seed, rate, frequency, arguments.samples)
-            rows.append((rate, frequency, model_db, ideal_db))
-            print(f"{rate / 1e6:.0f} MS/s  {frequency / 1e6:8.3f} MHz  model {model_db:6.2f} dB  ideal {ideal_db:6.2f} dB",
-                  flush=True)
+            rows.append((rate, frequency, model_db, ideal_db, misses))
+            print(f"{rate / 1e6:.0f} MS/s  {frequency / 1e6:8.3f} MHz  model {model_db:6.2f} dB  ideal {ideal_db:6.2f} dB"
+                  f"  lost decisions {misses}", flush=True)
 
     if arguments.markdown:
         lines = [
@@ -54,11 +54,11 @@ def main(argv=None):
             f"{arguments.samples} coherent samples and noise seed {arguments.seed}. The ideal column is",
             "the ideal 3-bit quantizer on the same input.",
             "",
-            "| rate | tone | model SNDR | ideal SNDR |",
-            "|---|---|---|---|",
+            "| rate | tone | model SNDR | ideal SNDR | lost decisions |",
+            "|---|---|---|---|---|",
         ]
-        lines += [f"| {rate / 1e6:.0f} MS/s | {frequency / 1e6:.3f} MHz | {model_db:.2f} dB | {ideal_db:.2f} dB |"
-                  for rate, frequency, model_db, ideal_db in rows]
+        lines += [f"| {rate / 1e6:.0f} MS/s | {frequency / 1e6:.3f} MHz | {model_db:.2f} dB | {ideal_db:.2f} dB | {misses} |"
+                  for rate, frequency, model_db, ideal_db, misses in rows]
         Path(arguments.markdown).write_text("\n".join(lines) + "\n")
 
     if arguments.plot:
