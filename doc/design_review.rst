@@ -89,7 +89,7 @@ Each block's section in doc/design.md names the rows that concern it.
      - At ss_cold both tgmux devices are near threshold for levels around 0.6 V, a dead band in
        series with the preamp gate.
      - moderate
-     - The signal gates are 4u/8u and bandwidth is read behind them.
+     - The signal gates are 8u NMOS and 16u PMOS, and bandwidth is read behind them.
      - track bench at ss_cold, 0.6 V level
    * - 11
      - The boosted gate reaches about 2.1 V at ff_cold with overrange, more than the 1.5 V that an
