@@ -139,7 +139,7 @@ Each block's section in doc/design.md names the rows that concern it.
      - Pair B of slices 1 and 7 has its gates at 0.6 V at ss_cold, leaving the tail little
        headroom.
      - moderate
-     - Wide tails (8u/1u) with W/L 12 input devices.
+     - Wide tails (24u/1u, row 24) with W/L 12 input devices.
      - ramp and sine at ss_cold; decision bench at slice 1's operating point at ss_cold
    * - 19
      - Releasing EQ at the sampling edge kicks the floating hold nodes through the input devices'
