@@ -58,7 +58,7 @@ Each block's section in doc/design.md names the rows that concern it.
      - A resistively loaded preamp at 1.08 V cannot reach a gain of 3 to 4, so a latch allowed
        8.75 mV of noise at its own input is too noisy.
      - serious
-     - doc/design.md (preamp) plans the gain at about 1.5 to 2 (1.54 at tt in ``make slice-dc``)
+     - doc/design.md (preamp) plans the gain at about 1.5 to 2 (1.58 at tt in ``make slice-dc``)
        and the latch is sized for its own noise. A PMOS bleeder stays in reserve.
      - noise bench at the operating points of slices 1, 4 and 7
    * - 7
