@@ -51,8 +51,8 @@ Each block's section in doc/design.md names the rows that concern it.
        DAC unit spreads by up to 28% and some dice reach less than 40 mV.
      - serious
      - trimref uses 30 um2 replica devices (W/L 19.2u/1.6u, the preamp's W/L of 12) and divides
-       the difference current by 21. The reach is 63.5 mV at tt and at least 52.6 mV over five
-       mismatch samples.
+       the difference current by 21. In the CI run of 5fd96d7 the reach is 60.9 mV at tt and at
+       least 51.3 mV over five mismatch samples.
      - trim bench, trim_reach_mismatch over five samples
    * - 6
      - A resistively loaded preamp at 1.08 V cannot reach a gain of 3 to 4, so a latch allowed
