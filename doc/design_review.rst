@@ -121,7 +121,7 @@ Each block's section in doc/design.md names the rows that concern it.
      - Kept as a budget line. The nominal trim run at tt shows it as a gain error of about 2%:
        at mid-code the thresholds of slices 1 and 7 sit 3.1 mV further out than that of slice 4,
        against 1.7 mV in the budget. The total after trim still meets 12.5 mV (4.5 mV nominal,
-       8.5 mV over five samples at tt).
+       7.5 mV at worst over five samples at tt).
      - trim bench thresholds, measured through the track-and-hold
    * - 16
      - A majority of eight at 3 mV rms leaves more search noise than budgeted.
@@ -304,5 +304,5 @@ commit c788d57. The pedestal is the worst of the pedestal row at the four corner
 
 With the measured step, drift and pedestal the sum still closes, with 0.3 mV to spare. The trim
 bench, which holds every line but the two noise lines, gives 4.5 mV at all three process corners
-and 4.5 to 8.5 mV over its five mismatch samples. ``make mc`` gives 8.4 mV at worst over 50
+and 4.5 to 7.5 mV over its five mismatch samples. ``make mc`` gives 8.4 mV at worst over 50
 samples of slice 1 alone (doc/mc.md).
