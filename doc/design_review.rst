@@ -118,10 +118,10 @@ Each block's section in doc/design.md names the rows that concern it.
    * - 15
      - Test mode bypasses the track-and-hold, so its signal-dependent pedestal is never trimmed.
      - moderate
-     - Kept as a budget line. The nominal trim run at tt shows it as a gain error of about 2%:
-       at mid-code the thresholds of slices 1 and 7 sit 3.1 mV further out than that of slice 4,
-       against 1.7 mV in the budget. The total after trim still meets 12.5 mV (4.5 mV nominal,
-       7.5 mV at worst over five samples at tt).
+     - Kept as a budget line. In the nominal trim run at tt (CI run of 5fd96d7) it shows as a
+       gain error of about 1.5%. At mid-code the thresholds of slices 1 and 7 sit 2.5 mV and
+       1.9 mV further out than that of slice 4, against 1.7 mV in the budget. The total after
+       trim still meets 12.5 mV (4.5 mV nominal, 7.5 mV at worst over five samples at tt).
      - trim bench thresholds, measured through the track-and-hold
    * - 16
      - A majority of eight at 3 mV rms leaves more search noise than budgeted.
@@ -147,10 +147,10 @@ Each block's section in doc/design.md names the rows that concern it.
        mode only.
      - serious
      - clkgen releases EQ during track, a short pulse at the start of track, so the source absorbs
-       the charge before the sampling edge. The track bench measures the release 0.72 ns before
-       the sampling edge at ss_cold and 1.12 ns at tt. In the nominal trim run the mission-mode
-       thresholds of slices 1 and 7 move by -3.1 mV and +3.1 mV against slice 4, a gain error
-       rather than the 9 to 12 mV shift of the failing case.
+       the charge before the sampling edge. In the CI run of 5fd96d7 the track bench measures the
+       release 0.72 ns before the sampling edge at ss_cold and 1.12 ns at tt, and in the nominal
+       trim run the mission-mode thresholds of slices 1 and 7 move by -2.5 mV and +1.9 mV against
+       slice 4. That is a gain error rather than the 9 to 12 mV shift of the failing case.
      - track bench (EQ margin); trim bench mission-mode thresholds of slices 1 and 7
    * - 20
      - At ff_cold with 0.55 to 0.85 V on each input the boosted gate reaches 1.96 V. The gate of
