@@ -304,5 +304,5 @@ commit c788d57. The pedestal is the worst of the pedestal row at the four corner
 
 With the measured step, drift and pedestal the sum still closes, with 0.3 mV to spare. The trim
 bench, which holds every line but the two noise lines, gives 4.5 mV at all three process corners
-and 4.5 to 7.5 mV over its five mismatch samples. ``make mc`` gives 8.4 mV at worst over 50
+and 4.5 to 7.5 mV over its five mismatch samples. ``make mc`` gives 9.1 mV at worst over 50
 samples of slice 1 alone (doc/mc.md).
