@@ -281,8 +281,8 @@ commit c788d57. The pedestal is the worst of the pedestal row at the four corner
      - not measured in transient; the comparator noise is 1.35 mV rms at tt (noise bench)
    * - trim step drift with temperature and supply
      - 1.2 mV
-     - -4.8% and +6.5% of the correction from 27 C (doc/slice_dc.md), 1.7 mV at the largest
-       correction of ``make mc`` (26 mV)
+     - -4.8% and +6.5% of the correction from 27 C (doc/slice_dc.md), 1.4 mV at the largest
+       correction of ``make mc`` (21.6 mV)
    * - untrimmed offset drift
      - 1.0 mV
      - inside the trim bench's figures, not separated
@@ -300,9 +300,9 @@ commit c788d57. The pedestal is the worst of the pedestal row at the four corner
      - not measured on its own
    * - total, worst-case sum
      - 11.4 mV
-     - 12.2 mV with the measured lines in place of the budgeted ones
+     - 11.9 mV with the measured lines in place of the budgeted ones
 
-With the measured step, drift and pedestal the sum still closes, with 0.3 mV to spare. The trim
+With the measured step, drift and pedestal the sum still closes, with 0.6 mV to spare. The trim
 bench, which holds every line but the two noise lines, gives 4.5 mV at all three process corners
 and 4.5 to 7.5 mV over its five mismatch samples. ``make mc`` gives 9.1 mV at worst over 50
 samples of slice 1 alone (doc/mc.md).

@@ -414,7 +414,7 @@ stretch goal). The lines add as a worst case.
 | total | 11.4 mV |
 
 doc/design_review.rst (Threshold budget) puts the measured figure beside each line. With the
-measured step, drift and pedestal the sum is 12.2 mV, so the pedestal has its own row at 2.6 mV.
+measured step, drift and pedestal the sum is 11.9 mV, so the pedestal has its own row at 2.6 mV.
 
 Power at 1.2 V, 27 C and 250 MS/s, against 3 mW, with the ladder and the logic supply excluded:
 
