@@ -259,9 +259,11 @@ Threshold budget
 
 The threshold error after trim must stay within 12.5 mV over supply and temperature. The budget
 below is a worst-case sum. Its first column is the budget of doc/design.md (Budgets), and the
-second gives the measured figure where a run measures that line on its own. The step is the mean of the 31 code steps,
-(threshold at code 31 minus threshold at code 0) / 31, from the trim bench of the sign-off of
-commit c788d57. The pedestal is the worst of the pedestal row at the four corners of that run.
+second gives the measured figure where a run measures that line on its own. Measured figures
+come from the CI run of commit 5fd96d7 unless another source is named. The step is the mean of
+the 31 code steps, (threshold at code 31 minus threshold at code 0) / 31, of the slice with the
+largest step in the trim bench. The pedestal is the worst of the pedestal row at the four
+corners.
 
 .. list-table::
    :header-rows: 1
