@@ -174,10 +174,11 @@ Each block's section in doc/design.md names the rows that concern it.
      - The decision bench clocked the latch with 50 ps edges, while clkgen's LCK rose in 500 ps
        at ss_cold, where the decision time was then 1.51 ns.
      - moderate
-     - The bench takes EQ and LCK from clkgen with seven latches of load. Two inverters square
-       LCK (108 ps at ss_cold). The bench bisects each instance's threshold with a steady input
-       first, because the operating point missed a 0.7 mV dynamic offset at slice 1. The decision
-       time at ss_cold is 1.16 ns on the extracted slice (row 30).
+     - The bench takes EQ and LCK from clkgen with seven latches of load, and two inverters square
+       LCK. The bench bisects each instance's threshold with a steady input first, because the
+       operating point missed a 0.7 mV dynamic offset at slice 1. In the CI run of 5fd96d7 LCK
+       rises in 126 ps at ss_cold, and the decision time there is 1.16 ns on the extracted slice
+       (row 30).
      - decision_time at every corner
    * - 23
      - The start-up bench rejected only a final current under 2 uA and measured settling against
