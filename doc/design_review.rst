@@ -82,7 +82,8 @@ Each block's section in doc/design.md names the rows that concern it.
      - The preamp output does not settle between samples, so a full-scale sample leaves memory in
        the next decision.
      - moderate
-     - EQ shorts the preamp outputs during track. LCK rises about 0.7 ns after the sampling edge.
+     - EQ shorts the preamp outputs during track. LCK rises 0.55 ns after the sampling edge at tt
+       and 0.82 ns at ss_cold (track bench, CI run of 5fd96d7).
      - decision bench (full-scale opposite sample one cycle before the 1 mV sample); sine at every
        corner
    * - 10
