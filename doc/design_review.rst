@@ -227,7 +227,7 @@ Each block's section in doc/design.md names the rows that concern it.
      - serious
      - The DAC is drawn in unit fingers for its common centroid, and layout/merge_fingers.py joins
        the parallel fingers of Magic's netlist back into one multi-finger device each, so the
-       extracted slice has 77 MOS against the schematic's 76 (plus its four rppd segments). The
+       extracted slice has 73 MOS against the schematic's 72 (plus its four rppd segments). The
        CPU of the trim run is measured in CI and given in the README.
      - trim bench CPU time in every sign-off
    * - 30

@@ -59,11 +59,15 @@ script, and LVS finds the wrong widths of bits 1 and 2. signoff/slice.toml carri
 
 ## Extraction and simulation cost
 
-Magic writes one device for each finger, 125 MOS for the slice. layout/merge_fingers.py joins
+The slice is drawn as 85 MOS PCells, because the input pairs and DAC bits 1 to 4 are split into
+two halves and the five dummies stand apart. Magic writes one device for each finger, 121 MOS
+for the slice (the schematic's 116 fingers and the five dummies). layout/merge_fingers.py joins
 parallel fingers of equal width, length and nets into one multi-finger device of the kit's
-model, which simulates the same and costs one instance, so the extracted slice has 77 MOS, four
-rppd segments and 488 capacitors, against 76 MOS in the schematic. Every bench of
-signoff/dervish.toml that includes the slice simulates this extracted netlist.
+model, which simulates the same and costs one instance, so the extracted slice has 73 MOS, four
+rppd segments and 472 capacitors, against 72 MOS in the schematic. The one extra device is the
+five dummies, which share every net and merge into one. Every bench of signoff/dervish.toml that
+includes the slice simulates this extracted netlist. These counts are from `make slice-pex` at
+commit b8345ea and agree with the CI run of 5fd96d7.
 
 With the extracted slice in the whole converter, the trim bench's machinery at tt (1.2 V, 27 C, code 16 on every slice): 49 clock cycles of bisection
 took 191 to 201 s of CPU, about 4 s per cycle, while eight simulations shared the eight cores
