@@ -1,4 +1,4 @@
-"""Comparator slice layout: the kit's PCells placed in three device rows, routed on fixed tracks."""
+"""Comparator slice layout: the kit's PCells placed in four device rows, routed on fixed tracks."""
 
 import os
 import sys
