@@ -272,8 +272,9 @@ estimated wire load} 1716 260 0 0 0.2 0.2 {}
 T {CLK drives the NOR directly, so the sampling edge
 passes one gate to CKS and two to CKSB.} 1100 -220 0 0 0.2 0.2 {}
 T {RL rppd 0.5u/17u
-8.9 kohm, LCK 0.6 ns after CLK
-at tt and 0.87 ns at ss_cold} 280 660 0 0 0.2 0.2 {}
+8.9 kohm, LCK 0.55 ns after CLK
+at tt and 0.82 ns at ss_cold
+(track bench, CI run of 5fd96d7)} 280 660 0 0 0.2 0.2 {}
 T {CL cmim 5u/5u
 38 fF, plus the
 NOR gates} 456 740 0 0 0.2 0.2 {}
