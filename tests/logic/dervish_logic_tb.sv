@@ -4,6 +4,9 @@
 module dervish_logic_tb;
 
     localparam real PERIOD = 4.0;
+    // The trim bench measures about 2.03 mV a unit at tt (4.07 mV a code, CI run of 5fd96d7).
+    // We keep 1.75 mV because the offsets and codes below sit on its rounding boundaries, and
+    // the search itself does not depend on the size of the unit.
     localparam real UNIT_MV = 1.75;
     localparam real DECISION_DELAY = 1.0;
     localparam int SLICES = 7;
