@@ -51,14 +51,14 @@ Each block's section in doc/design.md names the rows that concern it.
        DAC unit spreads by up to 28% and some dice reach less than 40 mV.
      - serious
      - trimref uses 30 um2 replica devices (W/L 19.2u/1.6u, the preamp's W/L of 12) and divides
-       the difference current by 21. The reach is 63.5 mV at tt and at least 52.6 mV over five
-       mismatch samples.
+       the difference current by 21. In the CI run of 5fd96d7 the reach is 60.9 mV at tt and at
+       least 51.3 mV over five mismatch samples.
      - trim bench, trim_reach_mismatch over five samples
    * - 6
      - A resistively loaded preamp at 1.08 V cannot reach a gain of 3 to 4, so a latch allowed
        8.75 mV of noise at its own input is too noisy.
      - serious
-     - doc/design.md (preamp) plans the gain at about 1.5 to 2 (1.54 at tt in ``make slice-dc``)
+     - doc/design.md (preamp) plans the gain at about 1.5 to 2 (1.58 at tt in ``make slice-dc``)
        and the latch is sized for its own noise. A PMOS bleeder stays in reserve.
      - noise bench at the operating points of slices 1, 4 and 7
    * - 7
@@ -82,14 +82,15 @@ Each block's section in doc/design.md names the rows that concern it.
      - The preamp output does not settle between samples, so a full-scale sample leaves memory in
        the next decision.
      - moderate
-     - EQ shorts the preamp outputs during track. LCK rises about 0.7 ns after the sampling edge.
+     - EQ shorts the preamp outputs during track. LCK rises 0.55 ns after the sampling edge at tt
+       and 0.82 ns at ss_cold (track bench, CI run of 5fd96d7).
      - decision bench (full-scale opposite sample one cycle before the 1 mV sample); sine at every
        corner
    * - 10
      - At ss_cold both tgmux devices are near threshold for levels around 0.6 V, a dead band in
        series with the preamp gate.
      - moderate
-     - The signal gates are 4u/8u and bandwidth is read behind them.
+     - The signal gates are 8u NMOS and 16u PMOS, and bandwidth is read behind them.
      - track bench at ss_cold, 0.6 V level
    * - 11
      - The boosted gate reaches about 2.1 V at ff_cold with overrange, more than the 1.5 V that an
@@ -118,10 +119,10 @@ Each block's section in doc/design.md names the rows that concern it.
    * - 15
      - Test mode bypasses the track-and-hold, so its signal-dependent pedestal is never trimmed.
      - moderate
-     - Kept as a budget line. The nominal trim run at tt shows it as a gain error of about 2%:
-       at mid-code the thresholds of slices 1 and 7 sit 3.1 mV further out than that of slice 4,
-       against 1.7 mV in the budget. The total after trim still meets 12.5 mV (4.5 mV nominal,
-       8.5 mV over five samples at tt).
+     - Kept as a budget line. In the nominal trim run at tt (CI run of 5fd96d7) it shows as a
+       gain error of about 1.5%. At mid-code the thresholds of slices 1 and 7 sit 2.5 mV and
+       1.9 mV further out than that of slice 4, against 1.7 mV in the budget. The total after
+       trim still meets 12.5 mV (4.5 mV nominal, 7.5 mV at worst over five samples at tt).
      - trim bench thresholds, measured through the track-and-hold
    * - 16
      - A majority of eight at 3 mV rms leaves more search noise than budgeted.
@@ -139,7 +140,7 @@ Each block's section in doc/design.md names the rows that concern it.
      - Pair B of slices 1 and 7 has its gates at 0.6 V at ss_cold, leaving the tail little
        headroom.
      - moderate
-     - Wide tails (8u/1u) with W/L 12 input devices.
+     - Wide tails (24u/1u, row 24) with W/L 12 input devices.
      - ramp and sine at ss_cold; decision bench at slice 1's operating point at ss_cold
    * - 19
      - Releasing EQ at the sampling edge kicks the floating hold nodes through the input devices'
@@ -147,10 +148,10 @@ Each block's section in doc/design.md names the rows that concern it.
        mode only.
      - serious
      - clkgen releases EQ during track, a short pulse at the start of track, so the source absorbs
-       the charge before the sampling edge. The track bench measures the release 0.72 ns before
-       the sampling edge at ss_cold and 1.12 ns at tt. In the nominal trim run the mission-mode
-       thresholds of slices 1 and 7 move by -3.1 mV and +3.1 mV against slice 4, a gain error
-       rather than the 9 to 12 mV shift of the failing case.
+       the charge before the sampling edge. In the CI run of 5fd96d7 the track bench measures the
+       release 0.72 ns before the sampling edge at ss_cold and 1.12 ns at tt, and in the nominal
+       trim run the mission-mode thresholds of slices 1 and 7 move by -2.5 mV and +1.9 mV against
+       slice 4. That is a gain error rather than the 9 to 12 mV shift of the failing case.
      - track bench (EQ margin); trim bench mission-mode thresholds of slices 1 and 7
    * - 20
      - At ff_cold with 0.55 to 0.85 V on each input the boosted gate reaches 1.96 V. The gate of
@@ -174,10 +175,11 @@ Each block's section in doc/design.md names the rows that concern it.
      - The decision bench clocked the latch with 50 ps edges, while clkgen's LCK rose in 500 ps
        at ss_cold, where the decision time was then 1.51 ns.
      - moderate
-     - The bench takes EQ and LCK from clkgen with seven latches of load. Two inverters square
-       LCK (108 ps at ss_cold). The bench bisects each instance's threshold with a steady input
-       first, because the operating point missed a 0.7 mV dynamic offset at slice 1. The decision
-       time at ss_cold is 1.16 ns on the extracted slice (row 30).
+     - The bench takes EQ and LCK from clkgen with seven latches of load, and two inverters square
+       LCK. The bench bisects each instance's threshold with a steady input first, because the
+       operating point missed a 0.7 mV dynamic offset at slice 1. In the CI run of 5fd96d7 LCK
+       rises in 126 ps at ss_cold, and the decision time there is 1.16 ns on the extracted slice
+       (row 30).
      - decision_time at every corner
    * - 23
      - The start-up bench rejected only a final current under 2 uA and measured settling against
@@ -225,7 +227,7 @@ Each block's section in doc/design.md names the rows that concern it.
      - serious
      - The DAC is drawn in unit fingers for its common centroid, and layout/merge_fingers.py joins
        the parallel fingers of Magic's netlist back into one multi-finger device each, so the
-       extracted slice has 77 MOS against the schematic's 76 (plus its four rppd segments). The
+       extracted slice has 73 MOS against the schematic's 72 (plus its four rppd segments). The
        CPU of the trim run is measured in CI and given in the README.
      - trim bench CPU time in every sign-off
    * - 30
@@ -259,9 +261,11 @@ Threshold budget
 
 The threshold error after trim must stay within 12.5 mV over supply and temperature. The budget
 below is a worst-case sum. Its first column is the budget of doc/design.md (Budgets), and the
-second gives the measured figure where a run measures that line on its own. The step is the mean of the 31 code steps,
-(threshold at code 31 minus threshold at code 0) / 31, from the trim bench of the sign-off of
-commit c788d57. The pedestal is the worst of the pedestal row at the four corners of that run.
+second gives the measured figure where a run measures that line on its own. Measured figures
+come from the CI run of commit 5fd96d7 unless another source is named. The step is the mean of
+the 31 code steps, (threshold at code 31 minus threshold at code 0) / 31, of the slice with the
+largest step in the trim bench. The pedestal is the worst of the pedestal row at the four
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -281,8 +285,8 @@ commit c788d57. The pedestal is the worst of the pedestal row at the four corner
      - not measured in transient; the comparator noise is 1.35 mV rms at tt (noise bench)
    * - trim step drift with temperature and supply
      - 1.2 mV
-     - -4.8% and +6.5% of the correction from 27 C (doc/slice_dc.md), 1.7 mV at the largest
-       correction of ``make mc`` (26 mV)
+     - -4.8% and +6.5% of the correction from 27 C (doc/slice_dc.md), 1.4 mV at the largest
+       correction of ``make mc`` (21.6 mV)
    * - untrimmed offset drift
      - 1.0 mV
      - inside the trim bench's figures, not separated
@@ -300,9 +304,9 @@ commit c788d57. The pedestal is the worst of the pedestal row at the four corner
      - not measured on its own
    * - total, worst-case sum
      - 11.4 mV
-     - 12.2 mV with the measured lines in place of the budgeted ones
+     - 11.9 mV with the measured lines in place of the budgeted ones
 
-With the measured step, drift and pedestal the sum still closes, with 0.3 mV to spare. The trim
+With the measured step, drift and pedestal the sum still closes, with 0.6 mV to spare. The trim
 bench, which holds every line but the two noise lines, gives 4.5 mV at all three process corners
-and 4.5 to 8.5 mV over its five mismatch samples. ``make mc`` gives 8.4 mV at worst over 50
+and 4.5 to 7.5 mV over its five mismatch samples. ``make mc`` gives 9.1 mV at worst over 50
 samples of slice 1 alone (doc/mc.md).
