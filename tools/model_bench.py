@@ -340,7 +340,9 @@ def block_run(folder, name, header, netlist):
     deck = folder / f"model_{name}.sp"
     deck.write_text("\n".join([source[0], f".include {header}", f".include {netlist}", *source[1:]]) + "\n")
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True, capture_output=True)
+    # the kit's start-up file reads the kit's name from PDK
+    environment = {**os.environ, "PDK": "ihp-sg13g2"}
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True, capture_output=True, env=environment)
     (folder / f"model_{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"bench {name} failed (exit {done.returncode})")
