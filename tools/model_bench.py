@@ -461,7 +461,7 @@ def main(argv=None):
         track = track_parameters(block_run(folder, "track", header, netlist))
         noise = noise_parameters(block_run(folder, "noise", header, netlist))
         dc = run_stage(folder, "dc")
-        transistors = run_stage(folder, "transistor", "--taps", ",".join(f"{tap:.9g}" for tap in dc["taps"]))
+        transistors = run_stage(folder, "transistor", "--taps=" + ",".join(f"{tap:.9g}" for tap in dc["taps"]))
         if dc["fingerprint"] != transistors["fingerprint"]:
             raise BenchError("the DC sweep's mismatch sample differs from the converter run's")
 

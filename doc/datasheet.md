@@ -38,7 +38,7 @@ TRIM_FUSE[34:0] ->| search, fuse multiplexer, SDO shifter          |---> SDO
 | CLK | input | CMOS, VDDA levels | 50 ohm source, 50 ps edges, 50% duty; 21 um of gate at 0.13 um in clkgen | sampling on the rising edge |
 | D[6:0] | output | CMOS, VDDA levels | the extracted slice's own wiring, then the logic through an ideal bridge | thermometer code, D[k-1] from slice k |
 | TEST | input | CMOS, VDDD levels | asynchronous, synchronised in dervish_logic | 1 selects test mode |
-| RST_N | input | CMOS, VDDD levels | asynchronous | logic reset, active low |
+| RST_N | input | CMOS, VDDD levels | asynchronous | logic reset, active low; must be low while VDDD comes up |
 | TRIM_FUSE[34:0] | input | CMOS, VDDD levels | static | mission-mode trim, slice k in bits 5k-1 to 5k-5 |
 | DONE, SDO | output | CMOS, VDDD levels | 50 ps edges from the logic model | test-mode result |
 
@@ -141,7 +141,9 @@ gave at most 9.1 mV of threshold error after trim over 50 mismatch samples of sl
 1. Apply VDDA and VDDD at 1.2 V at 27 C, VREFP at 0.8 V and VREFN at 0.6 V. Park VINP and VINN at
    0.7 V, since test mode does not use them. The bias settles within 1 us.
 2. Run CLK at 250 MHz with 50% duty, and hold TEST low.
-3. Pulse RST_N low, then hold it high.
+3. Pulse RST_N low, then hold it high. The logic has no power-on reset of its own: flops that
+   power up in the middle of a search with TEST high would finish that search from whatever the
+   vote counters held, so RST_N must be low at power-up or pulsed before TEST rises.
 4. Raise TEST between two rising edges of CLK, for example at a falling edge. The first rising
    edge that samples TEST high is edge 0.
 5. Wait for DONE. It rises after edge 52, 208 ns after edge 0 at 250 MHz. A part whose DONE is
