@@ -393,7 +393,16 @@ the same seed for every supply and temperature point after the search.
 
 ## Real-number model
 
-The real-number model is described in model/, and its fit from the block runs in tools/.
+Long records are too slow on transistors, so we run them on a real-number model of the whole
+converter, `model/dervish_model.sv`, with dervish_logic inside it unchanged. It is a first-order
+track with a pedestal that grows with the signal, the ladder's taps, and seven slices each with
+its offset, its trim unit and that unit's drift with temperature, a Gaussian noise draw per
+decision, and a decision time that grows as ln(1 mV / overdrive). Every parameter comes from a
+block run at the same corner and mismatch sample, made by the model bench, which also runs the
+transistor trim and compares the model's thresholds with the transistors' at the searched codes.
+doc/model.md gives the equations, the fit and the testbenches. The rows that judge it are
+model_agreement (3 mV at every corner and over three mismatch samples) and sndr (16 dB at
+ss_hot and ss_cold), and the logic bench around it judges dervish_logic.
 
 ## Budgets
 

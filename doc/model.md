@@ -66,6 +66,54 @@ read as a number stops the simulation with `$fatal`. There are no defaults.
 slice 1 to 7 at each LCK, so the same seed gives the same record. `+noise=0` turns the noise
 off, and so does the module parameter NOISE = 0.
 
+## Fitting
+
+The model bench (`tools/model_bench.py`, bench `model` of signoff/dervish.toml) fits every
+parameter at the run's corner and mismatch sample and then holds the model against the
+transistors. It runs these simulations, all on the same netlists that signoff hands it:
+
+| parameter | block run | conditions |
+|---|---|---|
+| tap1 to tap7 | operating point of the converter with the logic left out, clock parked in track | 1.2 V, 27 C |
+| unit1 to unit7 | DC sweep of the input in the same deck, zero crossing of each preamp output at codes 0 and 31, divided by 62 units | 1.2 V, 27 C |
+| unit_tc1, unit_tc2 | the same sweeps at -40, 27 and 85 C, a parabola through the mean unit | 1.2 V |
+| offset1 to offset7 | the converter with the logic: thresholds at mid-code (16), bisected through the track-and-hold in mission mode | 1.2 V, 27 C |
+| decision_t0, decision_tau, decision_min | the same transient: LCK to the StrongARM's split in every slice at every bisection trial, plus the SR latch delay | 1.2 V, 27 C |
+| track_bandwidth, track_delay, lck_delay | the track bench (benches/track.sp) | corner |
+| pedestal_offset, pedestal_gain | the track bench's held differences at -150, 0 and +150 mV, a line | corner |
+| noise_rms | the noise bench (benches/noise.sp), an estimate from .noise | corner |
+
+The DC deck and the converter deck hold the same devices in the same order, so they draw the same
+mismatch. The bench reads back the threshold shifts of the matched devices from both processes
+and fails if they differ.
+
+The offsets are the slices' own, with the pedestal taken out: a threshold t seen at the input
+is t (1 + pedestal_gain) + pedestal_offset at the preamp, and the offset is that less the tap
+and the one unit that code 16 adds. The unit from the DC sweep is the preamp's, and the
+transient step across 31 codes came out 2.5% larger at tt (4.07 against 3.97 mV a code), which
+is small beside 3 mV for the few codes between 16 and a searched code.
+
+The transistor part is one ngspice process, which runs the search in test mode from reset
+(93 clock edges), takes the word from SDO, drives it back on TRIM_FUSE and bisects the
+thresholds at mid-code and at the searched codes, five steps each. The window at mid-code lies
++-12 mV about the threshold that the searched code foretells (0.75 mV resolution), and the
+window after trim +-16 mV about the tap. A threshold in the outermost bin of its window fails
+the run.
+
+The model then runs threshold_tb at the searched codes with its noise off, and the bench prints
+model.threshold_agreement_mv, the largest difference from the transistors' thresholds over the
+seven slices. The model's own noisy search (search_tb, seed of the sample) is printed beside it.
+At ss_hot and ss_cold it also runs record_tb with the searched codes and the corner's
+temperature, 4096 samples of a -1 dBFS tone at 120.06 MHz (1967 cycles, prime to the length),
+and prints model.sndr_db and model.sndr_ideal_db, the ideal 3-bit quantizer on the same input.
+The FFT is `tools/spectrum.py`: a rectangular window on a coherent record, the tone's bin against
+every other bin but DC.
+
+`make model-fit CORNER=ss_cold` runs the bench at one corner and copies the parameter file to
+build/model/ss_cold/model.params. `make sndr CORNER=ss_cold` then runs records at 250 and
+500 MS/s over input frequency on those parameters and writes doc/sndr_ss_cold.md and
+doc/sndr_ss_cold.png.
+
 ## Testbenches
 
 Each testbench prints `name = value` lines and stops with `$fatal` when it cannot give a
