@@ -3,9 +3,10 @@
 
 The transistor part is one ngspice process on the whole converter at 1.2 V and 27 C: the test-mode
 search, SDO, the thresholds at mid-code (the slice offsets) and the thresholds at the searched code.
-A second process on the same netlist without the logic sweeps the preamp outputs in DC for the trim
-unit and its temperature drift, and the track and noise benches run at the corner's own supply and
-temperature. The model then runs at the transistor run's codes with its noise off.
+The same waveforms give each slice's trim unit (its preamp output against the code during the search,
+over its gain during the bisection), the taps and the decision time against overdrive. The track, noise
+and trim_step benches run at the corner's own supply and temperature, or at three temperatures for the
+unit's drift. The model then runs at the transistor run's codes with its noise off.
 """
 import argparse
 import json
@@ -30,17 +31,16 @@ from ngsession import NgSpice, NgSpiceError  # noqa: E402
 
 SLICES = 7
 MID_CODE = 16
-UNITS_AT = {0: -31, 31: 31}
 
-# Bisection windows (mV) and steps, about each slice's own tap as the DC run measures it. The window at
+# Bisection windows (mV) and steps, about each slice's own tap as the converter holds it. The window at
 # mid-code lies about the threshold that the search foretells, which was seen within 4.2 mV of the one
 # measured over a mismatch sample, so five steps give 0.75 mV. A threshold outside its window fails the run.
 OFFSET_WINDOW = (-12.0, 12.0, 5)
 TRIMMED_WINDOW = (-16.0, 16.0, 5)
 UNIT_GUESS = 2.0e-3
 
-# temperatures of the trim unit's drift
-DRIFT_TEMPS = (-40.0, 27.0, 85.0)
+# temperatures of the trim unit's drift, as the trim_step bench names them
+DRIFT_TEMPS = {-40.0: "m40", 27.0: "27", 85.0: "85"}
 
 # corners whose record gives the SNDR
 SNDR_CORNERS = ("ss_hot", "ss_cold")
@@ -119,17 +119,6 @@ def worst_difference(first, second):
     return float(np.max(np.abs(first - second)))
 
 
-def zero_crossing(x, y):
-    """First input at which y changes sign, linear between points."""
-    x = measure.finite_array(x, "x", minimum=2)
-    y = measure.finite_array(y, "y", minimum=2)
-    change = np.flatnonzero(np.sign(y[:-1]) != np.sign(y[1:]))
-    if change.size != 1:
-        raise ValueError(f"{change.size} sign changes in the sweep, expected one")
-    i = change[0]
-    return float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
-
-
 def write_parameters(path, values, notes):
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
@@ -151,8 +140,48 @@ def read_figures(text):
 
 # transistor run of the whole converter
 class Session(trim_bench.Session):
-    SAVED = trim_bench.Session.SAVED + ["xmacro.xadc.lck"] + [
-        f"xmacro.xadc.xs{k}.{node}" for k in range(1, SLICES + 1) for node in ("qp", "qn")]
+    SAVED = trim_bench.Session.SAVED + ["xmacro.xadc.lck"] + [f"xmacro.xadc.t{k}" for k in range(1, SLICES + 1)] + [
+        f"xmacro.xadc.xs{k}.{node}" for k in range(1, SLICES + 1) for node in ("qp", "qn", "outp", "outn")]
+
+
+def lck_edges(t, lck, vdd, edges):
+    """LCK's rising edge after each sampling edge."""
+    found = []
+    for edge in edges:
+        start, stop = np.searchsorted(t, edge), np.searchsorted(t, edge + trim_bench.PERIOD)
+        rise, _ = measure.first_crossing(t[start:stop], lck[start:stop], vdd / 2)
+        if rise is None:
+            raise BenchError(f"no LCK edge after the sampling edge at {edge:.4e} s")
+        found.append(rise)
+    return np.array(found)
+
+
+def preamp_outputs(spice, instants):
+    """Differential preamp output of every slice at the given instants, one row per instant."""
+    t = spice.vector("time")
+    columns = [measure.sample(t, spice.vector(f"xmacro.xadc.xs{k}.outp") - spice.vector(f"xmacro.xadc.xs{k}.outn"),
+                              instants) for k in range(1, SLICES + 1)]
+    return np.array(columns).T
+
+
+def unit_fit(codes_held, outputs_search, levels, outputs_trials):
+    """Each slice's trim unit: the preamp output's slope against DAC units over its slope against input.
+
+    In test mode the preamp sees its own taps, so its output moves only with the code, by -gain * unit
+    for each unit. The gain comes from the bisection trials, where the input moves and the code does not.
+    """
+    units, gains = [], []
+    for k in range(SLICES):
+        held = np.asarray(codes_held)[:, k]
+        if np.unique(held).size < 3:
+            raise BenchError(f"slice {k + 1} held only {np.unique(held).size} codes during the search")
+        per_unit, _ = fit_line(2 * held, np.asarray(outputs_search)[:, k])
+        gain, _ = fit_line(levels[k], outputs_trials[k])
+        if gain <= 0 or per_unit >= 0:
+            raise BenchError(f"slice {k + 1}: preamp gain {gain:.3g} and slope {per_unit:.3g} V per unit have wrong signs")
+        units.append(-per_unit / gain)
+        gains.append(gain)
+    return np.array(units), np.array(gains)
 
 
 def decision_times(spice, vdd, groups):
@@ -192,7 +221,7 @@ def decision_times(spice, vdd, groups):
     return np.array(overdrives), np.array(splits) + latch, latch
 
 
-def transistor_stage(folder, taps):
+def transistor_stage(folder):
     spice = NgSpice()
     spice.load_kit_models()
     spice.cmd("set ng_nomodcheck")
@@ -210,9 +239,22 @@ def transistor_stage(folder, taps):
         t = spice.vector("time")
         word = codes.serial_word(t, spice.vector("clk"), spice.vector("done"), spice.vector("sdo"))
         session.check_code([session.now], word, "end of search")
+
+        # the search's codes and preamp outputs, where a code has been in force for a whole period
+        edges = np.array([session.edge(n) for n in range(3, trim_bench.SEARCH_EDGES - 1)])
+        trim_names = [f"xmacro.t{bit}" for bit in range(35)]
+        before = [codes.slice_codes(bits) for bits in session.bits(trim_names, edges - trim_bench.PERIOD + 0.2e-9)]
+        at = [codes.slice_codes(bits) for bits in session.bits(trim_names, edges - 0.2e-9)]
+        steady = [index for index in range(len(edges)) if before[index] == at[index]]
+        lck = spice.vector("xmacro.xadc.lck")
+        held = np.array([at[index] for index in steady]) - MID_CODE
+        search_outputs = preamp_outputs(spice, lck_edges(t, lck, 1.2, edges[steady]) - 20e-12)
+        taps = [float(np.mean(measure.sample(t, spice.vector(f"xmacro.xadc.t{k}")
+                                             - spice.vector(f"xmacro.xadc.t{SLICES + 1 - k}"), edges)))
+                for k in range(1, SLICES + 1)]
+
         session.set_test(False)
         session.set_input(0.0)
-
         mid = trim_bench.code_bits([MID_CODE] * SLICES)
         session.set_fuses(mid)
         trim_bench.settle(session)
@@ -225,96 +267,39 @@ def transistor_stage(folder, taps):
         trimmed_trials = []
         trimmed = trim_bench.thresholds(session, TRIMMED_WINDOW, word, "trimmed at 1.2 V +27 C", trimmed_trials, taps)
 
+        # preamp gain of each slice from its own trials at both codes, less the code's shift
+        t = spice.vector("time")
+        lck = spice.vector("xmacro.xadc.lck")
+        levels, outputs = [[] for _ in range(SLICES)], [[] for _ in range(SLICES)]
+        for group, found in ((trials, mid_thresholds), (trimmed_trials, trimmed)):
+            instants = lck_edges(t, lck, 1.2, [edge for _, _, edge in group]) - 20e-12
+            rows = preamp_outputs(spice, instants)
+            for (index, level, _), row in zip(group, rows):
+                levels[index].append(level - found[index])
+                outputs[index].append(row[index])
+        units, gains = unit_fit(held, search_outputs, levels, outputs)
+
         overdrives, times, latch = decision_times(
             spice, 1.2, [(trials, mid_thresholds), (trimmed_trials, trimmed)])
-        devices = trim_bench.matched_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         return {
             "word": word,
+            "taps": taps,
+            "units": list(units),
+            "gains": list(gains),
             "mid": list(mid_thresholds),
             "trimmed": list(trimmed),
             "overdrives": list(overdrives),
             "decision_times": list(times),
             "latch_delay": latch,
-            "fingerprint": trim_bench.fingerprint(spice, devices),
         }
     finally:
         (folder / "model_transistor.log").write_text(spice.log())
 
 
-# DC sweeps of the preamp outputs, the logic left out
-def dc_deck(lines):
-    """The converter deck with the clock parked in track and TRIM wired to the fuse pins."""
-    text = "\n".join(lines)
-    start, end = text.index(".subckt dervish"), text.index(".ends dervish")
-    body = text[start:end]
-    header = body[:body.index("* analog core")]
-    core = body[body.index("xadc"):body.index("* inputs to the logic")]
-    core = re.sub(r" T(\d+)\b", r" F\1", core)
-    text = text[:start] + header + core + text[end:]
-    out = []
-    for line in text.splitlines():
-        if line.startswith("vclk "):
-            line = "vclk clks 0 0"
-        elif line.startswith("vrst "):
-            line = "vrst rst_n 0 {vddd}"
-        elif line.startswith("vinns "):
-            # the negative input mirrors the swept positive one about the common mode
-            out.append(f"vmirror mirror 0 {2 * trim_bench.COMMON_MODE}")
-            line = "einns vinns mirror vinps 0 -1"
-        out.append(line)
-    return out
-
-
-def dc_stage(folder):
-    spice = NgSpice()
-    spice.load_kit_models()
-    spice.cmd("set ng_nomodcheck")
-    spice.source(str(folder / "model_dc.sp"))
-    try:
-        spice.cmd("alterparam vdd=1.2")
-        spice.cmd("alterparam vddd=1.2")
-        spice.cmd("reset")
-        result = {"units": {}, "zero": {}}
-        for temp in DRIFT_TEMPS:
-            spice.cmd(f"option temp={temp}")
-            crossings = {}
-            for code in UNITS_AT:
-                for bit, value in enumerate(trim_bench.code_bits([code] * SLICES)):
-                    spice.alter(f"vf{bit}", "dc", value * 1.2)
-                spice.cmd("destroy all")
-                spice.cmd(f"dc vinps {trim_bench.COMMON_MODE - 0.14} {trim_bench.COMMON_MODE + 0.14} 2m")
-                sweep = 2 * (spice.vector("v-sweep") - trim_bench.COMMON_MODE)
-                found = []
-                for k in range(1, SLICES + 1):
-                    out = spice.vector(f"xmacro.xadc.xs{k}.outp") - spice.vector(f"xmacro.xadc.xs{k}.outn")
-                    found.append(zero_crossing(sweep, out))
-                crossings[code] = np.array(found)
-            units = (crossings[31] - crossings[0]) / (UNITS_AT[31] - UNITS_AT[0])
-            result["units"][str(temp)] = list(units)
-            if temp == 27.0:
-                result["zero"] = {str(code): list(values) for code, values in crossings.items()}
-                spice.cmd("destroy all")
-                spice.cmd("op")
-                taps = [spice.value(f"xmacro.xadc.t{k}") - spice.value(f"xmacro.xadc.t{SLICES + 1 - k}")
-                        for k in range(1, SLICES + 1)]
-                result["taps"] = taps
-        devices = trim_bench.matched_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        result["fingerprint"] = trim_bench.fingerprint(spice, devices)
-        return result
-    finally:
-        (folder / "model_dc.log").write_text(spice.log())
-
-
 def stage(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if arguments.stage == "transistor":
-            taps = [float(value) for value in arguments.taps.split(",")]
-            if len(taps) != SLICES:
-                raise ValueError(f"--taps holds {len(taps)} values, not {SLICES}")
-            result = transistor_stage(folder, taps)
-        else:
-            result = dc_stage(folder)
+        result = transistor_stage(folder)
     except (NgSpiceError, BenchError, trim_bench.BenchError, ValueError) as error:
         print(f"{arguments.stage}: {error}", file=sys.stderr)
         return 1
@@ -437,9 +422,8 @@ def sndr_pair(folder, params, code_list, seed, rate=RECORD_RATE, frequency=None,
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stage", choices=["transistor", "dc"])
+    parser.add_argument("--stage", choices=["transistor"])
     parser.add_argument("--out")
-    parser.add_argument("--taps", default="", help="the DC run's slice references, V, slice 1 first")
     arguments = parser.parse_args(argv)
     if arguments.stage:
         return stage(arguments)
@@ -455,23 +439,24 @@ def main(argv=None):
             return 2
     lines = trim_bench.deck_lines(header, netlist)
     (folder / "model_converter.sp").write_text("\n".join(lines) + "\n")
-    (folder / "model_dc.sp").write_text("\n".join(dc_deck(lines)) + "\n")
 
     try:
         track = track_parameters(block_run(folder, "track", header, netlist))
         noise = noise_parameters(block_run(folder, "noise", header, netlist))
-        dc = run_stage(folder, "dc")
-        transistors = run_stage(folder, "transistor", "--taps=" + ",".join(f"{tap:.9g}" for tap in dc["taps"]))
-        if dc["fingerprint"] != transistors["fingerprint"]:
-            raise BenchError("the DC sweep's mismatch sample differs from the converter run's")
+        steps = read_figures(block_run(folder, "trim_step", header, netlist))
+        transistors = run_stage(folder, "transistor")
 
         word = transistors["word"]
         searched = codes.slice_codes(word)
         (folder / "model_codes.txt").write_text(" ".join(map(str, searched)) + "\n")
         t0, tau, fastest = fit_decision(transistors["overdrives"], transistors["decision_times"])
-        tc1, tc2 = fit_drift(DRIFT_TEMPS, [np.mean(dc["units"][str(value)]) for value in DRIFT_TEMPS])
-        units = np.array(dc["units"]["27.0"])
-        taps = np.array(dc["taps"])
+        try:
+            drift = [steps[f"step_mv_{name}"] for name in DRIFT_TEMPS.values()]
+        except KeyError as error:
+            raise BenchError(f"the trim_step bench printed no {error.args[0]}") from None
+        tc1, tc2 = fit_drift(list(DRIFT_TEMPS), drift)
+        units = np.array(transistors["units"])
+        taps = np.array(transistors["taps"])
         gain, pedestal = track["pedestal_gain"], track["pedestal_offset"]
         # a threshold seen at the input is the slice's own threshold taken back through the pedestal
         slice_mid = np.array(transistors["mid"]) * (1 + gain) + pedestal
@@ -485,6 +470,7 @@ def main(argv=None):
             values[f"unit{k}"] = units[k - 1]
         notes = [f"corner {corner}, seed {seed}",
                  "taps, offsets, units and decision time from the converter at 1.2 V and 27 C",
+                 "unit drift from the trim_step bench at -40, 27 and 85 C",
                  f"track, pedestal and noise from the track and noise benches at the corner ({temp:g} C)"]
         agreement_params = folder / "model_27C.params"
         write_parameters(agreement_params, {**values, "temp": 27.0}, notes + ["temp 27 C for the agreement"])

@@ -246,3 +246,17 @@ includes. The message comes from d_cosim's Icarus shim when ngspice retreats fro
 that it has already passed to the logic. The cause inside the stop-and-resume sequence of the
 mismatch and trim benches has not been found, and the earlier 50-sample run and the trim runs of
 the sign-off did not print it.
+
+## A DC sweep of the converter does not measure the trim unit
+
+The first model bench took each slice's trim unit from a DC sweep of the whole converter with the
+logic left out and the clock parked in track, by the zero crossing of each preamp output at codes 0
+and 31. At tt it gave 1.985 mV a unit against 2.035 mV from the trim bench's thresholds, and at
+ff_cold (`signoff sim signoff/dervish.toml model --corner ff_cold`, 2026-12-25) the sweep at 27 C
+after the one at -40 C found no zero crossing at slice 1 and two and three at slices 2 and 3. In DC
+the bootstrap capacitor of th_switch holds no charge, so the switch's gate sits near VDDA and the
+P-side switch dropped 0.16 V between VINP and HP, and the solution depended on where the sweep
+began. The unit now comes from the converter's own transient: the preamp output just before LCK
+against the code during the search, in test mode where the preamp sees its taps, over the preamp's
+gain from the bisection trials. The drift with temperature comes from a block bench of one slice
+fed by ideal DC sources (benches/trim_step.sp).

@@ -70,28 +70,26 @@ off, and so does the module parameter NOISE = 0.
 
 The model bench (`tools/model_bench.py`, bench `model` of signoff/dervish.toml) fits every
 parameter at the run's corner and mismatch sample and then holds the model against the
-transistors. It runs these simulations, all on the same netlists that signoff hands it:
+transistors. The parameters that carry the mismatch sample come from the converter itself, in the
+same ngspice process as the transistor trim, so they see the same draw:
 
 | parameter | block run | conditions |
 |---|---|---|
-| tap1 to tap7 | operating point of the converter with the logic left out, clock parked in track | 1.2 V, 27 C |
-| unit1 to unit7 | DC sweep of the input in the same deck, zero crossing of each preamp output at codes 0 and 31, divided by 62 units | 1.2 V, 27 C |
-| unit_tc1, unit_tc2 | the same sweeps at -40, 27 and 85 C, a parabola through the mean unit | 1.2 V |
-| offset1 to offset7 | the converter with the logic: thresholds at mid-code (16), bisected through the track-and-hold in mission mode | 1.2 V, 27 C |
-| decision_t0, decision_tau, decision_min | the same transient: LCK to the StrongARM's split in every slice at every bisection trial, plus the SR latch delay | 1.2 V, 27 C |
+| tap1 to tap7 | the converter: each slice's tap difference, averaged over the search | 1.2 V, 27 C |
+| offset1 to offset7 | the converter: thresholds at mid-code (16), bisected through the track-and-hold in mission mode | 1.2 V, 27 C |
+| unit1 to unit7 | the converter: each preamp's output just before LCK against the code it holds during the search (test mode, inputs at its own taps), over its gain against the input in the bisection trials | 1.2 V, 27 C |
+| decision_t0, decision_tau, decision_min | the converter: LCK to the StrongARM's split in every slice at every bisection trial, plus the SR latch delay | 1.2 V, 27 C |
+| unit_tc1, unit_tc2 | the trim_step bench (benches/trim_step.sp): slice 4's step for one code at -40, 27 and 85 C, a parabola through the three | 1.2 V |
 | track_bandwidth, track_delay, lck_delay | the track bench (benches/track.sp) | corner |
 | pedestal_offset, pedestal_gain | the track bench's held differences at -150, 0 and +150 mV, a line | corner |
 | noise_rms | the noise bench (benches/noise.sp), an estimate from .noise | corner |
 
-The DC deck and the converter deck hold the same devices in the same order, so they draw the same
-mismatch. The bench reads back the threshold shifts of the matched devices from both processes
-and fails if they differ.
-
 The offsets are the slices' own, with the pedestal taken out: a threshold t seen at the input
 is t (1 + pedestal_gain) + pedestal_offset at the preamp, and the offset is that less the tap
-and the one unit that code 16 adds. The unit from the DC sweep is the preamp's, and the
-transient step across 31 codes came out 2.5% larger at tt (4.07 against 3.97 mV a code), which
-is small beside 3 mV for the few codes between 16 and a searched code.
+and the one unit that code 16 adds. The unit is read from the preamp alone, because the latch's
+offset does not move with the code. A DC sweep of the converter was tried for the unit first and
+dropped: with the clock parked, the bootstrap capacitor holds no charge, and at ff_cold one
+sweep came out with no zero crossing (doc/failures.md).
 
 The transistor part is one ngspice process, which runs the search in test mode from reset
 (93 clock edges), takes the word from SDO, drives it back on TRIM_FUSE and bisects the
