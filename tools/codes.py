@@ -16,6 +16,9 @@ SIGNALS = ["v(clk)", "v(vinps)", "v(vinns)"] + OUTPUTS
 # D is read late in the period, after the decision and before the next one starts
 READ_FRACTION = 0.95
 
+# the converter decks give four warm-up clocks (nwarm) before the samples that count
+WARMUP_EDGES = 4
+
 
 def rising_edges(t, clock):
     """Times where the clock rises through its mid level, interpolated."""
@@ -91,7 +94,7 @@ def figures(mode, data, skip):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["ramp", "sine", "sdo"])
-    parser.add_argument("--skip", type=int, default=4, help="warm-up clock edges left out")
+    parser.add_argument("--skip", type=int, default=WARMUP_EDGES, help="warm-up clock edges left out")
     parser.add_argument("--file", help="wrdata file (default: codes.txt in $SIGNOFF_DIR or here)")
     args = parser.parse_args(argv)
     path = Path(args.file or "codes.txt")
