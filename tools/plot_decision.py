@@ -2,7 +2,6 @@
 """Decision time against overdrive from the model bench's transistor run, with the fitted law over it."""
 import argparse
 import json
-import math
 import sys
 from pathlib import Path
 

@@ -26,7 +26,8 @@ def plot(source, code_list, run, path):
     # a dense grid draws the ideal staircase with near-vertical risers
     grid = np.linspace(source.min(), source.max(), 2001)
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    axes.plot(grid * 1e3, measure.ideal_codes(grid), color="grey", linewidth=0.8, label="ideal, thresholds (k - 4) x 50 mV")
+    axes.plot(grid * 1e3, measure.ideal_codes(grid), color="grey", linewidth=0.8,
+              label="ideal, thresholds (k - 4) x 50 mV")
     axes.plot(source * 1e3, code_list, "o", markersize=3, label="converter")
     axes.set_xlabel("source difference vinps - vinns at the sampling edge (mV)")
     axes.set_ylabel("output code")
