@@ -136,6 +136,42 @@ at ff, 1.32 V, -40 and 85 C with 100 mV of overrange, against 1.5 V (doc/stress.
 gave at most 9.1 mV of threshold error after trim over 50 mismatch samples of slice 1
 (doc/mc.md).
 
+## Curves
+
+![output code against a ramp](ramp_codes.png)
+
+The ramp bench sweeps the source difference from -220 to +220 mV over 64 clocks at 250 MS/s, and
+each sample after the four warm-up clocks is plotted at the difference of its sampling edge, over
+the ideal transfer. The data are the ramp bench at tt from the CI run of commit 5fd96d7, plotted in
+that clone by `python3 tools/plot_ramp.py build/signoff/dervish/spec/ramp/tt/codes.txt
+'signoff run signoff/dervish.toml, CI of 5fd96d7, ramp at tt' doc/ramp_codes.png`.
+
+![decision time against overdrive](decision_overdrive.png)
+
+Each point is the time from LCK to D of one slice in one bisection trial of the model bench's
+converter run (ss process, 1.2 V, 27 C), and the line is the decision law that the model fitted
+through the trials up to 20 mV. The run is `make model-fit CORNER=ss_cold`, and
+`python3 tools/plot_decision.py` drew the plot from the model_transistor.json and
+model_27C.params that it left in build/model/ss_cold/spec/model/ss_cold.
+
+![SNDR against input frequency](sndr_ss_cold.png)
+
+This is the SNDR of the fitted model for a -1 dBFS tone at 250 and 500 MS/s, next to the ideal
+3-bit quantizer. `make sndr` drew it from the parameters of `make model-fit CORNER=ss_cold`
+(doc/sndr_ss_cold.md).
+
+![threshold error before and after trim](mc.png)
+
+The histogram shows the threshold error of slice 1 over 50 mismatch samples at tt, before trim at
+mid-code and after trim at the worst of 1.2 V, 27 C and the four ends of supply and temperature.
+tools/mc_report.py drew it from the run `signoff sim benches/extra.toml mc --corner tt --samples
+50 -j 8 --out build/mc/tt` (doc/mc.md).
+
+![layout of the comparator slice](slice_layout.png)
+
+This is one comparator slice (97.3 x 39.4 um) as layout/slice.py draws it. `make slice-plot`
+renders it from build/layout/slice.gds (doc/slice_layout.md).
+
 ## Tester procedure
 
 1. Apply VDDA and VDDD at 1.2 V at 27 C, VREFP at 0.8 V and VREFN at 0.6 V. Park VINP and VINN at
