@@ -4,7 +4,8 @@ Design review
 The architecture in doc/design.md was reviewed before any circuit was drawn, by reading and
 arithmetic only. Each finding below names the case that broke it, how the design answers it, and
 the run that covers it. Where the cover comes with later work, the row says so. Rows 19 onwards
-come from a second reading of the architecture that was done after the first circuits existed.
+come from a second reading of the architecture that was done after the first circuits existed,
+and rows 33 to 35 from the first runs of the OpenROAD flow and the model bench.
 Each block's section in doc/design.md names the rows that concern it.
 
 .. list-table::
@@ -45,7 +46,7 @@ Each block's section in doc/design.md names the rows that concern it.
      - serious
      - Agreement is judged at the transistor run's codes with the model's noise off; the model's
        own noisy search is reported beside it.
-     - model bench, not built yet (listed in signoff/pending)
+     - model bench (model_agreement at four corners and three mismatch samples)
    * - 5
      - A replica pair of preamp size has 2.5 to 7 mV of offset against a 25 mV segment, so the
        DAC unit spreads by up to 28% and some dice reach less than 40 mV.
@@ -127,8 +128,9 @@ Each block's section in doc/design.md names the rows that concern it.
    * - 16
      - A majority of eight at 3 mV rms leaves more search noise than budgeted.
      - moderate
-     - Budgeted at 2 mV rms of comparator noise; the model will report the search scatter.
-     - noise bench; model search, not built yet
+     - Budgeted at 2 mV rms of comparator noise; the model bench prints the model's own noisy
+       search beside the transistor codes.
+     - noise bench; model bench
    * - 17
      - The D buffer was counted twice in the power budget, and a logic that clocks in mission
        mode is not idle.
@@ -255,6 +257,33 @@ Each block's section in doc/design.md names the rows that concern it.
        and the pulse reaches the rail at every corner (1.11 V peak at ss_bcs). The track bench
        stops on an EQ peak under 90% of the supply.
      - track bench at every corner; ``make crossings`` (doc/crossings.md)
+   * - 33
+     - The decision inputs D were constrained to arrive 0.4 ns before the clock edge, and the
+       routed logic then had -0.65 ns of setup slack at the slow corner with a 5% derate, every
+       worst path from D into the vote counters.
+     - serious
+     - D is constrained from its measured timing: LCK 0.76 ns after CLK and 1.16 ns of decision
+       at ss_cold give 1.92 ns, and 0.30 ns of margin makes 2.22 ns (flow/dervish_logic.sdc).
+       The routed logic then meets setup with 0.53 ns at slow, and the worst D path has 0.55 ns,
+       so D needs no register of its own.
+     - flow bench (flow_setup_slack, flow_hold_slack)
+   * - 34
+     - Flops that power up with the synchronised TEST high and the engine in its search state
+       never pass through the state that clears the counters, and finish a search from whatever
+       the counters held. Icarus cannot show it, because its unknown state falls to the default.
+     - moderate
+     - RST_N must be low while VDDD comes up, or be pulsed before TEST rises (datasheet, pins and
+       tester procedure). The logic keeps no power-on reset of its own.
+     - datasheet; logic bench (power-up without reset, as far as Icarus can show it)
+   * - 35
+     - A model fitted on a block of its own draws a different mismatch sample from the converter,
+       and the slices' offsets and units are mostly mismatch, so the agreement over samples would
+       compare two different circuits.
+     - serious
+     - Taps, offsets, units and decision times are read from the converter run that also makes
+       the transistor trim. Only the track, noise and step-drift parameters come from blocks of
+       their own, and none of them depends much on the sample.
+     - model bench (model_agreement_mismatch)
 
 Threshold budget
 ----------------
