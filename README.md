@@ -71,7 +71,9 @@ the verification cost table below, and the logic bench was timed on its own.
 | track | th_switch, clkgen, seven slices | track bandwidth at all fourteen preamp gates, pedestal, clock phases and EQ | 1.6 min | `signoff sim signoff/dervish.toml track --corner tt` |
 | noise | slice | input-referred comparator noise, an estimate from .noise | 3 s | `signoff sim signoff/dervish.toml noise --corner tt` |
 | startup | bias | settling after a 10 ns and a 10 us supply ramp | 1 s | `signoff sim signoff/dervish.toml startup --corner tt` |
-| logic | dervish_logic | unknown outputs during and after reset, in Icarus | 1 s | `signoff sim signoff/dervish.toml logic --corner tt` |
+| model | whole converter with dervish_logic, track, noise and trim_step benches, the real-number model | fit of the model at the corner and sample, the transistor search and thresholds at mid-code and after trim at 1.2 V and 27 C, the model's thresholds at the same codes, and at ss_hot and ss_cold the model's SNDR | 11 min | `signoff sim signoff/dervish.toml model --corner tt` |
+| logic | dervish_logic, alone and inside the model | unknown outputs during and after reset in Icarus, and the self-checking bench around the model | 2 s | `signoff sim signoff/dervish.toml logic --corner tt` |
+| flow | dervish_logic | the stock OpenROAD flow on sg13g2_stdcell at 4 ns, then route violations and setup and hold slack at the slow and fast corners with a 5% derate | 2.5 min | `signoff sim signoff/dervish.toml flow --corner tt` |
 
 The benches of the make targets are in benches/extra.toml, outside the sign-off. Their times were
 not recorded.
@@ -132,6 +134,9 @@ and temperature. Other targets:
 | `make stress` | device voltages of the whole converter at ff, 1.32 V, -40 and 85 C, with overrange (doc/stress.md) |
 | `make mc` | 50 fixed-seed mismatch samples of slice 1 before and after trim (doc/mc.md) |
 | `make crossings` | the shortest bench of each block at four crossings of process, supply, temperature and passives (doc/crossings.md) |
+| `make model-fit CORNER=ss_cold` | the model bench at one corner; the fitted parameters land in build/model/ss_cold/model.params |
+| `make sndr CORNER=ss_cold` | long records on that fit at 250 and 500 MS/s over input frequency (doc/sndr_ss_cold.md and .png) |
+| `make flow` | dervish_logic through the OpenROAD flow and OpenSTA at slow and fast (flow/run.sh, output in build/flow) |
 | `make signoff` | `signoff run signoff/dervish.toml` |
 
 The d_cosim link in ngspice lowers the case of the logic's file name. A checkout whose path has
@@ -167,9 +172,11 @@ tester blows the fuses with that word and lowers TEST. The sequence is 87 cycles
 | cells | leaf cells: drawn xschem schematics and symbols, with the reason for every size beside its device; trimdac.py types out the trim DAC's bit cells |
 | spice | slice and adc in hand-written or typed-out SPICE, and the dervish macro with its d_cosim bridges |
 | rtl | dervish_logic and its d_cosim wrapper |
+| model | the real-number model of the converter around dervish_logic, and its threshold, search and record testbenches (doc/model.md) |
+| flow | the OpenROAD configuration, the timing constraints and the script that runs the flow and OpenSTA |
 | benches | ngspice testbenches, one for each figure |
-| tools | measurement code: thermometer codes, bisection, the trim bench and its ngspice session |
+| tools | measurement code: thermometer codes, bisection, the trim and model benches, the FFT, the flow's report reader, and the scripts behind the plots |
 | tests | tests of the measurement code and the logic; tests/cases holds inputs written here |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | layout | the slice layout script, the finger merge of the extracted netlist and the layout plot |
-| doc | design review, design failures, slice DC, slice layout, device stress, mismatch and crossing results |
+| doc | datasheet, design description, model notes, design review, design failures, and the results of the slice DC, slice layout, stress, mismatch, crossing and SNDR runs |
