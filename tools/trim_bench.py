@@ -158,7 +158,9 @@ class Session:
         if self.started:
             self.spice.cmd("resume")
         else:
-            self.spice.cmd("save " + " ".join(self.SAVED))
+            # ngspice cuts a long command line short, so the names go in a few at a time
+            for first in range(0, len(self.SAVED), 16):
+                self.spice.cmd("save " + " ".join(self.SAVED[first:first + 16]))
             self.spice.cmd(f"tran 20p {FIRST_EDGE + 400 * PERIOD:.6e}")
             self.started = True
         reached = float(self.spice.vector("time")[-1])
