@@ -61,28 +61,6 @@ def test_worst_difference_in_both_orders():
         model_bench.worst_difference(first, second[:2])
 
 
-def test_unit_fit_on_known_slopes():
-    gains = np.array([1.6, 1.5, 1.7, 1.58, 1.4, 1.9, 1.62])
-    units = np.array([2.0, 2.1, 1.9, 2.03, 2.2, 1.8, 2.05]) * 1e-3
-    held = np.array([[0] * 7, [8] * 7, [-8] * 7, [4] * 7, [-2] * 7])
-    search = -gains * units * 2 * held + 0.01
-    levels = [np.array([-4e-3, -1e-3, 2e-3, 6e-3]) for _ in range(7)]
-    trials = [gains[k] * levels[k] - 0.002 for k in range(7)]
-    found_units, found_gains = model_bench.unit_fit(held, search, levels, trials)
-    assert found_units == pytest.approx(units, rel=1e-9)
-    assert found_gains == pytest.approx(gains, rel=1e-9)
-
-
-def test_unit_fit_refuses_a_rising_slope_and_too_few_codes():
-    held = np.array([[0] * 7, [8] * 7, [-8] * 7])
-    levels = [np.array([-4e-3, 2e-3, 6e-3]) for _ in range(7)]
-    trials = [1.5 * level for level in levels]
-    with pytest.raises(model_bench.BenchError):
-        model_bench.unit_fit(held, +0.003 * 2 * held, levels, trials)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.unit_fit(held[:2], -0.003 * 2 * held[:2], levels, trials)
-
-
 def test_track_parameters_from_a_bench_log():
     text = open(f"{CASES}/track_run.log").read()
     values = model_bench.track_parameters(text)

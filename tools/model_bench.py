@@ -3,10 +3,9 @@
 
 The transistor part is one ngspice process on the whole converter at 1.2 V and 27 C: the test-mode
 search, SDO, the thresholds at mid-code (the slice offsets) and the thresholds at the searched code.
-The same waveforms give each slice's trim unit (its preamp output against the code during the search,
-over its gain during the bisection), the taps and the decision time against overdrive. The track, noise
-and trim_step benches run at the corner's own supply and temperature, or at three temperatures for the
-unit's drift. The model then runs at the transistor run's codes with its noise off.
+The same waveforms give the taps and the decision time against overdrive. The trim_step bench gives the
+trim unit and its drift at three temperatures, and the track and noise benches run at the corner's own
+supply and temperature. The model then runs at the transistor run's codes with its noise off.
 """
 import argparse
 import json
@@ -141,47 +140,7 @@ def read_figures(text):
 # transistor run of the whole converter
 class Session(trim_bench.Session):
     SAVED = trim_bench.Session.SAVED + ["xmacro.xadc.lck"] + [f"xmacro.xadc.t{k}" for k in range(1, SLICES + 1)] + [
-        f"xmacro.xadc.xs{k}.{node}" for k in range(1, SLICES + 1) for node in ("qp", "qn", "outp", "outn")]
-
-
-def lck_edges(t, lck, vdd, edges):
-    """LCK's rising edge after each sampling edge."""
-    found = []
-    for edge in edges:
-        start, stop = np.searchsorted(t, edge), np.searchsorted(t, edge + trim_bench.PERIOD)
-        rise, _ = measure.first_crossing(t[start:stop], lck[start:stop], vdd / 2)
-        if rise is None:
-            raise BenchError(f"no LCK edge after the sampling edge at {edge:.4e} s")
-        found.append(rise)
-    return np.array(found)
-
-
-def preamp_outputs(spice, instants):
-    """Differential preamp output of every slice at the given instants, one row per instant."""
-    t = spice.vector("time")
-    columns = [measure.sample(t, spice.vector(f"xmacro.xadc.xs{k}.outp") - spice.vector(f"xmacro.xadc.xs{k}.outn"),
-                              instants) for k in range(1, SLICES + 1)]
-    return np.array(columns).T
-
-
-def unit_fit(codes_held, outputs_search, levels, outputs_trials):
-    """Each slice's trim unit: the preamp output's slope against DAC units over its slope against input.
-
-    In test mode the preamp sees its own taps, so its output moves only with the code, by -gain * unit
-    for each unit. The gain comes from the bisection trials, where the input moves and the code does not.
-    """
-    units, gains = [], []
-    for k in range(SLICES):
-        held = np.asarray(codes_held)[:, k]
-        if np.unique(held).size < 3:
-            raise BenchError(f"slice {k + 1} held only {np.unique(held).size} codes during the search")
-        per_unit, _ = fit_line(2 * held, np.asarray(outputs_search)[:, k])
-        gain, _ = fit_line(levels[k], outputs_trials[k])
-        if gain <= 0 or per_unit >= 0:
-            raise BenchError(f"slice {k + 1}: preamp gain {gain:.3g} and slope {per_unit:.3g} V per unit have wrong signs")
-        units.append(-per_unit / gain)
-        gains.append(gain)
-    return np.array(units), np.array(gains)
+        f"xmacro.xadc.xs{k}.{node}" for k in range(1, SLICES + 1) for node in ("qp", "qn")]
 
 
 def decision_times(spice, vdd, groups):
@@ -240,15 +199,7 @@ def transistor_stage(folder):
         word = codes.serial_word(t, spice.vector("clk"), spice.vector("done"), spice.vector("sdo"))
         session.check_code([session.now], word, "end of search")
 
-        # the search's codes and preamp outputs, where a code has been in force for a whole period
         edges = np.array([session.edge(n) for n in range(3, trim_bench.SEARCH_EDGES - 1)])
-        trim_names = [f"xmacro.t{bit}" for bit in range(35)]
-        before = [codes.slice_codes(bits) for bits in session.bits(trim_names, edges - trim_bench.PERIOD + 0.2e-9)]
-        at = [codes.slice_codes(bits) for bits in session.bits(trim_names, edges - 0.2e-9)]
-        steady = [index for index in range(len(edges)) if before[index] == at[index]]
-        lck = spice.vector("xmacro.xadc.lck")
-        held = np.array([at[index] for index in steady]) - MID_CODE
-        search_outputs = preamp_outputs(spice, lck_edges(t, lck, 1.2, edges[steady]) - 20e-12)
         taps = [float(np.mean(measure.sample(t, spice.vector(f"xmacro.xadc.t{k}")
                                              - spice.vector(f"xmacro.xadc.t{SLICES + 1 - k}"), edges)))
                 for k in range(1, SLICES + 1)]
@@ -267,25 +218,11 @@ def transistor_stage(folder):
         trimmed_trials = []
         trimmed = trim_bench.thresholds(session, TRIMMED_WINDOW, word, "trimmed at 1.2 V +27 C", trimmed_trials, taps)
 
-        # preamp gain of each slice from its own trials at both codes, less the code's shift
-        t = spice.vector("time")
-        lck = spice.vector("xmacro.xadc.lck")
-        levels, outputs = [[] for _ in range(SLICES)], [[] for _ in range(SLICES)]
-        for group, found in ((trials, mid_thresholds), (trimmed_trials, trimmed)):
-            instants = lck_edges(t, lck, 1.2, [edge for _, _, edge in group]) - 20e-12
-            rows = preamp_outputs(spice, instants)
-            for (index, level, _), row in zip(group, rows):
-                levels[index].append(level - found[index])
-                outputs[index].append(row[index])
-        units, gains = unit_fit(held, search_outputs, levels, outputs)
-
         overdrives, times, latch = decision_times(
             spice, 1.2, [(trials, mid_thresholds), (trimmed_trials, trimmed)])
         return {
             "word": word,
             "taps": taps,
-            "units": list(units),
-            "gains": list(gains),
             "mid": list(mid_thresholds),
             "trimmed": list(trimmed),
             "overdrives": list(overdrives),
@@ -455,7 +392,8 @@ def main(argv=None):
         except KeyError as error:
             raise BenchError(f"the trim_step bench printed no {error.args[0]}") from None
         tc1, tc2 = fit_drift(list(DRIFT_TEMPS), drift)
-        units = np.array(transistors["units"])
+        # one unit for every slice, from the block at 27 C: half the step of one code
+        units = np.full(SLICES, steps["step_mv_27"] * 1e-3 / 2)
         taps = np.array(transistors["taps"])
         gain, pedestal = track["pedestal_gain"], track["pedestal_offset"]
         # a threshold seen at the input is the slice's own threshold taken back through the pedestal
@@ -469,8 +407,8 @@ def main(argv=None):
             values[f"offset{k}"] = offsets[k - 1]
             values[f"unit{k}"] = units[k - 1]
         notes = [f"corner {corner}, seed {seed}",
-                 "taps, offsets, units and decision time from the converter at 1.2 V and 27 C",
-                 "unit drift from the trim_step bench at -40, 27 and 85 C",
+                 "taps, offsets and decision time from the converter at 1.2 V and 27 C",
+                 "unit and its drift from the trim_step bench at -40, 27 and 85 C",
                  f"track, pedestal and noise from the track and noise benches at the corner ({temp:g} C)"]
         agreement_params = folder / "model_27C.params"
         write_parameters(agreement_params, {**values, "temp": 27.0}, notes + ["temp 27 C for the agreement"])

@@ -262,8 +262,8 @@ unblown fuses (all 0) runs every slice at code 0.
 | seven slices | 97.3 x 275.8 um, 26846 um2 | stacked at the slice's pitch |
 | two th_switch, clkgen, ladder, bias, trimref | about 16300 um2 | estimate, below |
 | analog part | about 43100 um2 | sum of the above |
-| dervish_logic | from the routed flow, to be filled | |
-| macro | the analog part plus the logic and their routing, to be filled | |
+| dervish_logic | 198.5 x 198.5 um, 39416 um2 (734 cells, 12008 um2 of cells) | routed by the stock OpenROAD flow at 40% starting utilisation (flow bench) |
+| macro | about 100000 um2 | analog part and logic side by side, with 20% for the D, TRIM and supply routing between them |
 
 The blocks that are not drawn are estimated by `python3 tools/area_estimate.py` from their
 netlists (`make netlist`). Each device gets its own footprint (each MOS finger with 0.5 um of
@@ -272,3 +272,8 @@ scaled by the ratio that the drawn slice shows between its cell area and the sam
 own devices, 5.33. The estimate gives th_switch 2980 um2 each, bias 4600 um2, trimref 3410 um2,
 clkgen 1660 um2 and the ladder 670 um2. The factor comes from a cell full of small devices and
 tracks, so it probably overstates th_switch, whose area is mostly cap_cmim.
+
+The logic's figures come from the flow's report of the run `signoff sim signoff/dervish.toml flow
+--corner tt` (2026-12-25). Its core was left at 40% utilisation for routing ease and ended at 46%,
+so a tighter floorplan could halve it. The macro estimate adds the analog part (43100 um2) and
+the routed logic (39400 um2) and 20% for the wiring between them.

@@ -256,7 +256,15 @@ ff_cold (`signoff sim signoff/dervish.toml model --corner ff_cold`, 2026-12-25) 
 after the one at -40 C found no zero crossing at slice 1 and two and three at slices 2 and 3. In DC
 the bootstrap capacitor of th_switch holds no charge, so the switch's gate sits near VDDA and the
 P-side switch dropped 0.16 V between VINP and HP, and the solution depended on where the sweep
-began. The unit now comes from the converter's own transient: the preamp output just before LCK
-against the code during the search, in test mode where the preamp sees its taps, over the preamp's
-gain from the bisection trials. The drift with temperature comes from a block bench of one slice
-fed by ideal DC sources (benches/trim_step.sp).
+began.
+
+The next version read each slice's unit from the converter's own transient: the preamp output just
+before LCK against the code held during the search (test mode, where the preamp sees its own taps),
+over the preamp's gain against the input in the bisection trials. It gave 1.40 to 1.49 mV a unit
+at tt against 2.04 mV from the thresholds, about 30% low, and the cause was not found. At tt the
+searched codes were all 16, the mid-code where the offsets are measured, so the agreement (0.63 mV)
+did not see it, but over the three mismatch samples, whose codes reach 9 and 20, the agreement was
+4.9 to 7.3 mV (`signoff sim signoff/dervish.toml model --corner tt --samples 3`, 2026-12-25). The
+unit and its drift now come from a block bench of one slice fed by ideal DC sources
+(benches/trim_step.sp, 2.04 mV at tt). On the same transistor runs that unit gives 0.63 mV at tt
+and 1.5 to 1.7 mV over the three samples.

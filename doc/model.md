@@ -77,19 +77,20 @@ same ngspice process as the transistor trim, so they see the same draw:
 |---|---|---|
 | tap1 to tap7 | the converter: each slice's tap difference, averaged over the search | 1.2 V, 27 C |
 | offset1 to offset7 | the converter: thresholds at mid-code (16), bisected through the track-and-hold in mission mode | 1.2 V, 27 C |
-| unit1 to unit7 | the converter: each preamp's output just before LCK against the code it holds during the search (test mode, inputs at its own taps), over its gain against the input in the bisection trials | 1.2 V, 27 C |
 | decision_t0, decision_tau, decision_min | the converter: LCK to the StrongARM's split in every slice at every bisection trial, plus the SR latch delay | 1.2 V, 27 C |
-| unit_tc1, unit_tc2 | the trim_step bench (benches/trim_step.sp): slice 4's step for one code at -40, 27 and 85 C, a parabola through the three | 1.2 V |
+| unit1 to unit7 | the trim_step bench (benches/trim_step.sp): half of slice 4's threshold step for one code, from DC operating points with its inputs fed by ideal sources, the same for every slice | 1.2 V, 27 C |
+| unit_tc1, unit_tc2 | the same bench at -40, 27 and 85 C, a parabola through the three | 1.2 V |
 | track_bandwidth, track_delay, lck_delay | the track bench (benches/track.sp) | corner |
 | pedestal_offset, pedestal_gain | the track bench's held differences at -150, 0 and +150 mV, a line | corner |
 | noise_rms | the noise bench (benches/noise.sp), an estimate from .noise | corner |
 
 The offsets are the slices' own, with the pedestal taken out: a threshold t seen at the input
 is t (1 + pedestal_gain) + pedestal_offset at the preamp, and the offset is that less the tap
-and the one unit that code 16 adds. The unit is read from the preamp alone, because the latch's
-offset does not move with the code. A DC sweep of the converter was tried for the unit first and
-dropped: with the clock parked, the bootstrap capacitor holds no charge, and at ff_cold one
-sweep came out with no zero crossing (doc/failures.md).
+and the one unit that code 16 adds. The unit comes from a block of its own, so each mismatch
+sample gets the unit of that block's draw and not each slice's own. The DAC unit spreads by
+about 5% from slice to slice (trimref, doc/failures.md), which is about 1.4 mV at the 14 units
+between mid-code and the farthest searched code of the three samples. Two ways of reading each
+slice's own unit from the converter were tried and dropped (doc/failures.md).
 
 The transistor part is one ngspice process, which runs the search in test mode from reset
 (93 clock edges), takes the word from SDO, drives it back on TRIM_FUSE and bisects the
