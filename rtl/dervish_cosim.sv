@@ -1,5 +1,5 @@
 // Top level of dervish_logic for the ngspice d_cosim instance (ivlng)
-`timescale 1ps / 1ps
+`timescale 1ns / 10ps
 
 // The ivlng shim passes one 32-bit word per port, so the 35-bit groups are
 // split at the slice 4/5 boundary. Ports are declared [0:N-1] because the

@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 // Trim search and fuse mux for the seven comparator slices of dervish-trim.
 // In mission mode TRIM is the fuse word. When the synchronised TEST goes high

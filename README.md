@@ -22,58 +22,69 @@ the codes in fuses. Every threshold is meant to land within 0.25 LSB (12.5 mV) a
 
 The comparator slices are simulated as extracted from their drawn layout (doc/slice_layout.md);
 th_switch, the ladder, bias, trimref and clkgen are schematics with estimated wire loads. The
-figures come from one `bash .ci/run` on a clean clone of commit 1d8a56c (its
-`signoff run signoff/dervish.toml` leaves spec/table.md and spec/values.csv in
-build/signoff/dervish). Every row not on the pending list was met there. The run ended SIGNOFF
-FAIL only because the pending list still held trim_reach_mismatch, which that run met, and
-commit 5fd96d7 removes the row. `signoff run signoff/slice.toml` in the same CI run ended
-SIGNOFF PASS: DRC, LVS and extraction of the slice, its planted layout fault, and its decision
-time at tt, ss_cold and ff_cold.
+model rows come from the real-number model fitted in the same runs (doc/model.md), the logic rows
+from Icarus and the flow rows from the routed logic. The figures come from one `bash .ci/run` on a
+clean clone of commit 9fec9f0 (its `signoff run signoff/dervish.toml` leaves spec/table.md and
+spec/values.csv in build/signoff/dervish). Every row of the specification was met there. The run
+ended SIGNOFF FAIL because the model run of the planted ladder fault at ss_hot was voided by a
+message of the Icarus shim, so that fault was not seen to fail its row (doc/failures.md, "Time
+reversal in the Icarus shim"). `signoff run signoff/slice.toml` in the same CI run ended SIGNOFF
+PASS: DRC, LVS and extraction of the slice, its planted layout fault, and its decision time at tt,
+ss_cold and ff_cold.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| sine, max code error (convert_typical, convert_corners) | 1 LSB or less | 1 | 1 | 1 | 1 |
-| ramp, missing codes | 0 | 0 | 0 | 0 | 0 |
-| ramp, bubbles | 0 | 0 | 0 | 0 | 0 |
-| threshold error after trim | 12.5 mV or less | 4.5 mV | 4.5 mV | (as ss_hot) | 4.5 mV |
-| threshold error, five mismatch samples at tt | 12.5 mV or less | 4.5 to 7.5 mV | | | |
-| trim reach, either way | 40 mV or more | 60.9 mV | 55.4 mV | (as ss_hot) | 66.5 mV |
-| trim reach, five mismatch samples at tt | 40 mV or more | 51.3 to 63.4 mV | | | |
-| offset before trim (reported) | none | 4.1 mV; 10.9 to 29.1 mV over samples | | | |
-| decision time at 1 mV, extracted slice | 1.6 ns or less | 0.48 ns | 0.94 ns | 1.16 ns | 0.29 ns |
-| track bandwidth, worst of 14 gates and both levels | 600 MHz or more | | 1238 MHz | 787 MHz | |
-| comparator noise, an estimate from .noise | 3 mV rms or less | 1.35 mV | | | |
-| power at 1.2 V, 27 C, 250 MS/s | 3 mW or less | 1.57 mW | | | |
-| bias start-up | 1 us or less | 0.12 us | 0.18 us | 0.09 us | 0.09 us |
-| pedestal of the track-and-hold (the project's own row) | 2.6 mV or less | 1.84 mV | 1.85 mV | 1.90 mV | 1.09 mV |
-| reset test, unknown outputs | 0 | 0 | | | |
-| ramp at 500 MS/s (stretch) | 0 and 0 | 0 and 0 | | | |
-| threshold error 5 mV (stretch, missed) | 5 mV or less | 4.5 mV; 7.5 mV worst sample | 4.5 mV | | 4.5 mV |
+| row | limit | from | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| sine, max code error (convert_typical, convert_corners) | 1 LSB or less | extracted slice | 1 | 1 | 1 | 1 |
+| ramp, missing codes | 0 | extracted slice | 0 | 0 | 0 | 0 |
+| ramp, bubbles | 0 | extracted slice | 0 | 0 | 0 | 0 |
+| threshold error after trim | 12.5 mV or less | extracted slice | 4.5 mV | 4.5 mV | (as ss_hot) | 4.5 mV |
+| threshold error, five mismatch samples at tt | 12.5 mV or less | extracted slice | 4.5 to 7.5 mV | | | |
+| trim reach, either way | 40 mV or more | extracted slice | 60.9 mV | 55.4 mV | (as ss_hot) | 66.5 mV |
+| trim reach, five mismatch samples at tt | 40 mV or more | extracted slice | 51.3 to 63.4 mV | | | |
+| offset before trim (reported) | none | extracted slice | 4.1 mV; 10.9 to 29.1 mV over samples | | | |
+| decision time at 1 mV | 1.6 ns or less | extracted slice | 0.48 ns | 0.94 ns | 1.16 ns | 0.29 ns |
+| track bandwidth, worst of 14 gates and both levels | 600 MHz or more | th_switch schematic, extracted slices | | 1238 MHz | 787 MHz | |
+| comparator noise, an estimate from .noise | 3 mV rms or less | extracted slice | 1.35 mV | | | |
+| power at 1.2 V, 27 C, 250 MS/s | 3 mW or less | extracted slice | 1.57 mW | | | |
+| bias start-up | 1 us or less | schematic | 0.12 us | 0.18 us | 0.09 us | 0.09 us |
+| pedestal of the track-and-hold (the project's own row) | 2.6 mV or less | th_switch schematic, extracted slices | 1.84 mV | 1.85 mV | 1.90 mV | 1.09 mV |
+| SNDR, -1 dBFS at 120.06 MHz | 16 dB or more | model | | 19.17 dB | 19.09 dB | |
+| SNDR of the ideal 3-bit quantizer, same record (reported) | none | ideal | | 19.72 dB | 19.72 dB | |
+| model agreement, post-trim thresholds | 3 mV or less | model against extracted slice | 0.63 mV | 1.13 mV | 1.14 mV | 0.88 mV |
+| model agreement, three mismatch samples at tt | 3 mV or less | model against extracted slice | 1.48 to 1.71 mV | | | |
+| logic bench around the model, failures | 0 | RTL in Icarus | 0 | | | |
+| reset test, unknown outputs | 0 | RTL in Icarus | 0 | | | |
+| flow, route violations | 0 | routed logic | 0 | | | |
+| flow, setup slack, slow and fast, 5% derate | 0 ns or more | routed logic | 0.53 ns | | | |
+| flow, hold slack, slow and fast, 5% derate | 0 ns or more | routed logic | 0.088 ns | | | |
+| ramp at 500 MS/s (stretch) | 0 and 0 | extracted slice | 0 and 0 | | | |
+| threshold error 5 mV (stretch, missed) | 5 mV or less | extracted slice | 4.5 mV; 7.5 mV worst sample | 4.5 mV | | 4.5 mV |
 
 The trim bench runs its search at 1.2 V and 27 C for each process and then measures at 1.08 and
-1.32 V, -40 and 85 C, so its ss_hot column stands for ss_cold too. The model rows (SNDR, model
-agreement), the logic bench around the model and the OpenROAD flow are not built yet and stand
-in signoff/pending.
+1.32 V, -40 and 85 C, so its ss_hot column stands for ss_cold too. The model bench likewise trims
+at 1.2 V and 27 C, and its agreement compares thresholds there; its SNDR uses the track, noise and
+temperature of the corner. The logic and flow rows run once, with no corner of supply or
+temperature; the flow times its own slow and fast Liberty corners.
 
 ## Testbenches
 
 Each bench of the sign-off runs alone with the command in the last column. The times are those of
-the verification cost table below, and the logic bench was timed on its own.
+the verification cost table below.
 
 | bench | block | what it measures | CPU time at tt | command |
 |---|---|---|---|---|
-| trim | whole converter with dervish_logic | test-mode search, offset before trim, reach at codes 0 and 31, thresholds after trim at 1.08 and 1.32 V, -40 and 85 C | 25.4 min | `signoff sim signoff/dervish.toml trim --corner tt` |
-| sine | whole converter | largest code error on a -1 dBFS tone near 120 MHz | 6.2 min | `signoff sim signoff/dervish.toml sine --corner tt` |
-| ramp | whole converter, ladder, clkgen | missing codes and bubbles on a 64-clock ramp | 5.7 min | `signoff sim signoff/dervish.toml ramp --corner tt` |
-| ramp_fast | whole converter | the ramp at 500 MS/s | 3.6 min | `signoff sim signoff/dervish.toml ramp_fast --corner tt` |
-| power | whole converter | VDDA power on the sine at 250 MS/s | 2.3 min | `signoff sim signoff/dervish.toml power --corner tt` |
-| decision | slice, clocked by clkgen | decision time at 1 mV at the operating points of slices 1, 4 and 7 | 1.9 min | `signoff sim signoff/dervish.toml decision --corner tt` |
-| track | th_switch, clkgen, seven slices | track bandwidth at all fourteen preamp gates, pedestal, clock phases and EQ | 1.6 min | `signoff sim signoff/dervish.toml track --corner tt` |
-| noise | slice | input-referred comparator noise, an estimate from .noise | 3 s | `signoff sim signoff/dervish.toml noise --corner tt` |
+| trim | whole converter with dervish_logic | test-mode search, offset before trim, reach at codes 0 and 31, thresholds after trim at 1.08 and 1.32 V, -40 and 85 C | 22.1 min | `signoff sim signoff/dervish.toml trim --corner tt` |
+| sine | whole converter | largest code error on a -1 dBFS tone near 120 MHz | 5.1 min | `signoff sim signoff/dervish.toml sine --corner tt` |
+| ramp | whole converter, ladder, clkgen | missing codes and bubbles on a 64-clock ramp | 4.8 min | `signoff sim signoff/dervish.toml ramp --corner tt` |
+| ramp_fast | whole converter | the ramp at 500 MS/s | 3.2 min | `signoff sim signoff/dervish.toml ramp_fast --corner tt` |
+| power | whole converter | VDDA power on the sine at 250 MS/s | 1.9 min | `signoff sim signoff/dervish.toml power --corner tt` |
+| decision | slice, clocked by clkgen | decision time at 1 mV at the operating points of slices 1, 4 and 7 | 1.5 min | `signoff sim signoff/dervish.toml decision --corner tt` |
+| track | th_switch, clkgen, seven slices | track bandwidth at all fourteen preamp gates, pedestal, clock phases and EQ | 1.4 min | `signoff sim signoff/dervish.toml track --corner tt` |
+| noise | slice | input-referred comparator noise, an estimate from .noise | 2 s | `signoff sim signoff/dervish.toml noise --corner tt` |
 | startup | bias | settling after a 10 ns and a 10 us supply ramp | 1 s | `signoff sim signoff/dervish.toml startup --corner tt` |
-| model | whole converter with dervish_logic, track, noise and trim_step benches, the real-number model | fit of the model at the corner and sample, the transistor search and thresholds at mid-code and after trim at 1.2 V and 27 C, the model's thresholds at the same codes, and at ss_hot and ss_cold the model's SNDR | 11 min | `signoff sim signoff/dervish.toml model --corner tt` |
-| logic | dervish_logic, alone and inside the model | unknown outputs during and after reset in Icarus, and the self-checking bench around the model | 2 s | `signoff sim signoff/dervish.toml logic --corner tt` |
-| flow | dervish_logic | the stock OpenROAD flow on sg13g2_stdcell at 4 ns, then route violations and setup and hold slack at the slow and fast corners with a 5% derate | 2.5 min | `signoff sim signoff/dervish.toml flow --corner tt` |
+| model | whole converter with dervish_logic, track, noise and trim_step benches, the real-number model | fit of the model at the corner and sample, the transistor search and thresholds at mid-code and after trim at 1.2 V and 27 C, the model's thresholds at the same codes, and at ss_hot and ss_cold the model's SNDR | 11.0 min | `signoff sim signoff/dervish.toml model --corner tt` |
+| logic | dervish_logic, alone and inside the model | unknown outputs during and after reset in Icarus, and the self-checking bench around the model | 1 s | `signoff sim signoff/dervish.toml logic --corner tt` |
+| flow | dervish_logic | the stock OpenROAD flow on sg13g2_stdcell at 4 ns, then route violations and setup and hold slack at the slow and fast corners with a 5% derate | 2.0 min on two cores | `signoff sim signoff/dervish.toml flow --corner tt` |
 
 The benches of the make targets are in benches/extra.toml, outside the sign-off. Their times were
 not recorded.
@@ -87,25 +98,30 @@ not recorded.
 
 ## Verification cost
 
-Wall time of one run at tt in the CI run of commit c788d57 on a clean clone, where eight runs
-shared the eight cores, so each is close to its CPU time. The extracted slice was in every bench
-that includes a slice. The later CI runs shared the machine with `make mc` and are slower.
+Wall time of one run at tt in the CI run of commit 9fec9f0 on a clean clone, where about eight
+runs shared the eight cores, so each is close to its CPU time. The extracted slice was in every
+bench that includes a slice.
 
 | bench | clock cycles | time |
 |---|---|---|
-| trim | 387 | 25.4 min |
-| sine | 69 | 6.2 min |
-| ramp | 69 | 5.7 min |
-| ramp_fast | 69 | 3.6 min |
-| power | 24 | 2.3 min |
-| decision | 2 | 1.9 min |
-| track | 6 | 1.6 min |
-| noise | | 3 s |
+| trim | 387 | 22.1 min |
+| model | about 170 of the converter, plus the track, noise and trim_step benches | 11.0 min (10.7 to 11.0 min over its seven runs) |
+| sine | 69 | 5.1 min |
+| ramp | 69 | 4.8 min |
+| ramp_fast | 69 | 3.2 min |
+| flow | | 2.0 min on two cores |
+| power | 24 | 1.9 min |
+| decision | 2 | 1.5 min |
+| track | 6 | 1.4 min |
+| noise | | 2 s |
+| logic | | 1 s |
 | startup | | 1 s |
 
-The whole CI took 38.0 min of wall time and 273 CPU minutes on eight cores. The eight trim runs
-(three processes and five mismatch samples) set the wall time. The converter with the extracted
-slices costs about 3.9 s of CPU per clock cycle in the trim bench at tt.
+The whole CI took 53.2 min of wall time and 340 CPU minutes on eight cores, against the 30 min
+that the specification aims at. The eight trim runs (three processes and five mismatch samples)
+and the seven model runs (four corners and three samples) set the wall time, and the planted
+ladder fault adds two more model runs after them. The converter with the extracted slices costs
+about 3.5 s of CPU per clock cycle in the trim and model benches at tt.
 
 ## Getting started
 

@@ -82,14 +82,20 @@ stays there until the next decision. Capture D with the next rising edge of CLK.
 
 A larger overdrive decides sooner than 1 mV, but D cannot change before LCK rises.
 
+dervish_logic is timed with D arriving between 0.31 ns and 2.22 ns after the rising edge of CLK
+(flow/dervish_logic.sdc gives the source of each number). In its routed netlist the worst path from
+D has 0.55 ns of setup slack at the slow corner with a 5% derate, so the route from the slices to
+the logic may add up to about 0.5 ns before the timing must be run again.
+
 These come from the track and decision benches of the CI run of commit 5fd96d7.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit 5fd96d7, whose
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 9fec9f0, whose
 `signoff run signoff/dervish.toml` wrote build/signoff/dervish/spec/table.md and values.csv. In
 every bench that contains a comparator slice, the slice is the netlist extracted from its drawn
-layout and the other blocks are schematics with estimated wire loads. Each row can be run alone
+layout and the other blocks are schematics with estimated wire loads. The model rows come from
+the real-number model, fitted in the same run at the same corner and sample (doc/model.md). Each row can be run alone
 with `signoff sim signoff/dervish.toml BENCH --corner CORNER`. The rows marked stretch are printed
 and gate nothing.
 
@@ -110,15 +116,15 @@ and gate nothing.
 | power at 250 MS/s | 3 mW or less | tt | extracted slice | power | 1.57 mW | | | |
 | bias_startup | 1 us or less | all | schematic | startup | 0.12 us | 0.18 us | 0.09 us | 0.09 us |
 | pedestal of the track-and-hold (the project's own row) | 2.6 mV or less | all | extracted slice, th_switch schematic | track | 1.84 mV | 1.85 mV | 1.90 mV | 1.09 mV |
-| sndr, -1 dBFS near 120 MHz | 16 dB or more | ss_hot, ss_cold | model | model | | not yet measured | not yet measured | |
-| sndr_ideal (reported) | none | ss_hot, ss_cold | model | model | | not yet measured | not yet measured | |
-| model_agreement, post-trim thresholds | 3 mV or less | all | model against extracted slice | model | not yet measured | not yet measured | not yet measured | not yet measured |
-| model_agreement_mismatch, three samples | 3 mV or less | tt | model against extracted slice | model | not yet measured | | | |
-| logic_bench, failures | 0 | tt | RTL with the model | logic bench | not yet measured | | | |
+| sndr, -1 dBFS at 120.06 MHz | 16 dB or more | ss_hot, ss_cold | model | model | | 19.17 dB | 19.09 dB | |
+| sndr_ideal (reported) | none | ss_hot, ss_cold | ideal 3-bit quantizer | model | | 19.72 dB | 19.72 dB | |
+| model_agreement, post-trim thresholds | 3 mV or less | all | model against extracted slice | model | 0.63 mV | 1.13 mV | 1.14 mV | 0.88 mV |
+| model_agreement_mismatch, three samples | 3 mV or less | tt | model against extracted slice | model | 1.48 to 1.71 mV | | | |
+| logic_bench, failures | 0 | tt | RTL with the model | logic | 0 | | | |
 | logic_reset, unknown outputs | 0 | tt | RTL in Icarus | logic | 0 | | | |
-| flow_violations | 0 | tt | routed logic | flow | not yet measured | | | |
-| flow_setup_slack, slow and fast, 5% derate | 0 ns or more | tt | routed logic | flow | not yet measured | | | |
-| flow_hold_slack, slow and fast, 5% derate | 0 ns or more | tt | routed logic | flow | not yet measured | | | |
+| flow_violations | 0 | tt | routed logic | flow | 0 | | | |
+| flow_setup_slack, slow and fast, 5% derate | 0 ns or more | tt | routed logic | flow | 0.53 ns | | | |
+| flow_hold_slack, slow and fast, 5% derate | 0 ns or more | tt | routed logic | flow | 0.088 ns | | | |
 | ramp_500_missing_codes (stretch) | 0 | tt | extracted slice | ramp_fast | 0 | | | |
 | ramp_500_bubbles (stretch) | 0 | tt | extracted slice | ramp_fast | 0 | | | |
 | threshold_error_5mv (stretch) | 5 mV or less | tt, ss_hot, ff_cold | extracted slice | trim | 4.5 mV | 4.5 mV | | 4.5 mV |

@@ -236,16 +236,24 @@ over seeds 1 to 60 (tt, 1.2 V, REFA and REFB at 0.7 and 0.675 V, 10 uA into IBN)
 current and every MO still gives (I_A - I_B)/21, the same run gives 0.543 uA with 5.2%, and
 the nominal unit is unchanged (0.537 uA). The mirrors draw about 34 uA more.
 
-## Time reversal in the Icarus shim during make mc
+## Time reversal in the Icarus shim
 
 In the `make mc` run of 2026-12-25 (finished 16:45 UTC, doc/mc.md), samples 15, 26 and 43 each
-printed "Error: time reversal (... -> ...) in Icarus Shim VPI!" once, for a step back of about
-10 fs at one of the bench's stops, and signoff counts those three runs as failed, so the target
-exits with an error. Their benches ran to the end and wrote their results, which doc/mc.md
-includes. The message comes from d_cosim's Icarus shim when ngspice retreats from a time point
-that it has already passed to the logic. The cause inside the stop-and-resume sequence of the
-mismatch and trim benches has not been found, and the earlier 50-sample run and the trim runs of
-the sign-off did not print it.
+printed "Error: time reversal (... -> ...) in Icarus Shim VPI!" once, and signoff counts those
+runs as failed. In the CI run of commit 9fec9f0 the same message voided the model bench of the
+planted ladder fault at ss_hot, so the fault was not seen to fail its row: the reversal there was
+from 524.8150 to 524.8139 ns, 1.1 ps, at one of the bench's stops (0.8 ns + 131 periods), where
+the input sources are altered and the transient resumed from its last accepted point after the
+logic had already been given a later one.
+
+The shim compares the time that ngspice asks for with Icarus's own and prints the message only
+when ngspice is behind by more than one tick of Icarus's time precision. In both cases it then
+carries on from its own time and applies the inputs there, so the logic sees them at most the
+reversal late. The precision was 1 ps, set by the d_cosim wrapper's timescale and dervish_logic's.
+Both now use a 10 ps precision (neither has a delay of its own), so a step back of under 10 ps is
+within one tick. The logic's events land on a 10 ps grid, against 4 ns of clock period and the
+bridges' 10 ps delays. The cause of the step back inside ngspice's stop and resume was not
+followed further.
 
 ## A DC sweep of the converter does not measure the trim unit
 
