@@ -24,13 +24,12 @@ The comparator slices are simulated as extracted from their drawn layout (doc/sl
 th_switch, the ladder, bias, trimref and clkgen are schematics with estimated wire loads. The
 model rows come from the real-number model fitted in the same runs (doc/model.md), the logic rows
 from Icarus and the flow rows from the routed logic. The figures come from one `bash .ci/run` on a
-clean clone of commit 9fec9f0 (its `signoff run signoff/dervish.toml` leaves spec/table.md and
-spec/values.csv in build/signoff/dervish). Every row of the specification was met there. The run
-ended SIGNOFF FAIL because the model run of the planted ladder fault at ss_hot was voided by a
-message of the Icarus shim, so that fault was not seen to fail its row (doc/failures.md, "Time
-reversal in the Icarus shim"). `signoff run signoff/slice.toml` in the same CI run ended SIGNOFF
-PASS: DRC, LVS and extraction of the slice, its planted layout fault, and its decision time at tt,
-ss_cold and ff_cold.
+clean clone of commit 80e2236 (its `signoff run signoff/dervish.toml` leaves spec/table.md and
+spec/values.csv in build/signoff/dervish). Every row of the specification was met there, the four
+planted faults failed their rows, and both configurations ended SIGNOFF PASS: signoff/dervish.toml
+and signoff/slice.toml, which holds DRC, LVS and extraction of the slice, its planted layout fault,
+and its decision time at tt, ss_cold and ff_cold. The CI run of commit 9fec9f0 before it gave the
+same figures, row for row.
 
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -73,12 +72,12 @@ the verification cost table below.
 
 | bench | block | what it measures | CPU time at tt | command |
 |---|---|---|---|---|
-| trim | whole converter with dervish_logic | test-mode search, offset before trim, reach at codes 0 and 31, thresholds after trim at 1.08 and 1.32 V, -40 and 85 C | 22.1 min | `signoff sim signoff/dervish.toml trim --corner tt` |
-| sine | whole converter | largest code error on a -1 dBFS tone near 120 MHz | 5.1 min | `signoff sim signoff/dervish.toml sine --corner tt` |
-| ramp | whole converter, ladder, clkgen | missing codes and bubbles on a 64-clock ramp | 4.8 min | `signoff sim signoff/dervish.toml ramp --corner tt` |
-| ramp_fast | whole converter | the ramp at 500 MS/s | 3.2 min | `signoff sim signoff/dervish.toml ramp_fast --corner tt` |
-| power | whole converter | VDDA power on the sine at 250 MS/s | 1.9 min | `signoff sim signoff/dervish.toml power --corner tt` |
-| decision | slice, clocked by clkgen | decision time at 1 mV at the operating points of slices 1, 4 and 7 | 1.5 min | `signoff sim signoff/dervish.toml decision --corner tt` |
+| trim | whole converter with dervish_logic | test-mode search, offset before trim, reach at codes 0 and 31, thresholds after trim at 1.08 and 1.32 V, -40 and 85 C | 22.3 min | `signoff sim signoff/dervish.toml trim --corner tt` |
+| sine | whole converter | largest code error on a -1 dBFS tone near 120 MHz | 5.3 min | `signoff sim signoff/dervish.toml sine --corner tt` |
+| ramp | whole converter, ladder, clkgen | missing codes and bubbles on a 64-clock ramp | 5.1 min | `signoff sim signoff/dervish.toml ramp --corner tt` |
+| ramp_fast | whole converter | the ramp at 500 MS/s | 3.1 min | `signoff sim signoff/dervish.toml ramp_fast --corner tt` |
+| power | whole converter | VDDA power on the sine at 250 MS/s | 2.3 min | `signoff sim signoff/dervish.toml power --corner tt` |
+| decision | slice, clocked by clkgen | decision time at 1 mV at the operating points of slices 1, 4 and 7 | 1.6 min | `signoff sim signoff/dervish.toml decision --corner tt` |
 | track | th_switch, clkgen, seven slices | track bandwidth at all fourteen preamp gates, pedestal, clock phases and EQ | 1.4 min | `signoff sim signoff/dervish.toml track --corner tt` |
 | noise | slice | input-referred comparator noise, an estimate from .noise | 2 s | `signoff sim signoff/dervish.toml noise --corner tt` |
 | startup | bias | settling after a 10 ns and a 10 us supply ramp | 1 s | `signoff sim signoff/dervish.toml startup --corner tt` |
@@ -98,26 +97,26 @@ not recorded.
 
 ## Verification cost
 
-Wall time of one run at tt in the CI run of commit 9fec9f0 on a clean clone, where about eight
+Wall time of one run at tt in the CI run of commit 80e2236 on a clean clone, where about eight
 runs shared the eight cores, so each is close to its CPU time. The extracted slice was in every
 bench that includes a slice.
 
 | bench | clock cycles | time |
 |---|---|---|
-| trim | 387 | 22.1 min |
-| model | about 170 of the converter, plus the track, noise and trim_step benches | 11.0 min (10.7 to 11.0 min over its seven runs) |
-| sine | 69 | 5.1 min |
-| ramp | 69 | 4.8 min |
-| ramp_fast | 69 | 3.2 min |
+| trim | 387 | 22.3 min |
+| model | about 170 of the converter, plus the track, noise and trim_step benches | 11.0 min (10.7 to 11.1 min over its seven runs) |
+| sine | 69 | 5.3 min |
+| ramp | 69 | 5.1 min |
+| ramp_fast | 69 | 3.1 min |
+| power | 24 | 2.3 min |
 | flow | | 2.0 min on two cores |
-| power | 24 | 1.9 min |
-| decision | 2 | 1.5 min |
+| decision | 2 | 1.6 min |
 | track | 6 | 1.4 min |
 | noise | | 2 s |
 | logic | | 1 s |
 | startup | | 1 s |
 
-The whole CI took 53.2 min of wall time and 340 CPU minutes on eight cores, against the 30 min
+The whole CI took 53.3 min of wall time and 346 CPU minutes on eight cores, against the 30 min
 that the specification aims at. The eight trim runs (three processes and five mismatch samples)
 and the seven model runs (four corners and three samples) set the wall time, and the planted
 ladder fault adds two more model runs after them. The converter with the extracted slices costs

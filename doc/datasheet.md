@@ -91,7 +91,7 @@ These come from the track and decision benches of the CI run of commit 5fd96d7.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit 9fec9f0, whose
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 80e2236, whose
 `signoff run signoff/dervish.toml` wrote build/signoff/dervish/spec/table.md and values.csv. In
 every bench that contains a comparator slice, the slice is the netlist extracted from its drawn
 layout and the other blocks are schematics with estimated wire loads. The model rows come from

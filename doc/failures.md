@@ -252,8 +252,9 @@ carries on from its own time and applies the inputs there, so the logic sees the
 reversal late. The precision was 1 ps, set by the d_cosim wrapper's timescale and dervish_logic's.
 Both now use a 10 ps precision (neither has a delay of its own), so a step back of under 10 ps is
 within one tick. The logic's events land on a 10 ps grid, against 4 ns of clock period and the
-bridges' 10 ps delays. The cause of the step back inside ngspice's stop and resume was not
-followed further.
+bridges' 10 ps delays. In the CI run of commit 80e2236 that followed, no run printed the message
+and the ladder fault failed its row. The cause of the step back inside ngspice's stop and resume
+was not followed further, and a step back of more than 10 ps would still void a run.
 
 ## A DC sweep of the converter does not measure the trim unit
 

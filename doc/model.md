@@ -108,6 +108,20 @@ and prints model.sndr_db and model.sndr_ideal_db, the ideal 3-bit quantizer on t
 The FFT is `tools/spectrum.py`: a rectangular window on a coherent record, the tone's bin against
 every other bin but DC.
 
+In the CI run of commit 80e2236 the model agreed with the transistors within 0.63 mV at tt,
+1.13 mV at ss_hot, 1.14 mV at ss_cold and 0.88 mV at ff_cold, and within 1.48 to 1.71 mV over
+the three mismatch samples, whose searched codes run from 9 to 20. The model's errors were mostly
+a few tenths of a millivolt low. Its SNDR was 19.17 dB at ss_hot and 19.09 dB at ss_cold, against
+19.72 dB for the ideal quantizer, and it lost no decision. Each run took 10.7 to 11.0 min of CPU,
+of which the converter's 170 or so clock cycles take about 9.5 min. With the planted ladder fault
+(tests/faults/ladder_segment_long.patch) the same bench gave 9.72 dB at ss_hot and 9.88 dB at
+ss_cold, while the agreement stayed under 1 mV, because the fitted taps follow the faulty ladder.
+
+At 500 MS/s the track phase is 1 ns less the 0.67 ns that clkgen takes to close the switches at
+ss_cold, so the held value keeps about a fifth of the one before, and the hold phase is too
+short for decisions under about 0.1 mV. doc/sndr_ss_cold.md shows the SNDR falling to about
+15.6 dB near Nyquist there, with a dozen lost decisions in 4096.
+
 `make model-fit CORNER=ss_cold` runs the bench at one corner and copies the parameter file to
 build/model/ss_cold/model.params. `make sndr CORNER=ss_cold` then runs records at 250 and
 500 MS/s over input frequency on those parameters and writes doc/sndr_ss_cold.md and
