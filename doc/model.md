@@ -120,7 +120,7 @@ ss_cold, while the agreement stayed under 1 mV, because the fitted taps follow t
 At 500 MS/s the track phase is 1 ns less the 0.67 ns that clkgen takes to close the switches at
 ss_cold, so the held value keeps about a fifth of the one before, and the hold phase is too
 short for decisions under about 0.1 mV. doc/sndr_ss_cold.md shows the SNDR falling to about
-15.6 dB near Nyquist there, with a dozen lost decisions in 4096.
+15.6 dB near Nyquist there, with 6 to 15 lost decisions in each record of 4096.
 
 `make model-fit CORNER=ss_cold` runs the bench at one corner and copies the parameter file to
 build/model/ss_cold/model.params. `make sndr CORNER=ss_cold` then runs records at 250 and
