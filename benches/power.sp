@@ -8,7 +8,9 @@
 .control
 set num_threads=1
 save i(vdda) v(vdda)
-tran 10p $&tstop
+* the bridges cut trtol to 1 for the whole circuit; keep 7 and bound the step (doc/step_control.md)
+set xtrtol=7
+tran 10p $&tstop 0 40p
 meas tran iavg avg i(vdda) from=$&tfrom to=$&tstop
 meas tran vsupply avg v(vdda) from=$&tfrom to=$&tstop
 let p_mw = -iavg*vsupply*1e3

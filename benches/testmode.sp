@@ -15,7 +15,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(done) v(sdo) v(test)
-tran 20p $&tstop
+* the bridges cut trtol to 1 for the whole circuit; keep 7 and bound the step (doc/step_control.md)
+set xtrtol=7
+tran 20p $&tstop 0 40p
 wrdata sdo.txt v(clk) v(done) v(sdo)
 .endc
 .end

@@ -35,8 +35,13 @@ COMMON_MODE = 0.7
 SEARCH_EDGES = 93
 SETTLE_EDGES = 3
 
-# a stop lands on the first time point past its time, at most one print step later plus margin
+# a stop lands on the first time point past its time, at most one maximum step later plus margin
 STOP_SLACK = 0.1e-9
+
+# Without a maximum the print step bounds every step, and the bridges cut trtol to 1 for the whole
+# circuit; a 40 ps bound with xtrtol 7 keeps every threshold in its bin (doc/step_control.md).
+PRINT_STEP = 20e-12
+MAX_STEP = 40e-12
 
 # bisection windows (mV about the ideal threshold) and steps
 BEFORE = (-40.0, 40.0, 7)
@@ -161,7 +166,8 @@ class Session:
             # ngspice cuts a long command line short, so the names go in a few at a time
             for first in range(0, len(self.SAVED), 16):
                 self.spice.cmd("save " + " ".join(self.SAVED[first:first + 16]))
-            self.spice.cmd(f"tran 20p {FIRST_EDGE + 400 * PERIOD:.6e}")
+            self.spice.cmd("set xtrtol=7")
+            self.spice.cmd(f"tran {PRINT_STEP:.6e} {FIRST_EDGE + 400 * PERIOD:.6e} 0 {MAX_STEP:.6e}")
             self.started = True
         reached = float(self.spice.vector("time")[-1])
         if not time <= reached <= time + STOP_SLACK:
