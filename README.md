@@ -31,6 +31,8 @@ and signoff/slice.toml, which holds DRC, LVS and extraction of the slice, its pl
 and its decision time at tt, ss_cold and ff_cold. The CI run of commit 9fec9f0 before it gave the
 same figures, row for row.
 
+<!-- results table: begin, written by tools/results_table.py -->
+
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | sine, max code error (convert_typical, convert_corners) | 1 LSB or less | extracted slice | 1 | 1 | 1 | 1 |
@@ -58,6 +60,8 @@ same figures, row for row.
 | flow, hold slack, slow and fast, 5% derate | 0 ns or more | routed logic | 0.088 ns | | | |
 | ramp at 500 MS/s (stretch) | 0 and 0 | extracted slice | 0 and 0 | | | |
 | threshold error 5 mV (stretch, missed) | 5 mV or less | extracted slice | 4.5 mV; 7.5 mV worst sample | 4.5 mV | | 4.5 mV |
+
+<!-- results table: end -->
 
 The trim bench runs its search at 1.2 V and 27 C for each process and then measures at 1.08 and
 1.32 V, -40 and 85 C, so its ss_hot column stands for ss_cold too. The model bench likewise trims

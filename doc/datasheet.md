@@ -99,6 +99,8 @@ the real-number model, fitted in the same run at the same corner and sample (doc
 with `signoff sim signoff/dervish.toml BENCH --corner CORNER`. The rows marked stretch are printed
 and gate nothing.
 
+<!-- results table: begin, written by tools/results_table.py -->
+
 | row | limit | corners | netlist | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|---|
 | convert_typical, sine, max code error | 1 LSB or less | tt | extracted slice | sine | 1 | | | |
@@ -129,6 +131,8 @@ and gate nothing.
 | ramp_500_bubbles (stretch) | 0 | tt | extracted slice | ramp_fast | 0 | | | |
 | threshold_error_5mv (stretch) | 5 mV or less | tt, ss_hot, ff_cold | extracted slice | trim | 4.5 mV | 4.5 mV | | 4.5 mV |
 | threshold_error_5mv_mismatch (stretch, missed) | 5 mV or less | tt | extracted slice | trim | 4.5 to 7.5 mV, three of five samples over | | | |
+
+<!-- results table: end -->
 
 signoff's own table labels these netlists "schematic", although its note lists only th_switch,
 clkgen, ladder, bias and trimref as simulated without layout, and the slice's cells.spice in
