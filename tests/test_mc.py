@@ -97,7 +97,8 @@ def write_sample(folder, number, offset, code, errors, worst=None):
     sample.mkdir(parents=True)
     record = {"seed": str(number), "slice": 1, "code": code, "offset_before_mv": offset,
               "error_mv": dict(zip(mc_report.POINTS, errors)),
-              "threshold_error_mv": max(abs(value) for value in errors) if worst is None else worst}
+              "threshold_error_mv": max(abs(value) for value in errors) if worst is None else worst,
+              "resolution_mv": {"offset_before_mv": 0.625, "error_mv": 0.625}}
     (sample / "mc_result.json").write_text(json.dumps(record))
     return sample
 
@@ -110,9 +111,10 @@ def test_report_known_run(tmp_path):
     code = mc_report.main([str(run), "--command", "make mc", "--markdown", str(markdown), "--plot", str(plot)])
     assert code == 0
     text = markdown.read_text()
-    assert "| worst threshold error after trim (limit 12.5 mV) | 6.0 mV, sample 2 |" in text
-    assert "| largest offset before trim | -20.0 mV |" in text
-    assert "| 1 | 12.0 | 13 | 1.0 | -2.0 | 3.0 | -4.5 | 0.5 | 4.5 |" in text
+    assert "| worst threshold error after trim (limit 12.5 mV) | 6.00 mV, sample 2 |" in text
+    assert "| largest offset before trim | -20.00 mV |" in text
+    assert "| 1 | 12.00 | 13 | 1.00 | -2.00 | 3.00 | -4.50 | 0.50 | 4.50 |" in text
+    assert "in a bin of 0.625 mV" in text
     assert "| codes chosen | 13 to 21 |" in text
     assert "Run: `make mc`, corner tt" in text
     assert 0 < plot.stat().st_size < 100_000
@@ -141,7 +143,7 @@ def test_report_failed_sample(tmp_path, capsys):
     assert "samples that ran to the end | 1 of 2" in markdown.read_text()
 
 
-@pytest.mark.parametrize("damage", ["json", "point", "nan", "worst", "code"])
+@pytest.mark.parametrize("damage", ["json", "point", "nan", "worst", "code", "resolution", "zero resolution"])
 def test_report_garbled_sample(tmp_path, damage):
     run = tmp_path / "run"
     sample = write_sample(run, 1, 12.0, 13, [1.0, -2.0, 3.0, -4.5, 0.5])
@@ -156,6 +158,10 @@ def test_report_garbled_sample(tmp_path, damage):
             record["offset_before_mv"] = float("nan")
         elif damage == "worst":
             record["threshold_error_mv"] = 9.0
+        elif damage == "resolution":
+            del record["resolution_mv"]
+        elif damage == "zero resolution":
+            record["resolution_mv"]["error_mv"] = 0
         else:
             record["code"] = 32
         path.write_text(json.dumps(record))
@@ -168,3 +174,46 @@ def test_report_missing_run(tmp_path):
                            "--plot", str(tmp_path / "mc.png")])
     assert code == 1
     assert not (tmp_path / "mc.md").exists()
+
+
+# figures at the far edge of their bins
+@pytest.mark.parametrize("true_mv, edge_mv", [(7.3, 7.5), (-7.3, -7.5), (-31.0, -31.25), (0.1, 0.625)])
+def test_offset_is_the_far_edge(true_mv, edge_mv):
+    session = FakeSession(mc_bench.IDEAL + true_mv * 1e-3, WORD)
+    found = mc_bench.threshold(session, mc_bench.BEFORE, WORD, "case")
+    offset, _, _ = mc_bench.sample_figures(found, {"1v20_27": 0.0001})
+    assert offset == pytest.approx(edge_mv)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_worst_error_is_the_far_edge(order, sign):
+    # 9.1 mV lies in the 8.75 to 9.375 mV bin
+    true_mv = {"1v20_27": -4.1, "1v08_m40": 3.4, "1v32_m40": sign * 9.1, "1v08_85": 0.9, "1v32_85": -5.3}
+    names = list(true_mv)[::order]
+    errors = {}
+    for name in names:
+        session = FakeSession(mc_bench.IDEAL + true_mv[name] * 1e-3, WORD)
+        errors[name] = mc_bench.threshold(session, mc_bench.AFTER, WORD, "case") - mc_bench.IDEAL
+    _, errors_mv, worst = mc_bench.sample_figures(mc_bench.IDEAL, errors)
+    assert worst == pytest.approx(9.375)
+    assert errors_mv["1v32_m40"] == pytest.approx(sign * 9.375)
+    assert errors_mv["1v20_27"] == pytest.approx(-4.375)
+    assert errors_mv["1v08_85"] == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("value, text", [(9.375, "9.38"), (-9.375, "-9.38"), (0.3125, "0.32"), (-4.375, "-4.38"),
+                                         (6.0, "6.00"), (-0.001, "-0.01")])
+def test_report_rounds_away_from_zero(value, text):
+    assert mc_report.away(value) == text
+
+
+def test_report_refuses_mixed_bins(tmp_path):
+    run = tmp_path / "run"
+    write_sample(run, 1, 12.0, 13, [1.0, -2.0, 3.0, -4.5, 0.5])
+    sample = write_sample(run, 2, 2.0, 16, [1.0, -2.0, 3.0, 1.5, 0.5])
+    record = json.loads((sample / "mc_result.json").read_text())
+    record["resolution_mv"]["error_mv"] = 1.25
+    (sample / "mc_result.json").write_text(json.dumps(record))
+    with pytest.raises(mc_report.ReportError, match="different bins"):
+        mc_report.read_run(run)

@@ -152,3 +152,67 @@ def test_matched_devices_fails_without_slice_or_pairs():
     broken = EXTRACTED_SLICE.replace("X111 outn gp", "X111 outn TEST")
     with pytest.raises(BenchError):
         trim_bench.matched_devices(broken)
+
+
+# figures at the pessimistic edge of their bins
+def bisected(offsets_mv, window, centers=None):
+    session = FakeSession(np.asarray(offsets_mv) * 1e-3)
+    if centers is not None:
+        session.thresholds = np.asarray(centers) + np.asarray(offsets_mv) * 1e-3
+    return trim_bench.thresholds(session, window, [0] * 35, "case", centers=centers)
+
+
+def test_bin_widths():
+    assert trim_bench.bin_mv(trim_bench.AFTER) == pytest.approx(1.0)
+    assert trim_bench.bin_mv(trim_bench.BEFORE) == pytest.approx(0.625)
+    assert trim_bench.bin_mv(trim_bench.LOWEST) == pytest.approx(1.71875)
+    assert trim_bench.resolutions() == pytest.approx(
+        {"offset_before_mv": 0.625, "reach_mv": 2.34375, "threshold_error_mv": 1.0})
+
+
+@pytest.mark.parametrize("worst_slice", [0, 6])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_threshold_error_is_the_far_edge(worst_slice, sign):
+    # a true 12.9 mV sits in the 12 to 13 mV bin, whose centre would read 12.5 mV
+    after = [1.2, -0.4, 2.2, 0.1, -3.3, 0.7, 2.6]
+    after[worst_slice] = sign * 12.9
+    quiet = [0.2] * 7
+    for trimmed in ([after, quiet], [quiet, after]):
+        found = [bisected(offsets, trim_bench.AFTER) for offsets in trimmed]
+        figures = trim_bench.pessimistic_figures(IDEALS, IDEALS - 0.06, IDEALS + 0.06, found)
+        assert figures["threshold_error_mv"] == pytest.approx(13.0)
+
+
+@pytest.mark.parametrize("worst_slice", [1, 5])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_before_is_the_larger_magnitude(worst_slice, sign):
+    offsets = [0.5, -2.0, 3.0, 0.0, -1.0, 2.2, 1.1]
+    offsets[worst_slice] = sign * 17.3
+    before = bisected(offsets, trim_bench.BEFORE)
+    figures = trim_bench.pessimistic_figures(before, IDEALS - 0.06, IDEALS + 0.06, [IDEALS])
+    # 17.3 mV lies in the 16.875 to 17.5 mV bin
+    assert figures["offset_before_mv"] == pytest.approx(17.5)
+
+
+def test_reach_is_the_edge_nearer_zero():
+    before = IDEALS + np.array([0.3125, -0.3125, 0.9375, 0.3125, -0.9375, 0.3125, -0.3125]) * 1e-3
+    lowest = before - 60e-3
+    highest = before + 58e-3
+    figures = trim_bench.pessimistic_figures(before, lowest, highest, [IDEALS])
+    assert figures["reach_mv"] == pytest.approx(58.0 - 1.171875)
+    assert figures["offset_before_mv"] == pytest.approx(0.9375 + 0.3125)
+    assert figures["threshold_error_mv"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("direction", ["up", "down"])
+@pytest.mark.parametrize("weak_slice", [0, 6])
+def test_reach_bounds_the_true_reach(direction, weak_slice):
+    offsets = np.array([2.0, -3.1, 0.4, 1.7, -0.6, 4.4, -2.9])
+    up = np.full(7, 63.0)
+    down = np.full(7, 61.0)
+    (up if direction == "up" else down)[weak_slice] = 44.3
+    before = bisected(offsets, trim_bench.BEFORE)
+    lowest = bisected(offsets - down, trim_bench.LOWEST, IDEALS)
+    highest = bisected(offsets + up, trim_bench.HIGHEST, IDEALS)
+    reach = trim_bench.pessimistic_figures(before, lowest, highest, [IDEALS])["reach_mv"]
+    assert 44.3 - trim_bench.resolutions()["reach_mv"] <= reach <= 44.3

@@ -5,6 +5,7 @@ It runs the trim bench's machinery on a converter that holds slice 1 alone (benc
 """
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -22,13 +23,25 @@ ADC = ROOT / "benches" / "mc_adc.sp"
 SLICE = 1
 IDEAL = trim.ideal(SLICE)
 
-# bisection windows (mV about the ideal threshold) and steps: 0.625 mV either way
+# bisection windows (mV about the ideal threshold) and steps: 0.625 mV bins either way
 BEFORE = (-80.0, 80.0, 8)
 AFTER = (-20.0, 20.0, 6)
 
 SEARCH_POINT = (1.2, 27.0)
 POINTS = [SEARCH_POINT] + list(trim.TRIMMED_POINTS)
 
+
+
+def far_edge_mv(centre, window):
+    """A signed error (V, a bin centre) at the edge of its bin farther from zero, in mV."""
+    return math.copysign(abs(centre) * 1e3 + trim.bin_mv(window) / 2, centre)
+
+
+def sample_figures(before, errors):
+    """Offset at mid-code, the signed error at each point and the worst magnitude, in mV at their far edges."""
+    offset = far_edge_mv(before - IDEAL, BEFORE)
+    errors_mv = {name: far_edge_mv(value, AFTER) for name, value in errors.items()}
+    return offset, errors_mv, max(abs(value) for value in errors_mv.values())
 
 
 def point_name(supply, temp):
@@ -163,17 +176,20 @@ def main(argv=None):
         print(f"mc bench failed: {error}", file=sys.stderr)
         return 1
 
-    offset = searched["before"] - IDEAL
-    worst = max(abs(value) for value in errors.values())
-    record = {"seed": os.environ.get("SIGNOFF_SEED"), "slice": SLICE, "code": code, "offset_before_mv": offset * 1e3,
-              "error_mv": {name: value * 1e3 for name, value in errors.items()}, "threshold_error_mv": worst * 1e3}
+    offset, errors_mv, worst = sample_figures(searched["before"], errors)
+    record = {"seed": os.environ.get("SIGNOFF_SEED"), "slice": SLICE, "code": code, "offset_before_mv": offset,
+              "error_mv": errors_mv, "threshold_error_mv": worst,
+              "resolution_mv": {"offset_before_mv": trim.bin_mv(BEFORE), "error_mv": trim.bin_mv(AFTER)}}
     (folder / "mc_result.json").write_text(json.dumps(record, indent=1) + "\n")
 
     print(f"code = {code}")
-    print(f"offset_before_mv = {offset * 1e3:.3f}")
-    for name, value in errors.items():
-        print(f"error_{name}_mv = {value * 1e3:.3f}")
-    print(f"threshold_error_mv = {worst * 1e3:.3f}")
+    print(f"offset_before_mv = {offset:.3f}")
+    print(f"offset_before_resolution_mv = {trim.bin_mv(BEFORE):.3f}")
+    for name, value in errors_mv.items():
+        print(f"error_{name}_mv = {value:.3f}")
+    print(f"threshold_error_mv = {worst:.3f}")
+    print(f"threshold_error_resolution_mv = {trim.bin_mv(AFTER):.3f}")
+    print(f"# offset and errors are the edge of their {trim.bin_mv(AFTER):.3f} mV bins farther from zero")
     return 0
 
 

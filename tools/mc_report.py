@@ -3,6 +3,7 @@
 import argparse
 import datetime
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -44,6 +45,12 @@ def read_sample(folder):
         "offset": number(record.get("offset_before_mv"), f"{path}: offset_before_mv"),
         "errors": {point: number(errors[point], f"{path}: {point}") for point in POINTS},
     }
+    resolution = record.get("resolution_mv")
+    if not isinstance(resolution, dict) or sorted(resolution) != ["error_mv", "offset_before_mv"]:
+        raise ReportError(f"{path}: resolution_mv is {resolution!r}")
+    sample["resolution"] = {name: number(value, f"{path}: resolution of {name}") for name, value in resolution.items()}
+    if min(sample["resolution"].values()) <= 0:
+        raise ReportError(f"{path}: resolution_mv {resolution}")
     sample["worst"] = max(sample["errors"].values(), key=abs)
     recorded = number(record.get("threshold_error_mv"), f"{path}: threshold_error_mv")
     if abs(recorded - abs(sample["worst"])) > 1e-6:
@@ -69,7 +76,14 @@ def read_run(run_folder):
             samples.append(read_sample(folder))
         except ReportError as error:
             failures.append(str(error))
+    if len({tuple(sorted(sample["resolution"].items())) for sample in samples}) > 1:
+        raise ReportError(f"{bench}: the samples were bisected with different bins")
     return corners.pop(), samples, failures
+
+
+def away(value):
+    """Text of a far-edge figure, rounded away from zero to 0.01 mV so that it stays pessimistic."""
+    return f"{math.copysign(math.ceil(round(abs(value) * 100, 6)) / 100, value):.2f}"
 
 
 def summary(samples):
@@ -83,11 +97,17 @@ def summary(samples):
         "largest_offset": max(offsets, key=abs),
         "codes": (min(sample["code"] for sample in samples), max(sample["code"] for sample in samples)),
         "over": [sample["number"] for sample in samples if abs(sample["worst"]) > LIMIT_MV],
+        "resolution": samples[0]["resolution"],
     }
 
 
 def markdown(corner, samples, failures, command, date, plot_name):
     figures = summary(samples)
+    widths = figures["resolution"]
+    if widths["offset_before_mv"] == widths["error_mv"]:
+        resolution = f"{widths['error_mv']:g} mV"
+    else:
+        resolution = f"{widths['offset_before_mv']:g} mV before trim and {widths['error_mv']:g} mV after"
     lines = [
         "# Mismatch of slice 1 before and after trim",
         "",
@@ -98,9 +118,12 @@ def markdown(corner, samples, failures, command, date, plot_name):
         "from SDO and driven back on TRIM_FUSE, and thresholds are bisected through the track-and-hold in",
         "mission mode, as the trim bench does. The offset is the threshold at mid-code (16) minus the ideal",
         "-150 mV, at 1.2 V and 27 C. The errors after trim are taken at 1.2 V 27 C and at the four ends of",
-        "supply and temperature, with the code that the search found at 1.2 V and 27 C. Both searches",
-        "resolve 0.625 mV. The other six slices are left out, and their load on the hold nodes is an",
-        "estimated 300 fF on each side, so kickback from their latches is not in these figures.",
+        "supply and temperature, with the code that the search found at 1.2 V and 27 C. The other six",
+        "slices are left out, and their load on the hold nodes is an estimated 300 fF on each side, so",
+        "kickback from their latches is not in these figures.",
+        "",
+        f"The bisection leaves each threshold in a bin of {resolution}, and every offset and error below is",
+        "the edge of its bin farther from zero, so the true value lies up to one bin nearer zero.",
         "",
         f"Run: `{command}`, corner {corner} (tt, 1.2 V, 27 C), {len(samples) + len(failures)} fixed-seed samples,",
         f"finished {date}.",
@@ -110,10 +133,10 @@ def markdown(corner, samples, failures, command, date, plot_name):
         f"| figure | value |",
         f"|---|---|",
         f"| samples that ran to the end | {len(samples)} of {len(samples) + len(failures)} |",
-        f"| offset before trim, mean and sigma | {figures['offset_mean']:.1f} mV, {figures['offset_sigma']:.1f} mV |",
-        f"| largest offset before trim | {figures['largest_offset']:.1f} mV |",
+        f"| offset before trim, mean and sigma | {figures['offset_mean']:.2f} mV, {figures['offset_sigma']:.2f} mV |",
+        f"| largest offset before trim | {away(figures['largest_offset'])} mV |",
         f"| codes chosen | {figures['codes'][0]} to {figures['codes'][1]} |",
-        f"| worst threshold error after trim (limit {LIMIT_MV} mV) | {figures['worst_mv']:.1f} mV, sample {figures['worst_sample']} |",
+        f"| worst threshold error after trim (limit {LIMIT_MV} mV) | {away(figures['worst_mv'])} mV, sample {figures['worst_sample']} |",
         f"| samples over the limit | {len(figures['over'])} |",
         "",
         f"![threshold error before and after trim]({plot_name})",
@@ -126,15 +149,15 @@ def markdown(corner, samples, failures, command, date, plot_name):
     lines += [
         "## Samples",
         "",
-        "Errors are the measured threshold minus the ideal, in mV.",
+        "Errors are the measured threshold minus the ideal, in mV, at the far edge of their bins.",
         "",
         "| sample | offset before | code | " + " | ".join(POINT_TITLES[point] for point in POINTS) + " | worst |",
         "|---|---|---|" + "---|" * len(POINTS) + "---|",
     ]
     for sample in samples:
-        cells = [str(sample["number"]), f"{sample['offset']:.1f}", str(sample["code"])]
-        cells += [f"{sample['errors'][point]:.1f}" for point in POINTS]
-        cells.append(f"{abs(sample['worst']):.1f}")
+        cells = [str(sample["number"]), away(sample["offset"]), str(sample["code"])]
+        cells += [away(sample["errors"][point]) for point in POINTS]
+        cells.append(away(abs(sample["worst"])))
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
@@ -183,7 +206,7 @@ def main(argv=None):
     text = markdown(corner, samples, failures, arguments.command, date, Path(arguments.plot).name)
     Path(arguments.markdown).write_text(text)
     print(f"{len(samples)} samples, {len(failures)} failed; worst threshold error after trim "
-          f"{summary(samples)['worst_mv']:.2f} mV")
+          f"{away(summary(samples)['worst_mv'])} mV (far edge of its bin)")
     for failure in failures:
         print(f"failed: {failure}")
     return 1 if failures else 0

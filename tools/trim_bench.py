@@ -253,6 +253,36 @@ def thresholds(session, window, expected_code, what, trials=None, centers=None):
     return np.array(found)
 
 
+def bin_mv(window):
+    """Width of the bins that a window's bisection leaves, in mV."""
+    low, high, steps = window
+    return (high - low) / 2 ** steps
+
+
+def pessimistic_figures(before, lowest, highest, trimmed):
+    """Offset, reach and threshold error (mV) at the pessimistic edge of their bins.
+
+    Bisection returns bin centres, and the true threshold lies anywhere within half a bin of one. An error
+    judged by its magnitude takes the edge farther from zero, and the reach, a difference of two bisected
+    thresholds judged by a minimum, takes the lower edge of both bins together.
+    """
+    ideals = np.array([ideal(k) for k in range(1, SLICES + 1)]) * 1e3
+    before = np.asarray(before, dtype=float) * 1e3
+    offset = np.max(np.abs(before - ideals)) + bin_mv(BEFORE) / 2
+    up = np.asarray(highest, dtype=float) * 1e3 - before - (bin_mv(HIGHEST) + bin_mv(BEFORE)) / 2
+    down = before - np.asarray(lowest, dtype=float) * 1e3 - (bin_mv(LOWEST) + bin_mv(BEFORE)) / 2
+    reach = min(np.min(up), np.min(down))
+    error = max(np.max(np.abs(np.asarray(found, dtype=float) * 1e3 - ideals)) for found in trimmed) + bin_mv(AFTER) / 2
+    return {"offset_before_mv": offset, "reach_mv": reach, "threshold_error_mv": error}
+
+
+def resolutions():
+    """Width of the interval that each reported figure stands for, in mV."""
+    return {"offset_before_mv": bin_mv(BEFORE),
+            "reach_mv": max(bin_mv(HIGHEST), bin_mv(LOWEST)) + bin_mv(BEFORE),
+            "threshold_error_mv": bin_mv(AFTER)}
+
+
 def code_bits(code_list):
     return [(code_list[index] >> bit) & 1 for index in range(SLICES) for bit in range(5)]
 
@@ -361,8 +391,10 @@ def main(argv=None):
         searched = run_stage(folder, "search", ["search"])
         word = searched["word"]
         print("searched codes " + " ".join(str(code) for code in codes.slice_codes(word)), flush=True)
+        windows = {"before": BEFORE, "lowest": LOWEST, "highest": HIGHEST}
         for name in ("before", "lowest", "highest"):
-            print(f"{name}: " + " ".join(f"{value * 1e3:.2f}" for value in searched[name]) + " mV", flush=True)
+            print(f"{name}: " + " ".join(f"{value * 1e3:.2f}" for value in searched[name])
+                  + f" mV, bin centres, {bin_mv(windows[name]):.3f} mV bins", flush=True)
         trimmed = []
         for supply, temp in TRIMMED_POINTS:
             result = run_stage(folder, f"trimmed_{supply}_{temp}",
@@ -371,19 +403,18 @@ def main(argv=None):
                 raise BenchError(f"the mismatch sample at {supply} V {temp:+.0f} C differs from the search's")
             trimmed.append(np.array(result["thresholds"]))
             print(f"trimmed at {supply} V {temp:+.0f} C: "
-                  + " ".join(f"{value * 1e3:.2f}" for value in result["thresholds"]) + " mV", flush=True)
+                  + " ".join(f"{value * 1e3:.2f}" for value in result["thresholds"])
+                  + f" mV, bin centres, {bin_mv(AFTER):.3f} mV bins", flush=True)
     except BenchError as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
 
-    ideals = np.array([ideal(k) for k in range(1, SLICES + 1)])
-    before = np.array(searched["before"])
-    offset = np.max(np.abs(before - ideals))
-    reach = min(np.min(np.array(searched["highest"]) - before), np.min(before - np.array(searched["lowest"])))
-    error = max(np.max(np.abs(found - ideals)) for found in trimmed)
-    print(f"offset_before_mv = {offset * 1e3:.3f}")
-    print(f"reach_mv = {reach * 1e3:.3f}")
-    print(f"threshold_error_mv = {error * 1e3:.3f}")
+    figures = pessimistic_figures(searched["before"], searched["lowest"], searched["highest"], trimmed)
+    edges = {"offset_before_mv": "upper", "reach_mv": "lower", "threshold_error_mv": "upper"}
+    for name, width in resolutions().items():
+        print(f"{name} = {figures[name]:.3f}")
+        print(f"{name[:-3]}_resolution_mv = {width:.3f}")
+        print(f"# {name} is the {edges[name]} edge of a {width:.3f} mV interval", flush=True)
     return 0
 
 
