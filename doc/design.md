@@ -29,6 +29,9 @@ slice and the converter `adc` are SPICE in spice/, and dervish_logic is SystemVe
 The macro is `adc` plus `dervish_logic`. Only the slice is drawn. The other blocks are simulated
 as schematics with junction areas and estimated wire loads. A review row named below is a row of
 doc/design_review.rst, which keeps the faults found in this architecture and their fixes. The
+figure of every sign-off row is in the results table of doc/datasheet.md, which one sign-off run
+writes. This document quotes a figure only where the design argument needs it, together with the
+run that made it. The
 schematic pictures in doc/sch are made from the sheets by `python3 tools/schematic_png.py`, which
 exports SVG from xschem without a display and rasterises it with the system's librsvg.
 
@@ -69,7 +72,16 @@ until the next decision. dervish_logic samples D at the following CLK rising edg
 
 At ss_cold D is valid about 2.0 ns after the sampling edge, which leaves about 2 ns for the
 logic's setup. The figures come from the track and decision benches of the CI run of commit
-5fd96d7 (`bash .ci/run` on a clean clone).
+5fd96d7 (`bash .ci/run` on a clean clone). `signoff sim signoff/dervish.toml track --corner
+ss_cold` on commit 394d458 gave the same clock phases at ss_cold (CLK to LCK 0.817 ns, hold
+phase 2.547 ns), and the decision bench there gave 1.158 ns.
+
+The track bench measures CLK to LCK from half supply on CLK behind its 50 ohm source to half supply
+on LCK, with both th_switch and seven slices on clkgen, so its 0.82 ns at ss_cold is the
+converter's figure. The decision bench puts LCK 0.76 ns after 9.0 ns at ss_cold (commits 1d8a56c
+and 394d458), but 9.0 ns is where its source's 50 ps edge starts, not where CLK crosses half
+supply, and its clkgen drives no th_switch, so CKS, which gates LCK's NOR, falls sooner. The
+0.76 ns in flow/dervish_logic.sdc comes from that bench.
 
 ## th_switch: bootstrapped switch and hold capacitor
 
@@ -105,11 +117,11 @@ the operating point can land on a false solution, so every bench starts with CLK
 Also, a failed operating point silently becomes a transient one, so track bandwidth is taken from a
 transient, never from .ac.
 
-| figure | bench | row | result (CI run of 5fd96d7) |
-|---|---|---|---|
-| track bandwidth, worst of fourteen preamp gates at 0.6 V and 0.8 V | track | track_bandwidth, 600 MHz or more | 787 MHz at ss_cold, 1238 MHz at ss_hot |
-| pedestal, shift of slices 1 and 7 against slice 4 | track | pedestal, 2.6 mV or less | 1.90 mV at ss_cold, 1.09 to 1.85 mV elsewhere |
-| largest voltage across two terminals | stress (`make stress`) | outside the sign-off, 1.5 V | 1.416 V (xthp.xmgc), doc/stress.md |
+| figure | bench | row |
+|---|---|---|
+| track bandwidth, worst of fourteen preamp gates at 0.6 V and 0.8 V | track | track_bandwidth, 600 MHz or more |
+| pedestal, shift of slices 1 and 7 against slice 4 | track | pedestal, 2.6 mV or less |
+| largest voltage across two terminals | stress (`make stress`) | outside the sign-off, 1.5 V (doc/stress.md) |
 
 ## clkgen: switch phases, equaliser and latch clock
 
@@ -127,7 +139,8 @@ gate and CKSB two gates after CLK. The track edge comes from CLK falling through
 LCK comes from RL and CL (8.9 kohm, 38 fF), read by a NOR and squared by two inverters. An LCK
 that followed the slow RC ramp rose in 500 ps at ss_cold and cost 0.2 ns of decision time,
 because the StrongARM tail turns on over the whole rise. The driver (MLH 12u, MLG 4u) carries
-seven StrongARM clocks and their wire, about 130 fF, and rises in 0.13 ns at ss_cold.
+seven StrongARM clocks and their wire, about 130 fF, and rises in 0.13 ns at ss_cold (10 to 90%,
+decision bench at ss_cold on commit 394d458).
 
 EQ is a NAND of CKS and ED, the RC copy of CKSB (RE about 3.1 kohm, CE 38 fF), followed by a 12u
 driver for seven EQ inverters and wire, about 65 fF. Both edges of EQ pass the same NAND and
@@ -166,8 +179,8 @@ slow supply ramp left that loop stuck at 60 to 120 uA per output (review row 23)
 bias is the only self-biased block, and the design has no feedback amplifier, so start-up is
 its only stability question. The startup bench ramps the supply in 10 ns and in 10 us and
 requires every output to end within 7 to 13 uA and the supply current within 56 to 140 uA, or the
-bias counts as never settled. Row bias_startup (1 us or less) measured 0.12 us at tt and 0.18 us
-at ss_hot. The planted fault tests/faults/bias_kick_to_ground.patch must fail that row.
+bias counts as never settled. Row bias_startup (1 us or less) judges it at every corner. The
+planted fault tests/faults/bias_kick_to_ground.patch must fail that row.
 
 ## trimref: the DAC unit
 

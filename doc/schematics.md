@@ -63,10 +63,10 @@ environment names another kit, or xschem stops at a dialog. With Xvfb, a PNG com
 
 ## Comparison with the typed-out netlists
 
-The drawn schematics were checked against the netlists of the typed-out schematics they
-replace. Those were saved in build/sch_old before any sheet was redrawn (for th_switch, tgmux,
-preamp, strongarm and clkgen after their repairs). Each cell was compared in two ways on
-2026-12-25, after `make -B netlist`:
+When the cells were first drawn in xschem (commit 4012ab3), each drawn sheet was compared with the
+netlist of the typed-out schematic that it replaced. Those netlists had been saved in build/sch_old
+just before, for th_switch, tgmux, preamp, strongarm and clkgen after their repairs. Each cell was
+compared in two ways after `make -B netlist`:
 
 - sorted netlist lines, which compares every device by name, terminal nets in order, model and
   parameters, together with the `.subckt` pin order:
@@ -74,24 +74,41 @@ preamp, strongarm and clkgen after their repairs). Each cell was compared in two
 - netgen with the kit's setup:
   `netgen -batch lvs "build/sch_old/CELL.spice CELL" "build/netlist/CELL.spice CELL" $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl build/sch_old/CELL.lvs`
 
-| cell | devices | sorted netlist lines | netgen |
-|---|---|---|---|
-| th_switch | 19 | equal | Circuits match uniquely |
-| ladder | 17 | equal | Circuits match uniquely |
-| tgmux | 12 | equal | Circuits match uniquely |
-| preamp | 16 | equal | Circuits match uniquely |
-| trimdac | 29 | equal | Circuits match uniquely |
-| strongarm | 13 | equal | Circuits match uniquely |
-| srlatch | 17 | equal | Circuits match uniquely |
-| bias | 34 | equal | Circuits match uniquely |
-| trimref | 19 | equal | Circuits match uniquely |
-| clkgen | 34 | equal | Circuits match uniquely |
+Every one of the ten cells gave equal sorted lines and "Circuits match uniquely" from netgen. Both
+checks fail on a planted change: with the drain of MA1 in preamp moved from OUTN to OUTP in a copy
+of the netlist, the sorted lines differ and netgen reports that the netlists do not match.
 
-Both checks fail on a planted change: with the drain of MA1 in preamp moved from OUTN to OUTP in
-a copy of the netlist, the sorted lines differ and netgen reports that the netlists do not match.
+That comparison covers the sheets of 4012ab3 only. Three cells were redesigned after it: srlatch
+(cross-coupled inverters with NMOS set and reset, commit d6cee27), clkgen (the EQ gate and driver
+and the CLK release, commits 111c1b2 to 06a1a08) and trimref (16-finger mirrors, commit 1f65dad).
+Their present sheets were never compared with a typed-out netlist, since none exists for them. The
+srlatch sheet is compared with the drawn slice by the LVS of signoff/slice.toml, and all three are
+judged by the benches that simulate them. The leaves of the slice (tgmux, preamp, strongarm) lost
+their estimated wire loads in commit 8857ae5.
 
-Two benches were run again on the drawn schematics (2026-12-25, one core).
+To show what the old comparison still covers, every sheet of 4012ab3 was netlisted again with the
+same xschem command as `make netlist` and compared by sorted lines with build/netlist of commit
+394d458:
+
+| cell | differing lines | differing lines without cw_ wire loads |
+|---|---|---|
+| th_switch | 0 | 0 |
+| ladder | 0 | 0 |
+| tgmux | 2 | 0 |
+| preamp | 4 | 0 |
+| trimdac | 0 | 0 |
+| strongarm | 2 | 0 |
+| bias | 0 | 0 |
+| srlatch | 19 | 18 |
+| trimref | 10 | 10 |
+| clkgen | 16 | 16 |
+
+So seven cells are the compared circuits, apart from the wire loads that the extracted slice now
+carries, and srlatch, trimref and clkgen are not.
+
+Two benches were run again on the drawn schematics of 4012ab3 on 2026-12-25, on one core.
 `signoff sim signoff/dervish.toml decision --corner tt --out build/sch_sim/decision` gave a
 decision time of 0.547 ns (limit 1.6 ns), and `signoff sim signoff/dervish.toml track --corner
 ss_cold --out build/sch_sim/track` gave a worst track bandwidth of 807 MHz (limit 600 MHz) and a
-pedestal of 1.07 mV (limit 2.6 mV).
+pedestal of 1.07 mV (limit 2.6 mV). Both runs predate the drawn slice and the three redesigns, so
+they describe those sheets and not the present converter.
