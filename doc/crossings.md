@@ -88,7 +88,7 @@ and the worst track bandwidth went from 785 MHz to 787 MHz. The decision time wi
 1.488 ns at ss_cold (1.487 ns before) and 0.421 ns at ff_cold (unchanged), from
 `signoff sim signoff/dervish.toml decision --corner CORNER`. At ss_cold the hold phase grew from
 2.529 to 2.547 ns, because CKSB carries less load and CKS a little more, and CLK to LCK is
-unchanged (0.819 ns).
+unchanged (0.819 ns, the track bench's clkgen_lck_ns).
 
 ## ss_bcs in the sign-off
 

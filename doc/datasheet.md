@@ -32,10 +32,10 @@ TRIM_FUSE[34:0] ->| search, fuse multiplexer, SDO shifter          |---> SDO
 | pin | direction | level | source or load in the benches | use |
 |---|---|---|---|---|
 | VDDA, VSSA | supply | 1.08 to 1.32 V | about 1.3 mA at 1.2 V, 27 C, 250 MS/s | analog blocks and clocks |
-| VDDD, VSSD | supply | as VDDA | | dervish_logic, outside the power figure |
+| VDDD, VSSD | supply | as VDDA | about 2.4 mW in mission mode and 3.5 mW in test mode at 1.2 V, 25 C (estimate, below) | dervish_logic, outside the power figure |
 | VINP, VINN | input | 0.7 V plus or minus 100 mV each | 50 ohm source each, 100 fF hold capacitor and seven preamp gates behind the switch (450 to 550 fF in track) | signal, 400 mV differential full scale |
 | VREFP, VREFN | input | 0.8 V and 0.6 V | ideal sources, about 920 ohm of ladder between them (0.22 mA) | ladder reference from the chip |
-| CLK | input | CMOS, VDDA levels | 50 ohm source, 50 ps edges, 50% duty; 21 um of gate at 0.13 um in clkgen | sampling on the rising edge |
+| CLK | input | CMOS, VDDA levels | 50 ohm source, 50 ps edges, 50% duty (45 to 55% allowed, below); 21 um of gate at 0.13 um in clkgen | sampling on the rising edge |
 | D[6:0] | output | CMOS, VDDA levels | the extracted slice's own wiring, then the logic through an ideal bridge | thermometer code, D[k-1] from slice k |
 | TEST | input | CMOS, VDDD levels | asynchronous, synchronised in dervish_logic | 1 selects test mode |
 | RST_N | input | CMOS, VDDD levels | asynchronous | logic reset, active low; must be low while VDDD comes up |
@@ -54,6 +54,7 @@ reference's own output impedance, are not covered and must be checked when the m
 | VDDA, VDDD | 1.08 V | 1.2 V | 1.32 V |
 | temperature | -40 C | 27 C | 85 C |
 | clock | | 250 MHz | 500 MHz (stretch, tested at tt only) |
+| CLK duty cycle | 45% | 50% | 55% |
 | input common mode | | 0.7 V | |
 | differential full scale | | 400 mV (one LSB is 50 mV) | |
 | trim, run by the tester | | 1.2 V, 27 C | |
@@ -70,6 +71,13 @@ Every figure below is judged at these corners:
 The trim bench trims at each process, 1.2 V and 27 C, then measures at 1.08 and 1.32 V and at
 -40 and 85 C itself, so its ss_hot run stands for ss_cold too.
 
+Every bench drives CLK at 50% duty, and no other duty cycle has been simulated. The 45 to 55%
+range is derived from the clock phases at ss_cold (track bench, CI run of 5fd96d7). A high time
+of 1.8 ns starts track 2.47 ns after the sampling edge, still 0.47 ns after D is valid (2.0 ns),
+and a low time of 1.8 ns leaves 0.52 ns from the release of EQ to the next sampling edge, about
+2.5 preamp time constants. A high time under 1.33 ns would start track before the slowest slice
+has decided.
+
 ## Mission-mode timing
 
 The sample taken at a rising edge of CLK appears on D after the latch clock and the decision, and
@@ -80,24 +88,46 @@ stays there until the next decision. Capture D with the next rising edge of CLK.
 | sampling edge to D valid (CLK to LCK plus the decision at 1 mV) | 1.0 ns | 2.0 ns | 0.7 ns |
 | next rising edge to the earliest change of D (CLK to LCK) | 0.55 ns | 0.82 ns | 0.41 ns |
 
-A larger overdrive decides sooner than 1 mV, but D cannot change before LCK rises.
+A larger overdrive decides sooner than 1 mV, but D cannot change before LCK rises. The figures
+come from the track and decision benches of the CI run of commit 5fd96d7, and the ss_cold column
+was measured again on commit 394d458 (`signoff sim signoff/dervish.toml track --corner ss_cold`
+gave 0.817 ns from CLK to LCK, and the decision bench 1.158 ns). CLK to LCK is the track bench's
+figure, from half supply on CLK to half supply on LCK with both th_switch and seven slices on
+clkgen. flow/dervish_logic.sdc quotes 0.76 ns from the decision bench instead, which counts from
+the start of its source's clock edge (0.74 ns from half supply) and drives no th_switch.
 
-dervish_logic is timed with D arriving between 0.31 ns and 2.22 ns after the rising edge of CLK
-(flow/dervish_logic.sdc gives the source of each number). In its routed netlist the worst path from
-D has 0.55 ns of setup slack at the slow corner with a 5% derate, so the route from the slices to
-the logic may add up to about 0.5 ns before the timing must be run again.
-
-These come from the track and decision benches of the CI run of commit 5fd96d7.
+dervish_logic is timed with D arriving between 0.31 ns and 2.22 ns after the rising edge of CLK.
+The latest arrival covers CLK to LCK (0.82 ns) and the decision at 1 mV (1.16 ns) at ss_cold with
+0.24 ns for the route. In the routed netlist of `make flow` on commit 394d458 the worst path has
+0.53 ns of setup slack at the slow corner with a 5% derate, so the route from the slices to the
+logic may add up to about 0.5 ns before the timing must be run again.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit 80e2236, whose
-`signoff run signoff/dervish.toml` wrote build/signoff/dervish/spec/table.md and values.csv. In
-every bench that contains a comparator slice, the slice is the netlist extracted from its drawn
-layout and the other blocks are schematics with estimated wire loads. The model rows come from
-the real-number model, fitted in the same run at the same corner and sample (doc/model.md). Each row can be run alone
-with `signoff sim signoff/dervish.toml BENCH --corner CORNER`. The rows marked stretch are printed
-and gate nothing.
+The results table is written by `make results` (tools/results_table.py) from the values.csv of
+one `signoff run signoff/dervish.toml`, and the same table goes into README.md. It names the
+commit and the command of its run, and the generator stops on a missing row, corner or sample
+or on a line that it cannot read. The table in place now was typed in by hand before the
+generator existed, from one `bash .ci/run` on a clean clone of commit 80e2236, and the next CI
+run replaces it. In every bench that contains a comparator slice, the slice is the netlist
+extracted from its drawn layout and the other blocks are schematics with estimated wire loads.
+The model rows come from the real-number model, fitted in the same run at the same corner and
+sample (doc/model.md). Each row can be run alone with `signoff sim signoff/dervish.toml BENCH
+--corner CORNER`. The rows marked stretch are printed and gate nothing.
+
+The trim bench finds each threshold by bisection, so a threshold is known only to within a bin.
+From commit d0d4e92 on it reports the pessimistic edge of the bin and prints the bin beside the
+figure (trim.threshold_error_resolution_mv and the like):
+
+| row | figure reported | bin |
+|---|---|---|
+| threshold_error, threshold_error_mismatch, threshold_error_5mv | edge farther from zero | 1 mV |
+| trim_reach, trim_reach_mismatch | edge nearer zero (a difference of two bisected thresholds) | 2.34 mV |
+| offset_before_trim | larger magnitude | 0.625 mV |
+
+The trim figures of commit 80e2236 below are bin centres. Its 4.5 mV error was anywhere from 4 to
+5 mV and its 7.5 mV from 7 to 8 mV, so their pessimistic edges are 5.0 and 8.0 mV, and the reach
+edges are 1.17 mV lower than the centres shown (59.7 mV at tt, 54.2 mV at ss_hot).
 
 <!-- results table: begin, written by tools/results_table.py -->
 
@@ -143,8 +173,48 @@ ff_cold.
 
 Outside the sign-off, `make stress` found at most 1.449 V across any two terminals of any device
 at ff, 1.32 V, -40 and 85 C with 100 mV of overrange, against 1.5 V (doc/stress.md). `make mc`
-gave at most 9.1 mV of threshold error after trim over 50 mismatch samples of slice 1
-(doc/mc.md).
+gave at most 9.1 mV of threshold error after trim over 50 mismatch samples of slice 1, a bin
+centre of 0.625 mV bins, so 9.4 mV at the pessimistic edge (doc/mc.md).
+
+## Views delivered
+
+Every view is built from the sources in the repository, and none of the built files is committed.
+
+| view | cells | source | built file | made by |
+|---|---|---|---|---|
+| schematic netlists | th_switch, ladder, tgmux, preamp, trimdac, strongarm, srlatch, bias, trimref, clkgen | cells/NAME.sch (xschem) | build/netlist/NAME.spice | `make netlist` |
+| slice and converter netlists | slice, adc, dervish (adc with the logic in d_cosim) | spice/slice.sp, spice/adc.sp, spice/dervish.sp | | hand-written, adc.sp typed out by spice/adc.py |
+| slice layout | slice | layout/slice.py (KLayout) | build/layout/slice.gds | `make slice-gds` |
+| extracted slice | slice | the slice GDS | build/layout/slice_pex.spice | `make slice-pex` (Magic, fingers merged) |
+| logic | dervish_logic | rtl/dervish_logic.sv (SystemVerilog) | | |
+| routed logic | dervish_logic | the RTL, flow/config.mk, flow/dervish_logic.sdc | build/flow/results/ihp-sg13g2/dervish_logic/base/6_final.gds, .def, .v, .spef, .odb | `make flow` |
+| real-number model | dervish (adc and logic) | model/dervish_model.sv | fitted parameters in build/model/CORNER/model.params | `make model-fit` |
+| Liberty | none | | | |
+
+There is no Liberty view of the macro. Its timing at the D, TRIM and clock pins is analog: D
+moves at a time that depends on the overdrive (the decision law in doc/model.md), and the
+sign-off judges the converter through its transistor benches and its real-number model rather
+than through a characterised cell. Only the slice is drawn, so there is no layout of the whole
+macro, and th_switch, ladder, bias, trimref and clkgen exist as schematics with estimated wire
+loads.
+
+## Logic power
+
+dervish_logic runs on VDDD, outside the 3 mW power row. `python3 tools/logic_power.py` estimates
+its power with OpenSTA on the routed result of `make flow` (typical Liberty, 1.2 V and 25 C, with
+the routed parasitics). CLK runs at 250 MHz, and each D toggles on half of the clock cycles in
+both modes, since the slices carry a signal in mission mode and sit at balance during the search.
+TRIM_FUSE and RST_N are static. OpenSTA carries those input activities through the logic.
+
+| mode | total | clock tree | flip-flops | other gates | leakage |
+|---|---|---|---|---|---|
+| mission (TEST low) | 2.41 mW | 0.91 mW | 1.47 mW | 0.03 mW | 0.15 uW |
+| test (TEST high, the search) | 3.46 mW | 0.91 mW | 2.00 mW | 0.54 mW | 0.16 uW |
+
+The figures come from the flow and the script on commit 394d458. In mission mode no register
+of the search engine moves, but all 111 flip-flops are still clocked, and their clock pins and
+the clock tree make up nearly all of the 2.4 mW. This is an estimate from propagated activity,
+not from a simulation of the netlist.
 
 ## Curves
 
@@ -261,8 +331,15 @@ higher code raises the threshold. The trim bench's step gives about 2.0 mV per u
 (4.07 mV per code), 1.85 mV at ss_hot and 2.2 mV at ff_cold. For example, code 16 raises the
 threshold by one unit (about 2 mV at tt) from its untrimmed value, code 31 by about 63 mV and
 code 0 lowers it by about 63 mV. Code 16 (fuse bits 10000 for each slice) is the untrimmed
-setting that the converter benches use. The macro has no default of its own, so a word of
-unblown fuses (all 0) runs every slice at code 0.
+setting that the converter benches use.
+
+Warning: the macro has no default trim of its own. A part whose fuses are not blown (all 0) runs
+every slice at code 0, with every threshold about 63 mV (1.3 LSB) below its place. Code 0 is 31
+units below the untrimmed threshold, 63 mV at 2.04 mV per unit at tt, and 32 units (about 65 mV)
+below code 16. The trim bench measures the same step from code 16 to code 0 as part of the reach,
+at least 60.9 mV at tt, 55.4 mV at ss_hot and 66.5 mV at ff_cold over the seven slices (bin
+centres, CI run of 80e2236). Such a part reads every input more than one code high, so
+the fuses must be blown before the part is used.
 
 ## Area
 

@@ -200,13 +200,14 @@ The replica's offset scales the step of every slice at once, so MRA and MRB are 
 I_A and I_B were single 1 um fingers at first, and their mismatch, multiplied about threefold by
 the subtraction, cost one mismatch sample a third of its range (38.8 mV of reach). At 16 fingers
 the spread of the unit over 60 seeds fell from 15.8% to 5.2% (doc/failures.md). The divide by 21
-sets the step near 4.1 mV per code and the reach near 60 mV at tt.
+sets the step near 4.1 mV per code and the reach near 60 mV at tt. The trim bench of the CI run of
+5fd96d7 found 4.07 mV per code at tt, 3.68 mV at ss_hot and 4.41 to 4.46 mV at ff_cold (code 0
+to code 31 over 31).
 
-| figure | bench | row | result (CI run of 5fd96d7) |
-|---|---|---|---|
-| trim reach, smallest of the seven slices either way | trim | trim_reach, 40 mV or more | 60.9 mV at tt, 55.4 mV at ss_hot, 66.5 mV at ff_cold |
-| trim reach, five mismatch samples at tt | trim | trim_reach_mismatch, 40 mV or more | 51.3 to 63.4 mV |
-| step per code, code 0 to 31 over 31 | trim | (printed) | 4.07 mV at tt, 3.68 mV at ss_hot, 4.41 to 4.46 mV at ff_cold |
+| figure | bench | row |
+|---|---|---|
+| trim reach, smallest of the seven slices either way | trim | trim_reach, 40 mV or more |
+| trim reach, five mismatch samples at tt | trim | trim_reach_mismatch, 40 mV or more |
 
 ## tgmux
 
@@ -220,7 +221,8 @@ The signal gates are the second pole of the track-and-hold, against the preamp g
 around 0.6 V both halves of the gate are near threshold (review row 10). When the track bench
 read all fourteen preamp gates instead of slice 7's only, the worst was 634 MHz, so the signal
 gates were doubled to their present size (review row 21). They give 787 MHz at ss_cold with the
-extracted slice. The trim bench exercises both modes.
+extracted slice (`signoff sim signoff/dervish.toml track --corner ss_cold` on commit 394d458,
+the same as in the CI run of 5fd96d7). The trim bench exercises both modes.
 
 ## preamp
 
@@ -247,10 +249,10 @@ and size the latch for its own noise (review row 6). `make slice-dc` measured 1.
 1.84 at -40 C and 1.39 at 85 C. The preamp output does not settle fully between samples
 (tau about 0.2 ns), which is why EQ shorts it during track (review row 9).
 
-| figure | bench | row | result (CI run of 5fd96d7) |
-|---|---|---|---|
-| comparator noise, input-referred, an estimate from .noise | noise | comparator_noise, 3 mV rms or less | 1.35 mV rms at tt (preamp and DAC 0.55 to 0.58 mV, latch 1.88 mV at its own input) |
-| gain and trim step at slices 1, 4 and 7 | slice_dc (`make slice-dc`) | outside the sign-off | doc/slice_dc.md |
+| figure | bench | row |
+|---|---|---|
+| comparator noise, input-referred, an estimate from .noise | noise | comparator_noise, 3 mV rms or less |
+| gain and trim step at slices 1, 4 and 7 | slice_dc (`make slice-dc`) | outside the sign-off (doc/slice_dc.md) |
 
 ## trimdac
 
@@ -261,8 +263,8 @@ fingers (1u/4u each, a long L for matching at 0.54 uA), and the switches MSPb an
 OUTP or OUTN. A set bit goes to OUTP and raises the threshold. Every bit always flows into one load
 or the other, so code c gives (2c - 31) units of differential current while the common mode of the
 loads does not move with the code. One code is therefore two units. At tt one unit moves the
-threshold by about 2.04 mV and one code by 4.07 mV, and the full range is 31 units either way of
-the untrimmed threshold.
+threshold by about 2.04 mV and one code by 4.07 mV (trim bench, CI run of 5fd96d7), and the full
+range is 31 units either way of the untrimmed threshold.
 
 MU (1u/4u) is the diode that takes the unit from trimref. The extra unit MCT is steered by TEST.
 In test mode MST puts it on the side that lowers the threshold by one unit, half a code, and in
@@ -275,12 +277,18 @@ Each bit is one multi-finger device in the schematic, not 2^b instances. One ins
 mismatch of its whole area, the same as the sum of its units. The layout draws unit fingers in a
 common centroid and layout/merge_fingers.py joins them back after extraction (review row 29).
 
-| figure | bench | row | result (CI run of 5fd96d7) |
-|---|---|---|---|
-| threshold error after trim, 1.08 and 1.32 V, -40 and 85 C | trim | threshold_error, 12.5 mV or less | 4.5 mV at tt, ss_hot and ff_cold |
-| the same, five mismatch samples at tt | trim | threshold_error_mismatch, 12.5 mV or less | 4.5 to 7.5 mV |
-| offset before trim, reported | trim | offset_before_trim | 4.1 mV nominal, 10.9 to 29.1 mV over the samples |
-| 50 mismatch samples of slice 1 | mc (`make mc`) | outside the sign-off | 9.1 mV worst, doc/mc.md |
+| figure | bench | row |
+|---|---|---|
+| threshold error after trim, 1.08 and 1.32 V, -40 and 85 C | trim | threshold_error, 12.5 mV or less |
+| the same, five mismatch samples at tt | trim | threshold_error_mismatch, 12.5 mV or less |
+| offset before trim, reported | trim | offset_before_trim |
+| 50 mismatch samples of slice 1 | mc (`make mc`) | outside the sign-off (doc/mc.md) |
+
+The trim bench bisects each threshold and reports the pessimistic edge of its bin, with the bin
+printed beside the figure: 1 mV for the threshold error (the upper edge), 0.625 mV for the offset
+before trim (the larger magnitude), and 2.34 mV for the reach, a difference of a 0.625 mV and a
+1.72 mV bin (the lower edge). Runs before commit d0d4e92 printed bin centres, so their 4.5 mV
+error was anywhere from 4 to 5 mV.
 
 ## strongarm
 
@@ -303,10 +311,10 @@ The decision bench takes EQ and LCK from clkgen with seven latches of load. For 
 sees it, then applies 1 mV past that, one cycle after a full-scale sample of the other sign. The
 bisection matters, because the operating point misses a dynamic offset of up to 0.7 mV.
 
-| figure | bench | row | result (CI run of 5fd96d7) |
-|---|---|---|---|
-| LCK rising to D at 1 mV, worst of six cases, extracted slice | decision | decision_time, 1.6 ns or less | 0.48 ns at tt, 0.94 ns at ss_hot, 1.16 ns at ss_cold, 0.29 ns at ff_cold |
-| latch noise at its own input | noise | part of comparator_noise | 1.88 mV rms at tt |
+| figure | bench | row |
+|---|---|---|
+| LCK rising to D at 1 mV, worst of six cases, extracted slice | decision | decision_time, 1.6 ns or less |
+| latch noise at its own input | noise | part of comparator_noise |
 
 ## srlatch
 
@@ -396,13 +404,19 @@ bridge reports an unknown level during a slow edge and Icarus saw two clock edge
 compiled logic runs only once in an ngspice process, so the trim bench starts a new process with
 the same seed for every supply and temperature point after the search.
 
-| figure | bench | row | result |
-|---|---|---|---|
-| unknown outputs during and after reset, in Icarus | logic | logic_reset, 0 | 0 (CI run of 5fd96d7) |
-| self-checking bench around the model | logic bench | logic_bench, 0 | not built yet |
-| routed flow on sg13g2_stdcell at 4 ns | flow | flow_violations, flow_setup_slack, flow_hold_slack | not built yet |
-| logic quick checks (tests/logic) | `make test` | outside the sign-off | 110 checks, the reset check and the d_cosim wiring |
-| tester sequence on transistors | testmode (`make testmode`) | outside the sign-off | no recorded run |
+| figure | bench | row |
+|---|---|---|
+| unknown outputs during and after reset, in Icarus | logic | logic_reset, 0 |
+| self-checking bench around the model | logic | logic_bench, 0 |
+| routed flow on sg13g2_stdcell at 4 ns | flow | flow_violations, flow_setup_slack, flow_hold_slack |
+| logic quick checks (tests/logic) | `make test` | outside the sign-off |
+| tester sequence on transistors | testmode (`make testmode`) | outside the sign-off |
+
+Both the logic bench and the flow are built and run in every sign-off. On commit 394d458,
+`signoff sim signoff/dervish.toml logic --corner tt` ran 733 checks around the model with no
+failure and no unknown output after reset, and `make flow` routed the logic with no violation and
+0.53 ns of setup and 0.088 ns of hold slack, the worst of the slow and fast corners with a 5%
+derate.
 
 ## Real-number model
 
@@ -450,29 +464,36 @@ Power at 1.2 V, 27 C and 250 MS/s, against 3 mW, with the ladder and the logic s
 
 The power bench measured 1.57 mW at tt in the CI run of 5fd96d7.
 
+The logic's VDDD power is outside that row, and it is not small. OpenSTA gives 2.4 mW in mission
+mode and 3.5 mW in test mode at 1.2 V and 25 C (`python3 tools/logic_power.py` after `make flow`
+on commit 394d458). About 1.5 mW of the mission figure is the clock pins of the 111 flip-flops,
+which are clocked at 250 MHz although no engine register moves in mission mode, and 0.9 mW is the
+clock tree. A clock gate on the engine would remove most of it.
+
 Comparator noise, against 3 mV rms: we planned 1.2 mV for the preamp and DAC and 2.5 mV for the
 latch referred to the input, which asks for 5 mV rms or less at the latch's own input. The noise
-bench estimates 0.58 mV and 1.88 mV (1.35 mV in all at the input). ngspice has no periodic noise
+bench estimates 0.58 mV and 1.88 mV (1.35 mV in all at the input, `signoff sim
+signoff/dervish.toml noise --corner tt` on commit 394d458). ngspice has no periodic noise
 analysis, so this figure is an estimate from .noise at the operating points of slices 1, 4 and 7
 with the latch's integration phase taken from a short transient.
 
 ## Where each block is judged
 
-Every figure below is from the CI run of commit 5fd96d7, with the extracted slice in every bench
-that contains a slice and the other blocks as schematics.
+Every bench that contains a slice simulates the extracted slice, and the other blocks are
+schematics. The figures are in the results table of doc/datasheet.md.
 
-| block | bench | rows | worst figure |
-|---|---|---|---|
-| th_switch | track | track_bandwidth, pedestal | 787 MHz, 1.90 mV |
-| clkgen | ramp, sine, decision, track | convert_corners, ramp_missing_codes, ramp_bubbles, decision_time | 1 LSB, 0, 0, 1.16 ns |
-| ladder | ramp | ramp_missing_codes, ramp_bubbles | 0, 0 |
-| bias | startup | bias_startup | 0.18 us |
-| trimref | trim | trim_reach, trim_reach_mismatch | 55.4 mV, 51.3 mV |
-| tgmux | track, trim | track_bandwidth, threshold_error | 787 MHz, 4.5 mV |
-| preamp | decision, noise | decision_time, comparator_noise | 1.16 ns, 1.35 mV |
-| trimdac | trim | threshold_error, threshold_error_mismatch | 4.5 mV, 7.5 mV |
-| strongarm | decision, noise | decision_time, comparator_noise | 1.16 ns, 1.35 mV |
-| srlatch | decision | decision_time | 1.16 ns |
-| slice | signoff/slice.toml | DRC, LVS, extraction, decision_time | clean, 1.16 ns |
-| whole converter | power, ramp_fast | power, ramp_500_missing_codes, ramp_500_bubbles | 1.57 mW, 0, 0 |
-| dervish_logic | logic | logic_reset | 0 |
+| block | bench | rows |
+|---|---|---|
+| th_switch | track | track_bandwidth, pedestal |
+| clkgen | ramp, sine, decision, track | convert_corners, ramp_missing_codes, ramp_bubbles, decision_time |
+| ladder | ramp | ramp_missing_codes, ramp_bubbles |
+| bias | startup | bias_startup |
+| trimref | trim | trim_reach, trim_reach_mismatch |
+| tgmux | track, trim | track_bandwidth, threshold_error |
+| preamp | decision, noise | decision_time, comparator_noise |
+| trimdac | trim | threshold_error, threshold_error_mismatch |
+| strongarm | decision, noise | decision_time, comparator_noise |
+| srlatch | decision | decision_time |
+| slice | signoff/slice.toml | DRC, LVS, extraction, decision_time |
+| whole converter | power, ramp_fast | power, ramp_500_missing_codes, ramp_500_bubbles |
+| dervish_logic | logic, flow | logic_reset, logic_bench, flow_violations, flow_setup_slack, flow_hold_slack |

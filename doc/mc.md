@@ -7,9 +7,14 @@ alone (benches/mc_adc.sp). dervish_logic runs its test-mode search in d_cosim, t
 from SDO and driven back on TRIM_FUSE, and thresholds are bisected through the track-and-hold in
 mission mode, as the trim bench does. The offset is the threshold at mid-code (16) minus the ideal
 -150 mV, at 1.2 V and 27 C. The errors after trim are taken at 1.2 V 27 C and at the four ends of
-supply and temperature, with the code that the search found at 1.2 V and 27 C. Both searches
-resolve 0.625 mV. The other six slices are left out, and their load on the hold nodes is an
-estimated 300 fF on each side, so kickback from their latches is not in these figures.
+supply and temperature, with the code that the search found at 1.2 V and 27 C. The other six
+slices are left out, and their load on the hold nodes is an estimated 300 fF on each side, so
+kickback from their latches is not in these figures.
+
+Both searches leave each threshold in a 0.625 mV bin. This run predates commit d0d4e92 and its
+figures are bin centres, so each true value lies within 0.31 mV of the figure either way, and the
+pessimistic edge of the worst error is 9.4 mV. The next `make mc` writes every figure at the edge
+of its bin farther from zero.
 
 Run: `signoff sim benches/extra.toml mc --corner tt --samples 50 -j 8 --out build/mc/tt`, corner tt (tt, 1.2 V, 27 C), 50 fixed-seed samples,
 finished 2026-12-25 16:45 UTC.
