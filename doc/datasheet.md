@@ -33,7 +33,7 @@ TRIM_FUSE[34:0] ->| search, fuse multiplexer, SDO shifter          |---> SDO
 |---|---|---|---|---|
 | VDDA, VSSA | supply | 1.08 to 1.32 V | about 1.3 mA at 1.2 V, 27 C, 250 MS/s | analog blocks and clocks |
 | VDDD, VSSD | supply | as VDDA | about 2.4 mW in mission mode and 3.5 mW in test mode at 1.2 V, 25 C (estimate, below) | dervish_logic, outside the power figure |
-| VINP, VINN | input | 0.7 V plus or minus 100 mV each | 50 ohm source each, 100 fF hold capacitor and seven preamp gates behind the switch (450 to 550 fF in track) | signal, 400 mV differential full scale |
+| VINP, VINN | input | 0.7 V plus or minus 100 mV each | 50 ohm source each; 740 to 750 fF in track and 35 fF in hold at each pin (below) | signal, 400 mV differential full scale |
 | VREFP, VREFN | input | 0.8 V and 0.6 V | ideal sources, about 920 ohm of ladder between them (0.22 mA) | ladder reference from the chip |
 | CLK | input | CMOS, VDDA levels | 50 ohm source, 50 ps edges, 50% duty (45 to 55% allowed, below); 21 um of gate at 0.13 um in clkgen | sampling on the rising edge |
 | D[6:0] | output | CMOS, VDDA levels | the extracted slice's own wiring, then the logic through an ideal bridge | thermometer code, D[k-1] from slice k |
@@ -41,6 +41,15 @@ TRIM_FUSE[34:0] ->| search, fuse multiplexer, SDO shifter          |---> SDO
 | RST_N | input | CMOS, VDDD levels | asynchronous | logic reset, active low; must be low while VDDD comes up |
 | TRIM_FUSE[34:0] | input | CMOS, VDDD levels | static | mission-mode trim, slice k in bits 5k-1 to 5k-5 |
 | DONE, SDO | output | CMOS, VDDD levels | 50 ps edges from the logic model | test-mode result |
+
+The input capacitance comes from `signoff sim benches/input_cap.toml input_cap --corner tt` on
+commit 394d458. The bench is the track bench's circuit (both th_switch, clkgen and seven extracted
+slices at mid-code) and integrates the current through each 50 ohm source resistor after a 10 mV
+step. In track it found 749 fF at VINP at 0.6 V and 740 fF at VINN at 0.8 V. Besides the hold
+node's 450 to 550 fF (the 100 fF hold capacitor, seven tgmux and preamp gates), the pin charges
+the boost capacitor's bottom plate and CBN, which follow the input through MBI during track. In
+hold the pin sees 35 fF, mostly the switch's drain junction. The driver of VINP and VINN must
+therefore deliver a charge step of about 750 fF times the input change in each track phase.
 
 The logic inputs switch at 0.4 and 0.6 of VDDD in the benches. D[k-1] is 1 when VINP - VINN is
 above the threshold of slice k, (k - 4) x 50 mV, so D[0] rises first as the input goes up. The
