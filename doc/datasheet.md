@@ -45,10 +45,10 @@ TRIM_FUSE[34:0] ->| search, fuse multiplexer, SDO shifter          |---> SDO
 The input capacitance comes from `signoff sim benches/input_cap.toml input_cap --corner tt` on
 commit 394d458. The bench is the track bench's circuit (both th_switch, clkgen and seven extracted
 slices at mid-code) and integrates the current through each 50 ohm source resistor after a 10 mV
-step. In track it found 749 fF at VINP at 0.6 V and 740 fF at VINN at 0.8 V. Besides the hold
-node's 450 to 550 fF (the 100 fF hold capacitor, seven tgmux and preamp gates), the pin charges
-the boost capacitor's bottom plate and CBN, which follow the input through MBI during track. In
-hold the pin sees 35 fF, mostly the switch's drain junction. The driver of VINP and VINN must
+step. In track it found 749 fF at VINP at 0.6 V and 740 fF at VINN at 0.8 V, and in hold 35 fF at
+each. The hold node accounts for 450 to 550 fF of the track figure (the 100 fF hold capacitor and
+seven tgmux and preamp gates). Most of the rest is probably BOT, the boost capacitor's bottom plate
+with CBN (150 fF), which follows the input through MBI during track. The driver of VINP and VINN must
 therefore deliver a charge step of about 750 fF times the input change in each track phase.
 
 The logic inputs switch at 0.4 and 0.6 of VDDD in the benches. D[k-1] is 1 when VINP - VINN is
