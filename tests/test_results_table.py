@@ -28,14 +28,15 @@ def test_known_table():
     assert "`signoff run x.toml` on commit 394d458" in block
     rows = rows_of(block)
     assert list(rows) == ["decision_time", "trim_reach", "threshold_error_mismatch", "offset_before_trim", "pedestal"]
-    # row, figure, limit, unit, worst, tt, ss_hot, ff_cold, samples
-    assert rows["decision_time"] == ["decision_time", "decision.t_decide_ns", "at most 1.6", "ns", "1.16",
-                                     "0.48", "1.16", "0.29", ""]
-    assert rows["trim_reach"][2:8] == ["at least 40", "mV", "59.7", "59.7", "", "65.3"]
-    assert rows["threshold_error_mismatch"][4:] == ["8", "", "", "", "tt: 5, 8, 6"]
-    assert rows["offset_before_trim"][2] == "reported"
-    assert rows["offset_before_trim"][4] == "11.2 to 29.4"
-    assert rows["pedestal"][4:] == ["1.85", "", "1.85", "", ""]
+    # row, figure, netlist, limit, unit, worst, tt, ss_hot, ff_cold, samples
+    assert rows["decision_time"] == ["decision_time", "decision.t_decide_ns", "configured", "at most 1.6", "ns",
+                                     "1.16", "0.48", "1.16", "0.29", ""]
+    assert rows["trim_reach"][3:9] == ["at least 40", "mV", "59.7", "59.7", "", "65.3"]
+    assert rows["threshold_error_mismatch"][5:] == ["8", "", "", "", "tt: 5, 8, 6"]
+    assert rows["offset_before_trim"][3] == "reported"
+    assert rows["offset_before_trim"][5] == "11.2 to 29.4"
+    assert rows["pedestal"][2] == "model"
+    assert rows["pedestal"][5:] == ["1.85", "", "1.85", "", ""]
 
 
 def swapped(tmp_path, first, second):
@@ -53,19 +54,19 @@ def swapped(tmp_path, first, second):
 def test_worst_of_a_maximum_in_both_orders(tmp_path):
     path = swapped(tmp_path, "decision_time,tt", "decision_time,ss_hot")
     rows = rows_of(make_table(path))
-    assert rows["decision_time"][4:8] == ["1.16", "1.16", "0.48", "0.29"]
+    assert rows["decision_time"][5:9] == ["1.16", "1.16", "0.48", "0.29"]
 
 
 def test_worst_of_a_minimum_in_both_orders(tmp_path):
-    assert rows_of(make_table())["trim_reach"][4] == "59.7"
+    assert rows_of(make_table())["trim_reach"][5] == "59.7"
     path = swapped(tmp_path, "trim_reach,tt", "trim_reach,ff_cold")
     rows = rows_of(make_table(path))
-    assert rows["trim_reach"][4:8] == ["59.7", "65.3", "", "59.7"]
+    assert rows["trim_reach"][5:9] == ["59.7", "65.3", "", "59.7"]
 
 
 def test_worst_sample_in_both_orders(tmp_path):
     path = swapped(tmp_path, "threshold_error_mismatch,tt sample 2", "threshold_error_mismatch,tt sample 3")
-    assert rows_of(make_table(path))["threshold_error_mismatch"][4:] == ["8", "", "", "", "tt: 5, 6, 8"]
+    assert rows_of(make_table(path))["threshold_error_mismatch"][5:] == ["8", "", "", "", "tt: 5, 6, 8"]
 
 
 def edited(tmp_path, change):
@@ -75,17 +76,18 @@ def edited(tmp_path, change):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("pedestal,ss_hot,1.85,mV,configured\n", ""), "pedestal is not in"),
+    (lambda text: text.replace("pedestal,ss_hot,1.85,mV,model\n", ""), "pedestal is not in"),
     (lambda text: text.replace("trim_reach,ff_cold,65.3,mV,configured\n", ""), "missing \\['ff_cold'\\]"),
     (lambda text: text.replace("tt sample 3,6,", "tt sample 4,6,"), "missing \\['tt sample 3'\\]"),
     (lambda text: text + "decision_time,ss_cold,0.9,ns,configured\n", "unexpected \\['ss_cold'\\]"),
     (lambda text: text + "sndr,ss_hot,19.1,dB,model\n", "rows not in"),
     (lambda text: text.replace("0.48,ns", "fail,ns"), "is 'fail'"),
     (lambda text: text.replace("0.48,ns", "nan,ns"), "cannot read"),
-    (lambda text: text.replace("1.85,mV,configured", "1.85,mV"), "4 fields"),
+    (lambda text: text.replace("1.85,mV,model", "1.85,mV"), "4 fields"),
+    (lambda text: text.replace("1.85,mV,model", "1.85,mV,"), "cannot read"),
     (lambda text: text.replace("0.29,ns", "0.29,ps"), "unit"),
     (lambda text: text.replace("row,where", "name,where"), "header"),
-    (lambda text: text + "pedestal,ss_hot,1.9,mV,configured\n", "twice"),
+    (lambda text: text + "pedestal,ss_hot,1.9,mV,model\n", "twice"),
     (lambda text: "", "header is missing"),
 ])
 def test_bad_values_fail(tmp_path, change, message):

@@ -72,7 +72,7 @@ def expected_places(row, corners):
 
 # values
 def read_values(path):
-    """{row: {where: (text, value, unit)}} from signoff's values.csv, refusing anything it cannot read."""
+    """{row: {where: (text, value, unit, netlist)}} from signoff's values.csv, refusing anything it cannot read."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
@@ -84,17 +84,17 @@ def read_values(path):
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(HEADER):
             raise TableError(f"{path}:{number}: {len(fields)} fields, not {len(HEADER)}: {fields}")
-        name, where, text, unit, _netlist = (field.strip() for field in fields)
+        name, where, text, unit, netlist = (field.strip() for field in fields)
         try:
             value = float(text)
         except ValueError:
             raise TableError(f"{path}:{number}: the value of {name} at {where} is {text!r}") from None
-        if not name or not where or not math.isfinite(value):
+        if not name or not where or not netlist or not math.isfinite(value):
             raise TableError(f"{path}:{number}: cannot read {fields}")
         places = values.setdefault(name, {})
         if where in places:
             raise TableError(f"{path}:{number}: {name} at {where} twice")
-        places[where] = (text, value, unit)
+        places[where] = (text, value, unit, netlist)
     return values
 
 
@@ -138,8 +138,8 @@ def table(config, values, commit, command, source="build/signoff/dervish/spec/va
         f"From `{command}` on commit {commit} ({source}), every row of "
         f"{config} with its figure at each corner and mismatch sample.",
         "",
-        "| row | figure | limit | unit | worst | " + " | ".join(corner_names) + " | samples |",
-        "|---|---|---|---|---|" + "---|" * len(corner_names) + "---|",
+        "| row | figure | netlist | limit | unit | worst | " + " | ".join(corner_names) + " | samples |",
+        "|---|---|---|---|---|---|" + "---|" * len(corner_names) + "---|",
     ]
     for row in rows:
         name = row["name"]
@@ -151,11 +151,12 @@ def table(config, values, commit, command, source="build/signoff/dervish/spec/va
         extra = [place for place in found if place not in places]
         if missing or extra:
             raise TableError(f"row {name}: missing {missing}, unexpected {extra}")
-        units = {unit for _text, _value, unit in found.values()}
+        units = {figure[2] for figure in found.values()}
         if units != {row.get("unit", "")}:
             raise TableError(f"row {name}: unit {sorted(units)} in the values file, {row.get('unit', '')!r} in the row")
 
-        cells = [name, row["figure"], limit_text(row), row.get("unit", ""), worst(row, list(found.values()))]
+        netlists = ", ".join(sorted({figure[3] for figure in found.values()}))
+        cells = [name, row["figure"], netlists, limit_text(row), row.get("unit", ""), worst(row, list(found.values()))]
         sampled = bool(row.get("samples"))
         for corner in corner_names:
             cells.append("" if sampled or corner not in found else found[corner][0])
