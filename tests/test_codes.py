@@ -138,3 +138,47 @@ def test_slice_codes_lsb_first():
 def test_slice_codes_wrong_length_fails():
     with pytest.raises(ValueError):
         codes.slice_codes([0] * 34)
+
+
+CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+
+
+def test_ideal_beside_codes_of_an_ideal_converter(capsys):
+    # ramp_codes.txt: an ideal converter through every code, 0 to 7
+    codes.main(["ramp", "--file", str(CASES / "ramp_codes.txt")])
+    out = capsys.readouterr().out.splitlines()
+    assert "codes 0 1 2 3 4 5 6 7" in out
+    assert "ideal 0 1 2 3 4 5 6 7" in out
+    assert "codes differing from ideal: 0 of 8" in out
+
+
+def test_stuck_slice_differs_on_every_code_above_it():
+    data = converter(ramp, stuck=(3, False))
+    source, words = codes.conversions(data, skip=0)
+    ideal, differing = codes.against_ideal(source, words)
+    # slice 4 sits at 0 V, so exactly the samples above 0 V lose a code
+    assert differing == int(np.count_nonzero(source > 0))
+    assert 10 < differing < len(words) - 10
+    assert list(ideal) == list(measure.ideal_codes(source))
+
+
+def test_swapped_inputs_differ_from_ideal():
+    data = converter(ramp)
+    data["v(vinps)"], data["v(vinns)"] = data["v(vinns)"], data["v(vinps)"]
+    source, words = codes.conversions(data, skip=0)
+    _, differing = codes.against_ideal(source, words)
+    # every sample differs, except one that lies exactly on a threshold (the ramp passes 0 V)
+    on_threshold = np.isclose(source[:, None], 0.05 * np.arange(-3, 4)[None, :], atol=1e-9).any(axis=1)
+    assert differing == len(words) - int(np.count_nonzero(on_threshold))
+    assert differing > 30
+
+
+def test_ideal_against_fewer_words_fails():
+    with pytest.raises(ValueError):
+        codes.against_ideal(np.array([0.0, 0.1]), [0b0001111])
+
+
+@pytest.mark.parametrize("case", ["ramp_codes_garbled.txt", "ramp_codes_no_d6.txt", "absent.txt"])
+def test_ramp_report_of_bad_file_fails(case):
+    with pytest.raises(ValueError):
+        codes.main(["ramp", "--file", str(CASES / case)])

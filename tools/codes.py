@@ -77,9 +77,8 @@ def slice_codes(bits):
     return [sum(bits[5 * index + bit] << bit for bit in range(5)) for index in range(7)]
 
 
-def figures(mode, data, skip):
-    """Figures of a run, and the output words they were taken from."""
-    source, words = conversions(data, skip)
+def judge(mode, source, words):
+    """Figures of a run from its sampled source and output words."""
     codes = np.array([measure.code(word) for word in words])
     result = {"bubbles": measure.bubbles(words)}
     if mode == "ramp":
@@ -88,29 +87,43 @@ def figures(mode, data, skip):
         result["max_code_error_lsb"] = measure.max_code_error(codes, measure.ideal_codes(source))
     else:
         raise ValueError(f"unknown mode {mode}")
-    return result, words
+    return result
+
+
+def figures(mode, data, skip):
+    """Figures of a run, and the output words they were taken from."""
+    source, words = conversions(data, skip)
+    return judge(mode, source, words), words
+
+
+def against_ideal(source, words):
+    """Ideal 3-bit code of each sampled source, and how many output codes differ from it."""
+    ideal = measure.ideal_codes(source)
+    if len(ideal) != len(words):
+        raise ValueError(f"{len(ideal)} samples of the source against {len(words)} output words")
+    output = np.array([measure.code(word) for word in words])
+    return ideal, int(np.count_nonzero(output != ideal))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["ramp", "sine", "sdo"])
+    parser.add_argument("mode", choices=["ramp", "sine"])
     parser.add_argument("--skip", type=int, default=WARMUP_EDGES, help="warm-up clock edges left out")
     parser.add_argument("--file", help="wrdata file (default: codes.txt in $SIGNOFF_DIR or here)")
     args = parser.parse_args(argv)
     path = Path(args.file or "codes.txt")
     if not path.is_absolute():
         path = Path(os.environ.get("SIGNOFF_DIR", ".")) / path
-    if args.mode == "sdo":
-        data = measure.read_wrdata(path, ["time", "v(clk)", "v(done)", "v(sdo)"])
-        bits = serial_word(data["time"], data["v(clk)"], data["v(done)"], data["v(sdo)"])
-        print("sdo " + "".join(str(bit) for bit in bits))
-        for index, code in enumerate(slice_codes(bits), start=1):
-            print(f"trim_code_s{index} = {code}")
-        return
     data = measure.read_wrdata(path, SIGNALS)
-    result, words = figures(args.mode, data, args.skip)
+    source, words = conversions(data, args.skip)
+    result = judge(args.mode, source, words)
+    ideal, differing = against_ideal(source, words)
+
+    # codes and ideal line up column for column, one digit each
     print("thermometer D6..D0 " + " ".join(format(int(word), "07b") for word in words))
     print("codes " + " ".join(str(measure.code(word)) for word in words))
+    print("ideal " + " ".join(str(int(value)) for value in ideal))
+    print(f"codes differing from ideal: {differing} of {len(words)}")
     for name, value in result.items():
         print(f"{name} = {value}")
 
