@@ -96,10 +96,10 @@ stress: $(SIM_INPUTS) cosim-link
 	@mkdir -p build/stress
 	@status=0; for point in "ff_cold" "ff_hot --at temp=85"; do \
 	  set -- $$point; \
-	  echo "[$(now)] start stress at corner ff_cold, $$1"; \
+	  echo "[$(now)] start stress $$1 (corner ff_cold $$2 $$3)"; \
 	  signoff sim $(EXTRA) stress --corner ff_cold $$2 $$3 --out build/stress/$$1 > build/stress/$$1.log 2>&1; \
 	  run=$$?; [ $$run -eq 0 ] || status=1; \
-	  echo "[$(now)] end stress at corner ff_cold, $$1, exit $$run"; \
+	  echo "[$(now)] end stress $$1 (corner ff_cold $$2 $$3), exit $$run"; \
 	  cat build/stress/$$1.log; \
 	done; exit $$status
 
