@@ -91,7 +91,7 @@ not recorded.
 | bench | block | what it measures | command |
 |---|---|---|---|
 | slice_dc | slice with trimref | preamp gain and trim step at slices 1, 4 and 7 (`make slice-dc`) | `signoff sim benches/extra.toml slice_dc --corner tt` |
-| testmode | whole converter with dervish_logic | the tester sequence and the 35 bits on SDO (`make testmode`) | `signoff sim benches/extra.toml testmode --corner tt` |
+| testmode | whole converter with dervish_logic | the TRIM codes after each search step, the edge of DONE and the 35 bits on SDO (`make testmode`) | `signoff sim benches/extra.toml testmode --corner tt` |
 | stress | whole converter | device voltages with 100 mV of overrange (`make stress`) | `signoff sim benches/extra.toml stress --corner ff_cold` |
 | mc | slice 1 alone in the converter | threshold error before and after trim over mismatch samples (`make mc`) | `signoff sim benches/extra.toml mc --corner tt --samples 50` |
 
@@ -124,35 +124,111 @@ about 3.5 s of CPU per clock cycle in the trim and model benches at tt.
 
 ## Getting started
 
-The project needs ngspice 45 with its shared library and XSPICE code models, xschem, Icarus
-Verilog 13, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off tool that judges every row. Only a run whose last line reads SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list.
+### Prerequisites
+
+| tool | version used here | needed for |
+|---|---|---|
+| ngspice with its shared library, XSPICE code models and d_cosim | 45 | every bench, `make test` |
+| Icarus Verilog | 13.0 | dervish_logic in every converter bench, the logic checks |
+| Yosys with read_slang | 0.69 | lint of the logic in `make test` |
+| OpenROAD and the OpenROAD flow scripts at `$FLOW_HOME` | 26Q2 | `make flow` |
+| xschem | 3.4.7 | `make netlist` |
+| Magic | 8.3.629 | extraction and LVS of the slice (run by signoff) |
+| Netgen | 1.5.321 | LVS of the slice (run by signoff) |
+| KLayout and its Python module | 0.30 | drawing the slice, and its DRC (run by signoff) |
+| Python 3 with numpy, pytest and matplotlib | 3.11 | measurement code, tests and plots |
+| IHP SG13G2 kit (ihp-sg13g2) under `$PDK_ROOT` | | every netlist, the layout and every bench |
+| signoff, the project's sign-off tool | 1.6c | every bench and the sign-off |
+
+The Makefile sets PDK to ihp-sg13g2 whatever the environment holds, because the kit's ngspice
+start-up file and xschemrc read it. The slice layout script runs under `$PYTHON_EXE` when that
+is set and under python3 otherwise, and it needs the klayout module there. .ci/run installs the
+Python packages with pip.
+
+signoff judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the pending list, and SIGNOFF PARTIAL that part of
+the checks was left out.
+
+### First commands
+
+Two commands show that a clone works. `make tb` builds what it simulates first (the leaf
+netlists, the drawn and extracted slice, and the logic for d_cosim), so a fresh clone needs no
+other step, and `make test` builds the logic it runs.
 
 ```
-make tb       # whole converter on transistors: ramp and sine through 50 ohm, prints the codes
+make tb       # whole converter on transistors: ramp and sine through 50 ohm, codes beside the ideal ones
 make test     # measurement code, logic quick checks, reset test and d_cosim wiring
 ```
 
 `make tb CORNER=ss VDD=1.08 TEMP=-40` picks the process corner (tt, ss or ff) and sets supply
-and temperature. Other targets:
+and temperature. For each of the ramp and the sine it prints the thermometer words, the output
+codes, the ideal 3-bit code of the input difference at each sampling edge below them, and how many
+codes differ from the ideal ones. A bench prints nothing while it simulates, so each signoff run
+starts and ends with a line that gives the time, the bench, the corner and the exit status.
+
+On a clean clone of commit 35d9740 with an empty HOME (`git clone`, then `env -i
+HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT PDK=sky130A make tb`), `make tb` took 8 min 15 s
+of wall time and 8.1 min of CPU (ramp 3.5 min, sine 4.6 min), and `make test` took 29 s of wall
+time and 25 s of CPU. Both were measured with /usr/bin/time on the 8-core
+development machine while other simulations shared it (load average about 12). The build of the
+netlists, the slice and the logic took about 15 s of the `make tb` time.
+
+### Other targets
 
 | target | what it does |
 |---|---|
 | `make netlist` | xschem schematics of the leaf cells to SPICE in build/netlist |
 | `make schematics` | types out again the trim DAC schematic (cells/trimdac.py) and spice/adc.sp |
-| `make testmode CORNER=ff TEMP=27` | the tester sequence: TEST high, the search, 35 bits on SDO |
+| `make testmode CORNER=ff TEMP=27` | the tester sequence on the whole converter (see below) |
 | `make slice-dc` | preamp gain and trim step at the taps of slices 1, 4 and 7 at -40, 27 and 85 C |
 | `make slice-gds` | draws the comparator slice (layout/slice.py) and runs the project's own rule script on it |
-| `make slice-pex` | extracts the drawn slice for the benches and checks its DRC, LVS and extraction |
+| `make slice-pex` | extracts the drawn slice into build/layout/slice_pex.spice and checks its DRC, LVS and extraction |
 | `make slice-plot` | the layout picture in doc/slice_layout.png |
 | `make stress` | device voltages of the whole converter at ff, 1.32 V, -40 and 85 C, with overrange (doc/stress.md) |
 | `make mc` | 50 fixed-seed mismatch samples of slice 1 before and after trim (doc/mc.md) |
 | `make crossings` | the shortest bench of each block at four crossings of process, supply, temperature and passives (doc/crossings.md) |
 | `make model-fit CORNER=ss_cold` | the model bench at one corner; the fitted parameters land in build/model/ss_cold/model.params |
-| `make sndr CORNER=ss_cold` | long records on that fit at 250 and 500 MS/s over input frequency (doc/sndr_ss_cold.md and .png) |
+| `make sndr CORNER=ss_cold` | long records on that fit at 250 and 500 MS/s over input frequency (doc/sndr_ss_cold.md and .png); runs the fit first if the corner has none |
 | `make flow` | dervish_logic through the OpenROAD flow and OpenSTA at slow and fast (flow/run.sh, output in build/flow) |
 | `make signoff` | `signoff run signoff/dervish.toml` |
+
+Every simulating target depends on the files it simulates, so a changed schematic, layout script
+or logic source is rebuilt before the run and nothing is rebuilt when nothing changed.
+
+`make testmode` raises TEST on the whole converter and prints what a tester sees, read from the
+bench's waveforms by tools/testmode_report.py. The search table gives the TRIM code of each slice
+(decimal and bits 4 to 0) after edge 2, where the search starts at 16, and after the edge that
+decides each bit. Then come the edge after which DONE rises and its time, and the 35 bits on SDO
+in the order in which they are read (edge 53 + i carries fuse bit i, slice 1 first, LSB first),
+with each slice's code decoded. The run fails if SDO differs from the search's last codes, if a
+step changes more than its own bit, or if DONE does not rise after edge 52. At ff, 1.2 V and 27 C,
+`make testmode CORNER=ff TEMP=27` at commit a862af8 printed the lines below. Every slice ended
+on code 16 there. The bench draws no mismatch sample.
+
+```
+CLK 250.0 MHz, TEST rises at 8.025 ns, edge 0 (the first to sample TEST high) at 10.002 ns
+
+search: TRIM of each slice after the edge that decides a bit, as code and bits 4..0
+step  bit  edge  slice 1    slice 2    slice 3    slice 4    slice 5    slice 6    slice 7
+start  -       2  16 10000  16 10000  16 10000  16 10000  16 10000  16 10000  16 10000
+1      4      12  24 11000  24 11000  24 11000  24 11000  24 11000  24 11000  24 11000
+2      3      22  20 10100  20 10100  20 10100  20 10100  20 10100  20 10100  20 10100
+3      2      32  18 10010  18 10010  18 10010  18 10010  18 10010  18 10010  18 10010
+4      1      42  17 10001  17 10001  17 10001  17 10001  17 10001  17 10001  17 10001
+5      0      52  16 10000  16 10000  16 10000  16 10000  16 10000  16 10000  16 10000
+
+DONE rises after edge 52, at 218.062 ns (208.060 ns after edge 0)
+
+SDO: fuse bit i read at edge 53 + i, slice 1 first, LSB first
+  slice 1: fuse bits  0 to  4, edges 53 to 57: 0 0 0 0 1  code 16
+  slice 2: fuse bits  5 to  9, edges 58 to 62: 0 0 0 0 1  code 16
+  slice 3: fuse bits 10 to 14, edges 63 to 67: 0 0 0 0 1  code 16
+  slice 4: fuse bits 15 to 19, edges 68 to 72: 0 0 0 0 1  code 16
+  slice 5: fuse bits 20 to 24, edges 73 to 77: 0 0 0 0 1  code 16
+  slice 6: fuse bits 25 to 29, edges 78 to 82: 0 0 0 0 1  code 16
+  slice 7: fuse bits 30 to 34, edges 83 to 87: 0 0 0 0 1  code 16
+sdo 00001000010000100001000010000100001 (word 0x421084210)
+```
 
 The d_cosim link in ngspice lowers the case of the logic's file name. A checkout whose path has
 capitals is reached through a lowercase twin of that path, which `make cosim-link` creates.
