@@ -168,10 +168,10 @@ starts and ends with a line that gives the time, the bench, the corner and the e
 
 On a clean clone of commit 35d9740 with an empty HOME (`git clone`, then `env -i
 HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT PDK=sky130A make tb`), `make tb` took 8 min 15 s
-of wall time and 8.1 min of CPU, of which the ramp ran for 3.5 min and the sine for 4.6 min, and `make test` took 29 s of wall
-time and 25 s of CPU. Both were measured with /usr/bin/time on the 8-core
-development machine while other simulations shared it (load average about 12). The build of the
-netlists, the slice and the logic took about 15 s of the `make tb` time.
+of wall time and 8.1 min of CPU. The build of the netlists, the slice and the logic took about
+15 s of that wall time, the ramp 3.5 min and the sine 4.6 min. `make test` took 29 s of wall time
+and 25 s of CPU. Both were measured with /usr/bin/time on the 8-core development machine while
+other simulations shared it (load average about 12).
 
 ### Other targets
 
