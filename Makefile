@@ -33,7 +33,7 @@ timed = echo "[$(now)] start $(1)"; status=0; $(2) || status=$$?; \
 	echo "[$(now)] end $(1), exit $$status"
 
 .PHONY: all netlist schematics check-generated cosim-link tb testmode slice-dc test signoff clean
-.PHONY: stress mc crossings model-fit sndr flow
+.PHONY: stress mc crossings model-fit sndr flow results
 
 all: netlist cosim-link slice-pex
 
@@ -194,6 +194,11 @@ flow:
 
 signoff: $(SIM_INPUTS) cosim-link
 	@$(call timed,signoff run $(CONFIG),signoff run $(CONFIG)); exit $$status
+
+# the results table in README and the datasheet, from the last signoff run of this checkout
+results:
+	$(PYTHON) tools/results_table.py build/signoff/dervish/spec/values.csv README.md doc/datasheet.md \
+	  --config $(CONFIG) --commit $$(git rev-parse --short HEAD) --command 'signoff run $(CONFIG)'
 
 clean:
 	rm -rf build spec
