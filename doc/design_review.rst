@@ -5,7 +5,10 @@ The architecture in doc/design.md was reviewed before any circuit was drawn, by 
 arithmetic only. Each finding below names the case that broke it, how the design answers it, and
 the run that covers it. Where the cover comes with later work, the row says so. Rows 19 onwards
 come from a second reading of the architecture that was done after the first circuits existed,
-and rows 33 to 35 from the first runs of the OpenROAD flow and the model bench.
+rows 33 to 35 from the first runs of the OpenROAD flow and the model bench, and rows 39 onwards
+from a third reading of the converter after it was signed off. Findings 36 to 38, 41, 45, 47 to 49
+and 51 of that reading concern the slice, the logic's capture of D and the drawn front end, and
+get their rows with the work that answers them.
 Each block's section in doc/design.md names the rows that concern it.
 
 .. list-table::
@@ -262,10 +265,13 @@ Each block's section in doc/design.md names the rows that concern it.
        routed logic then had -0.65 ns of setup slack at the slow corner with a 5% derate, every
        worst path from D into the vote counters.
      - serious
-     - D is constrained from its measured timing: LCK 0.76 ns after CLK and 1.16 ns of decision
+     - D is constrained from its measured timing: LCK 0.76 ns after CLK (the decision bench,
+       counted from the start of its CLK edge; the track bench, with th_switch and seven slices
+       on clkgen, gives 0.82 ns from half supply) and 1.16 ns of decision
        at ss_cold give 1.92 ns, and 0.30 ns of margin makes 2.22 ns (flow/dervish_logic.sdc).
        The routed logic then meets setup with 0.53 ns at slow, and the worst D path has 0.55 ns,
-       so D needs no register of its own.
+       so D needs no register of its own. The third reading (finding 37) shows that this
+       bound does not hold at the search's own balance point, and that work replaces it.
      - flow bench (flow_setup_slack, flow_hold_slack)
    * - 34
      - Flops that power up with the synchronised TEST high and the engine in its search state
