@@ -133,7 +133,7 @@ model-fit: netlist cosim-link
 	@mkdir -p $(MODEL_DIR)
 	@status=0; $(MODEL_RUN) > $(MODEL_DIR).log 2>&1 || status=1; cat $(MODEL_DIR).log; \
 	cp $(MODEL_DIR)/spec/model/$(SIM_CORNER)/model.params $(MODEL_DIR)/spec/model/$(SIM_CORNER)/model_codes.txt \
-	  $(MODEL_DIR)/ || status=1; \
+	  $(MODEL_DIR)/spec/model/$(SIM_CORNER)/model_decision.json $(MODEL_DIR)/ || status=1; \
 	grep -h '^fit_' $(MODEL_DIR)/spec/model/$(SIM_CORNER)/command.log || status=1; \
 	echo "parameters in $(MODEL_DIR)/model.params"; exit $$status
 

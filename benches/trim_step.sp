@@ -1,4 +1,4 @@
-* trim_step: threshold move for one trim code at slice 4, referred to the input, at -40, 27 and 85 C
+* trim_step: preamp gain and threshold move for one trim code at slice 4, at three supplies and three temperatures
 
 * supplies, bench reference and the DAC unit from trimref
 .param probe=0 upper=0
@@ -27,71 +27,31 @@ xs4 vdda 0 inp4 inn4 t4 t4 test 0 0 ibn4 iun4 lsb 0 0 0 hi d4 slice
 
 .control
 set num_threads=1
-* -40 C
-alterparam probe=0
-alterparam upper=0
-reset
-option temp=-40
-op
-let vd = v(xs4.outp)-v(xs4.outn)
-set base = $&vd
-alterparam probe=1m
-reset
-option temp=-40
-op
-let gain_m40 = (v(xs4.outp)-v(xs4.outn)-$base)/1m
-set gain = $&gain_m40
-alterparam probe=0
-alterparam upper=1
-reset
-option temp=-40
-op
-let step_mv_m40 = -(v(xs4.outp)-v(xs4.outn)-$base)/$gain*1e3
-echo "gain_m40 = $gain"
-echo "step_mv_m40 = $&step_mv_m40"
-* 27 C
-alterparam probe=0
-alterparam upper=0
-reset
-option temp=27
-op
-let vd = v(xs4.outp)-v(xs4.outn)
-set base = $&vd
-alterparam probe=1m
-reset
-option temp=27
-op
-let gain_27 = (v(xs4.outp)-v(xs4.outn)-$base)/1m
-set gain = $&gain_27
-alterparam probe=0
-alterparam upper=1
-reset
-option temp=27
-op
-let step_mv_27 = -(v(xs4.outp)-v(xs4.outn)-$base)/$gain*1e3
-echo "gain_27 = $gain"
-echo "step_mv_27 = $&step_mv_27"
-* 85 C
-alterparam probe=0
-alterparam upper=0
-reset
-option temp=85
-op
-let vd = v(xs4.outp)-v(xs4.outn)
-set base = $&vd
-alterparam probe=1m
-reset
-option temp=85
-op
-let gain_85 = (v(xs4.outp)-v(xs4.outn)-$base)/1m
-set gain = $&gain_85
-alterparam probe=0
-alterparam upper=1
-reset
-option temp=85
-op
-let step_mv_85 = -(v(xs4.outp)-v(xs4.outn)-$base)/$gain*1e3
-echo "gain_85 = $gain"
-echo "step_mv_85 = $&step_mv_85"
+* The supply is set here at each point, so the header's vdd of the corner is not used.
+foreach supply 1.08 1.2 1.32
+  foreach celsius -40 27 85
+    alterparam vdd=$supply
+    alterparam probe=0
+    alterparam upper=0
+    reset
+    option temp=$celsius
+    op
+    let vd = v(xs4.outp)-v(xs4.outn)
+    set base = $&vd
+    alterparam probe=1m
+    reset
+    option temp=$celsius
+    op
+    let gain_now = (v(xs4.outp)-v(xs4.outn)-$base)/1m
+    set gain = $&gain_now
+    alterparam probe=0
+    alterparam upper=1
+    reset
+    option temp=$celsius
+    op
+    let step_now = -(v(xs4.outp)-v(xs4.outn)-$base)/$gain*1e3
+    echo "point supply $supply temp $celsius gain $gain step_mv $&step_now"
+  end
+end
 .endc
 .end

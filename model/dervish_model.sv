@@ -4,7 +4,9 @@
 // unchanged dervish_logic. While the switches are closed the held difference follows VIN as a
 // first-order low-pass, and at the rising edge of CLK it is frozen with its pedestal. Each slice
 // then decides after LCK rises, taking longer for a small overdrive, and a decision that is not
-// done when LCK falls is lost, so D keeps its old value. Parameters come from +params=FILE.
+// done when LCK falls is lost, so D keeps its old value. Each slice's offset and trim unit drift
+// with supply and temperature away from 1.2 V and 27 C, where the trim is found. Parameters come
+// from +params=FILE.
 
 module dervish_model #(
     parameter bit NOISE = 1'b1
@@ -24,6 +26,7 @@ module dervish_model #(
     localparam int BITS = 5;
     localparam real PI = 3.14159265358979323846;
     localparam real NOMINAL_TEMP = 27.0;
+    localparam real NOMINAL_SUPPLY = 1.2;
     localparam real REFERENCE_OVERDRIVE = 1.0e-3;
     // A decision slower than this is treated as never finishing
     localparam real NEVER = 1.0;
@@ -38,7 +41,14 @@ module dervish_model #(
     real pedestal_gain;
     real unit_tc1;
     real unit_tc2;
+    real unit_vc;
+    real unit_tvc;
+    real offset_tc1;
+    real offset_tc2;
+    real offset_vc;
+    real offset_tvc;
     real temp;
+    real supply;
     real noise_rms;
     real lck_delay;
     real decision_t0;
@@ -51,7 +61,7 @@ module dervish_model #(
     int  misses = 0;
 
     // Parameter file
-    localparam int NAMES = 3 * SLICES + 12;
+    localparam int NAMES = 3 * SLICES + 19;
 
     string names [NAMES];
     real   values [NAMES];
@@ -97,6 +107,13 @@ module dervish_model #(
         names[3 * SLICES + 9] = "decision_t0";
         names[3 * SLICES + 10] = "decision_tau";
         names[3 * SLICES + 11] = "decision_min";
+        names[3 * SLICES + 12] = "supply";
+        names[3 * SLICES + 13] = "unit_vc";
+        names[3 * SLICES + 14] = "unit_tvc";
+        names[3 * SLICES + 15] = "offset_tc1";
+        names[3 * SLICES + 16] = "offset_tc2";
+        names[3 * SLICES + 17] = "offset_vc";
+        names[3 * SLICES + 18] = "offset_tvc";
 
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "dervish_model: no parameter file, give +params=FILE");
@@ -158,10 +175,17 @@ module dervish_model #(
         decision_t0 = value_of("decision_t0");
         decision_tau = value_of("decision_tau");
         decision_min = value_of("decision_min");
+        supply = value_of("supply");
+        unit_vc = value_of("unit_vc");
+        unit_tvc = value_of("unit_tvc");
+        offset_tc1 = value_of("offset_tc1");
+        offset_tc2 = value_of("offset_tc2");
+        offset_vc = value_of("offset_vc");
+        offset_tvc = value_of("offset_tvc");
 
         if (track_bandwidth <= 0.0 || track_delay < 0.0 || lck_delay < 0.0
-            || decision_min < 0.0 || noise_rms < 0.0)
-            $fatal(1, "dervish_model: %s: bandwidth must be positive, delays and noise not negative",
+            || decision_min < 0.0 || noise_rms < 0.0 || supply <= 0.0)
+            $fatal(1, "dervish_model: %s: bandwidth and supply must be positive, delays and noise not negative",
                    path);
     endtask
 
@@ -182,18 +206,28 @@ module dervish_model #(
         return $realtime * 1.0e-9;
     endfunction
 
-    function automatic real unit_at_temp(input int k);
+    // Drift from 1.2 V and 27 C
+    function automatic real drift(input real tc1, input real tc2, input real vc, input real tvc);
         real rise = temp - NOMINAL_TEMP;
-        return unit[k] * (1.0 + unit_tc1 * rise + unit_tc2 * rise * rise);
+        real lift = supply - NOMINAL_SUPPLY;
+        return 1.0 + tc1 * rise + tc2 * rise * rise + vc * lift + tvc * rise * lift;
+    endfunction
+
+    function automatic real unit_now(input int k);
+        return unit[k] * drift(unit_tc1, unit_tc2, unit_vc, unit_tvc);
+    endfunction
+
+    function automatic real offset_now(input int k);
+        return offset[k] * drift(offset_tc1, offset_tc2, offset_vc, offset_tvc);
     endfunction
 
     function automatic real threshold(input int k, input int code);
-        return tap[k] + offset[k] + unit_at_temp(k) * (2.0 * code - 31.0);
+        return tap[k] + offset_now(k) + unit_now(k) * (2.0 * code - 31.0);
     endfunction
 
     // In test mode the preamp sees its own taps and the extra unit lowers the threshold by one unit
     function automatic real test_threshold(input int k, input int code);
-        return offset[k] + unit_at_temp(k) * (2.0 * code - 32.0);
+        return offset_now(k) + unit_now(k) * (2.0 * code - 32.0);
     endfunction
 
     function automatic real decision_time(input real overdrive);

@@ -59,10 +59,14 @@ def run_ok(vvp, *plusargs):
     return figures(result.stdout)
 
 
+def drift(p, law):
+    rise, lift = p["temp"] - 27.0, p["supply"] - 1.2
+    return 1 + p[f"{law}_tc1"] * rise + p[f"{law}_tc2"] * rise**2 + p[f"{law}_vc"] * lift + p[f"{law}_tvc"] * rise * lift
+
+
 def mission_threshold(p, k, code):
-    rise = p["temp"] - 27.0
-    unit = p[f"unit{k}"] * (1 + p["unit_tc1"] * rise + p["unit_tc2"] * rise**2)
-    held = p[f"tap{k}"] + p[f"offset{k}"] + unit * (2 * code - 31)
+    unit = p[f"unit{k}"] * drift(p, "unit")
+    held = p[f"tap{k}"] + p[f"offset{k}"] * drift(p, "offset") + unit * (2 * code - 31)
     return (held - p["pedestal_offset"]) / (1 + p["pedestal_gain"])
 
 
@@ -82,7 +86,27 @@ def test_threshold_hot_with_pedestal_offset(compiled, tmp_path):
     got = run_ok(compiled["threshold"], f"+params={path}", "+codes=" + ",".join(map(str, codes)))
     for k, code in enumerate(codes, start=1):
         assert got[f"threshold{k}"] == pytest.approx(mission_threshold(p, k, code), abs=2e-5)
-    assert got["threshold1"] - mission_threshold(read_params(PARAMS), 1, 31) == pytest.approx(1.84e-3, abs=0.05e-3)
+    # 3.78 mV of unit drift less 0.06 mV of offset drift, less the 2 mV of pedestal
+    assert got["threshold1"] - mission_threshold(read_params(PARAMS), 1, 31) == pytest.approx(1.78e-3, abs=0.03e-3)
+
+
+@pytest.mark.parametrize("supply, temp", [(1.32, -40.0), (1.08, 85.0)])
+def test_threshold_drift_with_supply_and_temperature(compiled, tmp_path, supply, temp):
+    # a large correction: slice 2 at +30 mV of offset trimmed to code 8, where a drift of the
+    # offset and one of the unit no longer cancel
+    changes = {"supply": supply, "temp": temp, "offset2": 30e-3, "offset_tc1": -2.5e-3, "offset_tc2": 1e-6,
+               "offset_vc": -0.3, "offset_tvc": 4e-3, "unit_tc1": 0.8e-3, "unit_tc2": -2e-6, "unit_vc": 1.1,
+               "unit_tvc": -5e-3}
+    path = write_params(tmp_path / "drift.txt", changes)
+    p = read_params(path)
+    codes = (16, 8, 16, 16, 16, 16, 16)
+    got = run_ok(compiled["threshold"], f"+params={path}", "+codes=" + ",".join(map(str, codes)))
+    for k, code in enumerate(codes, start=1):
+        assert got[f"threshold{k}"] == pytest.approx(mission_threshold(p, k, code), abs=2e-5)
+    frozen = {**p, "supply": 1.2, "temp": 27.0}
+    moved = got["threshold2"] - mission_threshold(frozen, 2, 8)
+    expected = (30e-3 * (drift(p, "offset") - 1) - 2.03e-3 * 15 * (drift(p, "unit") - 1)) / (1 + p["pedestal_gain"])
+    assert moved == pytest.approx(expected, abs=2e-5)
 
 
 def test_threshold_outside_the_window_fails(compiled, tmp_path):

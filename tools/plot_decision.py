@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Decision time against overdrive from the model bench's transistor run, with the fitted law over it."""
+"""Decision time against overdrive from the model bench's copy of the decision bench, with the fitted law over it."""
 import argparse
 import json
 import sys
@@ -16,7 +16,7 @@ AXIS_MV = (0.1, 300.0)
 
 
 def read_trials(path):
-    """Signed overdrives (V) and LCK to D times (s) from model_transistor.json."""
+    """Signed overdrives (V) and LCK to D times (s) from model_decision.json."""
     try:
         with open(path) as handle:
             record = json.load(handle)
@@ -89,7 +89,7 @@ def plot(overdrives, times, law, run, path):
     axes.set_ylabel("LCK to D (ns)")
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7, loc="lower left")
-    axes.set_title(f"Decision time of every slice, converter run at 1.2 V and 27 C\n{run}", fontsize=8)
+    axes.set_title(f"Decision time of slices 1, 4 and 7, decision bench at the corner\n{run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -97,8 +97,8 @@ def plot(overdrives, times, law, run, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("trials", help="model_transistor.json of a model bench run")
-    parser.add_argument("params", help="model_27C.params of the same run")
+    parser.add_argument("trials", help="model_decision.json of a model bench run")
+    parser.add_argument("params", help="model.params of the same run")
     parser.add_argument("run", help="the command that made the run, for the title")
     parser.add_argument("png")
     arguments = parser.parse_args(argv)

@@ -23,13 +23,22 @@ overdrive:
 
 | mode | overdrive |
 |---|---|
-| mission (TEST low) | v + n - (tap_k + offset_k + unit_k(T) * (2c - 31)) |
-| test (TEST high) | n - (offset_k + unit_k(T) * (2c - 32)) |
+| mission (TEST low) | v + n - (tap_k + offset_k(T, V) + unit_k(T, V) * (2c - 31)) |
+| test (TEST high) | n - (offset_k(T, V) + unit_k(T, V) * (2c - 32)) |
 
-with unit_k(T) = unit_k * (1 + unit_tc1 * (T - 27) + unit_tc2 * (T - 27)^2). In test mode the
-tgmux ties the preamp to its own taps, so the track-and-hold is not in the path, and the extra
-DAC unit lowers the threshold by one unit so that the search rounds. D[k-1] is 1 when the
-overdrive is positive.
+where offset_k and unit_k are the values at 1.2 V and 27 C, the point where the tester trims,
+and each drifts away from there with the supply V and the temperature T:
+
+    offset_k(T, V) = offset_k * (1 + offset_tc1 dT + offset_tc2 dT^2 + offset_vc dV + offset_tvc dT dV)
+    unit_k(T, V)   = unit_k   * (1 + unit_tc1 dT + unit_tc2 dT^2 + unit_vc dV + unit_tvc dT dV)
+
+with dT = T - 27 and dV = V - 1.2. At the searched code the unit term nearly cancels the
+offset, so after the trim a slice moves by about offset_k times the difference of the two
+ratios. For a slice trimmed far from mid-code that is several millivolts at the ends of the
+supply and temperature range (finding 36 of the design review). In test mode the tgmux ties
+the preamp to its own taps, so the track-and-hold is not in the path, and the extra DAC unit
+lowers the threshold by one unit so that the search rounds. D[k-1] is 1 when the overdrive is
+positive.
 
 The decision takes max(decision_min, decision_t0 + decision_tau * ln(1 mV / |overdrive|)). It
 reaches the SR latch, and so D, only if it is done before LCK falls, which happens when the
@@ -52,10 +61,13 @@ read as a number stops the simulation with `$fatal`. There are no defaults.
 | pedestal_offset | V | 0 |
 | pedestal_gain | 1 | 0.012 |
 | offset1 to offset7 | V | 0.5, -0.8, 1.2, 0.3, -1.5, 2.0, -0.4 mV |
-| unit1 to unit7 | V per DAC unit at 27 C | 2.03e-3 |
-| unit_tc1 | 1/K | 1.0e-3 |
-| unit_tc2 | 1/K^2 | 1.0e-6 |
+| unit1 to unit7 | V per DAC unit at 1.2 V and 27 C | 2.03e-3 |
+| unit_tc1, offset_tc1 | 1/K | 1.0e-3, -2.2e-3 |
+| unit_tc2, offset_tc2 | 1/K^2 | 1.0e-6, 0 |
+| unit_vc, offset_vc | 1/V | 0.9, -0.2 |
+| unit_tvc, offset_tvc | 1/(K V) | 0, 0 |
 | temp | C | 27 |
+| supply | V | 1.2 |
 | noise_rms | V | 1.35e-3 |
 | lck_delay | s | 0.55e-9 |
 | decision_t0 | s | 0.48e-9 |
@@ -66,66 +78,7 @@ read as a number stops the simulation with `$fatal`. There are no defaults.
 slice 1 to 7 at each LCK, so the same seed gives the same record. `+noise=0` turns the noise
 off, and so does the module parameter NOISE = 0.
 
-## Fitting
-
-The model bench (`tools/model_bench.py`, bench `model` of signoff/dervish.toml) fits every
-parameter at the run's corner and mismatch sample and then holds the model against the
-transistors. The parameters that carry the mismatch sample come from the converter itself, in the
-same ngspice process as the transistor trim, so they see the same draw:
-
-| parameter | block run | conditions |
-|---|---|---|
-| tap1 to tap7 | the converter: each slice's tap difference, averaged over the search | 1.2 V, 27 C |
-| offset1 to offset7 | the converter: thresholds at mid-code (16), bisected through the track-and-hold in mission mode | 1.2 V, 27 C |
-| decision_t0, decision_tau, decision_min | the converter: LCK to the StrongARM's split in every slice at every bisection trial, plus the SR latch delay | 1.2 V, 27 C |
-| unit1 to unit7 | the trim_step bench (benches/trim_step.sp): half of slice 4's threshold step for one code, from DC operating points with its inputs fed by ideal sources, the same for every slice | 1.2 V, 27 C |
-| unit_tc1, unit_tc2 | the same bench at -40, 27 and 85 C, a parabola through the three | 1.2 V |
-| track_bandwidth, track_delay, lck_delay | the track bench (benches/track.sp) | corner |
-| pedestal_offset, pedestal_gain | the track bench's held differences at -150, 0 and +150 mV, a line | corner |
-| noise_rms | the noise bench (benches/noise.sp), an estimate from .noise | corner |
-
-The offsets are the slices' own, with the pedestal taken out: a threshold t seen at the input
-is t (1 + pedestal_gain) + pedestal_offset at the preamp, and the offset is that less the tap
-and the one unit that code 16 adds. The unit comes from a block of its own, so each mismatch
-sample gets the unit of that block's draw and not each slice's own. The DAC unit spreads by
-about 5% from slice to slice (trimref, doc/failures.md), which is about 1.4 mV at the 14 units
-between mid-code and the farthest searched code of the three samples. Two ways of reading each
-slice's own unit from the converter were tried and dropped (doc/failures.md).
-
-The transistor part is one ngspice process, which runs the search in test mode from reset
-(93 clock edges), takes the word from SDO, drives it back on TRIM_FUSE and bisects the
-thresholds at mid-code and at the searched codes, five steps each. The window at mid-code lies
-+-12 mV about the threshold that the searched code foretells (0.75 mV resolution), and the
-window after trim +-16 mV about the tap. A threshold in the outermost bin of its window fails
-the run.
-
-The model then runs threshold_tb at the searched codes with its noise off, and the bench prints
-model.threshold_agreement_mv, the largest difference from the transistors' thresholds over the
-seven slices. The model's own noisy search (search_tb, seed of the sample) is printed beside it.
-At ss_hot and ss_cold it also runs record_tb with the searched codes and the corner's
-temperature, 4096 samples of a -1 dBFS tone at 120.06 MHz (1967 cycles, prime to the length),
-and prints model.sndr_db and model.sndr_ideal_db, the ideal 3-bit quantizer on the same input.
-The FFT is `tools/spectrum.py`: a rectangular window on a coherent record, the tone's bin against
-every other bin but DC.
-
-In the CI run of commit 80e2236 the model agreed with the transistors within 0.63 mV at tt,
-1.13 mV at ss_hot, 1.14 mV at ss_cold and 0.88 mV at ff_cold, and within 1.48 to 1.71 mV over
-the three mismatch samples, whose searched codes run from 9 to 20. The model's errors were mostly
-a few tenths of a millivolt low. Its SNDR was 19.17 dB at ss_hot and 19.09 dB at ss_cold, against
-19.72 dB for the ideal quantizer, and it lost no decision. Each run took 10.7 to 11.0 min of CPU,
-of which the converter's 170 or so clock cycles take about 9.5 min. With the planted ladder fault
-(tests/faults/ladder_segment_long.patch) the same bench gave 9.72 dB at ss_hot and 9.88 dB at
-ss_cold, while the agreement stayed under 1 mV, because the fitted taps follow the faulty ladder.
-
-At 500 MS/s the track phase is 1 ns less the 0.67 ns that clkgen takes to close the switches at
-ss_cold, so the held value keeps about a fifth of the one before, and the hold phase is too
-short for decisions under about 0.1 mV. doc/sndr_ss_cold.md shows the SNDR falling to about
-15.6 dB near Nyquist there, with 6 to 15 lost decisions in each record of 4096.
-
-`make model-fit CORNER=ss_cold` runs the bench at one corner and copies the parameter file to
-build/model/ss_cold/model.params. `make sndr CORNER=ss_cold` then runs records at 250 and
-500 MS/s over input frequency on those parameters and writes doc/sndr_ss_cold.md and
-doc/sndr_ss_cold.png.
+FITTING
 
 ## Testbenches
 
