@@ -257,3 +257,14 @@ def test_header_at_another_point():
     with pytest.raises(model_bench.BenchError):
         model_bench.point_header(HEADER.replace(".temp 27\n", ""), 1.32, -40.0)
     assert model_bench.point_name(1.08, -40.0) == "1p08V_m40C"
+
+
+def test_stage_arguments_with_negative_values():
+    taps = [-0.15, -0.1, 0.0, 0.05]
+    arguments = model_bench.argument_parser().parse_args(
+        ["--stage=trimmed", "--supply=1.32", "--temp=-40.0", f"--taps={','.join(map(repr, taps))}",
+         "--pedestal-offset=-0.000158", "--word=0101"])
+    assert arguments.taps.split(",")[0] == "-0.15" and arguments.temp == -40.0
+    assert arguments.pedestal_offset == pytest.approx(-0.158e-3)
+    with pytest.raises(SystemExit):
+        model_bench.argument_parser().parse_args(["--stage", "trimmed", "--taps", "-0.15,0.1"])

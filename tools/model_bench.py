@@ -550,7 +550,7 @@ def sndr_pair(folder, params, code_list, seed, rate=RECORD_RATE, frequency=None,
     return frequency, spectrum.sndr_db(recorded, cycles), spectrum.sndr_db(ideal, cycles), misses
 
 
-def main(argv=None):
+def argument_parser():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stage", choices=["search", "trimmed"])
     parser.add_argument("--name", default="")
@@ -563,7 +563,11 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=TRIM_TEMP)
     parser.add_argument("--word", default="")
     parser.add_argument("--taps", default="")
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = argument_parser().parse_args(argv)
     if arguments.stage:
         return stage(arguments)
 
@@ -607,9 +611,9 @@ def main(argv=None):
 
         # converter: search and end codes at 1.2 V 27 C, then each compared point
         at_reference = tracks[reference]
-        search = run_stage(folder, "search", "search", "--unit", repr(steps[reference] / 2),
-                           "--pedestal-offset", repr(at_reference["pedestal_offset"]),
-                           "--pedestal-gain", repr(at_reference["pedestal_gain"]),
+        search = run_stage(folder, "search", "search", f"--unit={steps[reference] / 2!r}",
+                           f"--pedestal-offset={at_reference['pedestal_offset']!r}",
+                           f"--pedestal-gain={at_reference['pedestal_gain']!r}",
                            *(["--compare"] if reference in points else []))
         word = search["word"]
         searched = codes.slice_codes(word)
@@ -620,9 +624,10 @@ def main(argv=None):
             if point == reference:
                 measured[point] = np.array(search["trimmed"])
                 continue
+            # a value that starts with a minus sign is only read as a value in the --name=value form
             result = run_stage(folder, f"trimmed_{point_name(*point)}", "trimmed",
-                               "--supply", repr(point[0]), "--temp", repr(point[1]),
-                               "--word", "".join(map(str, word)), "--taps", ",".join(map(repr, taps)))
+                               f"--supply={point[0]!r}", f"--temp={point[1]!r}",
+                               f"--word={''.join(map(str, word))}", f"--taps={','.join(map(repr, taps))}")
             if result["fingerprint"] != search["fingerprint"]:
                 raise BenchError(f"the mismatch sample at {point[0]} V {point[1]:+.0f} C differs from the search's")
             measured[point] = np.array(result["trimmed"])

@@ -78,7 +78,124 @@ read as a number stops the simulation with `$fatal`. There are no defaults.
 slice 1 to 7 at each LCK, so the same seed gives the same record. `+noise=0` turns the noise
 off, and so does the module parameter NOISE = 0.
 
-FITTING
+## Fitting
+
+The model bench (`tools/model_bench.py`, bench `model` of signoff/dervish.toml) fits every
+parameter at the run's corner and mismatch sample and then holds the model against the
+transistors. The converter is trimmed as the tester trims it, at 1.2 V and 27 C whatever the
+corner, and the parameters that carry the mismatch sample come from that same ngspice process,
+so they see the same draw. No threshold that the bench compares enters the fit.
+
+| parameter | run | conditions |
+|---|---|---|
+| tap1 to tap7 | the converter: each slice's tap difference, averaged over the search | 1.2 V, 27 C |
+| offset1 to offset7, unit1 to unit7 | the converter: each slice's thresholds at codes 0 and 31, bisected through the track-and-hold in mission mode | 1.2 V, 27 C |
+| offset_tc1 to offset_tvc | the trim_step bench: the inverse of slice 4's preamp gain, relative to 1.2 V and 27 C, least squares over nine points | 1.08, 1.2, 1.32 V at -40, 27, 85 C |
+| unit_tc1 to unit_tvc | the trim_step bench: slice 4's threshold step for one code, relative to 1.2 V and 27 C, the same nine points | as above |
+| decision_t0, decision_tau, decision_min | a copy of the decision bench with one run at each of 0.3, 1 and 10 mV of overdrive | corner |
+| track_bandwidth, track_delay, lck_delay | the track bench (benches/track.sp) | corner |
+| pedestal_offset, pedestal_gain | the track bench's held differences at -150, 0 and +150 mV, a line | 1.2 V and 27 C for the fit, the corner for the records |
+| noise_rms | the noise bench (benches/noise.sp), an estimate from .noise | corner |
+
+### Offsets and units
+
+At the preamp a slice's threshold is tap + offset + unit (2c - 31), so its thresholds at
+codes 0 and 31 lie 62 units apart, centred on tap + offset. The bench takes the pedestal out
+first (a threshold t at the input is t (1 + pedestal_gain) + pedestal_offset at the preamp)
+and then reads each slice's unit as the distance over 62 and its offset as the centre less the
+tap. Every slice gets its own unit from its own two codes, so the spread of the DAC unit
+between slices (about 5%, doc/failures.md) is in the model.
+
+The windows of the two end codes lie +-20 mV about the threshold that the searched code and the
+trim_step unit foretell, six steps each (0.625 mV bins). Interpolated to a searched code, the
+two bins leave at most 0.31 mV of error.
+
+### Drift over supply and temperature
+
+The offset drift law takes each slice's offset to be the StrongARM's own, referred to the input
+through the preamp, so it scales with the inverse of the preamp's gain. The make mc run of
+finding 36 supports it: the error after trim moved by -0.177 mV per mV of offset at 1.32 V and
+-40 C and by +0.154 mV/mV at 1.08 V and 85 C, where the trim_step bench at tt gives -0.22 and
++0.20 for a slice whose whole offset sits in the latch. A slice whose offset sits partly in the
+preamp pair drifts less than the law says, so the law errs on the side of too much drift. The
+unit follows the trim_step bench's own step. Both laws are fitted as quadratics in temperature
+and lines in supply, with a cross term, through the nine points; the bench prints the largest
+residual as `drift_fit_residual`.
+
+benches/trim_step.sp sets its supply itself (alterparam vdd) at each of its nine points, so the
+header's supply of the corner is not used; its process is the corner's. It feeds slice 4 and
+trimref from ideal 10 uA sources, so the bias block's own drift (within -12% and +9%) is left
+out of both laws.
+
+### Decision law
+
+The law is fitted at the corner from a copy of benches/decision.sp that the model bench writes
+into its run folder. The copy keeps the deck's bisection of each instance's dynamic threshold
+and replaces its one run at 1 mV by three, at 0.3, 1 and 10 mV past the threshold, each one
+cycle after a full-scale sample on the other side. The six instances (slices 1, 4 and 7, both
+signs) give 18 decisions, and t0 and tau are the least-squares line of the decision time
+against ln(1 mV / overdrive). The floor is the fastest decision, which is at 10 mV. The bench
+bisects in 0.094 mV bins, so the fit refuses any overdrive under two bins. The copy runs with a
+20 ps maximum step, which took 77 s of CPU against 243 s with the deck's 5 ps and moved no
+decision time by more than 5 ps at ss_cold. At ss_cold the fit gives 1.142 ns at 1 mV and a tau
+of 160 ps, against 0.66 ns and ... from the converter at 1.2 V and 27 C in the earlier bench.
+
+### Comparison
+
+After the search the converter bisects each slice's threshold at the searched word at the
+compared points, +-16 mV about the tap in six steps (0.5 mV bins). Each point other than
+1.2 V and 27 C runs in an ngspice process of its own, because the compiled logic runs only
+once in a process, and the bench checks that the matched devices carry the same draw in every
+process.
+
+| run | compared points |
+|---|---|
+| nominal corner | the corner's own: tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -40 C, ff_cold 1.32 V -40 C |
+| mismatch sample (SIGNOFF_SEED set) | 1.2 V 27 C, 1.32 V -40 C and 1.08 V 85 C |
+
+A run is a sample when signoff sets SIGNOFF_SEED, and the bench fails if the header's MOS models
+are not the mismatch ones exactly then. The model runs threshold_tb with its noise off at each
+point, with temp and supply set there and the pedestal of that point, and
+model.threshold_agreement_mv is the largest difference over every slice and every point. The
+bench also prints the figure for each point (agreement_mv_1p32V_m40C and so on) and
+threshold_agreement_no_drift_mv, the same comparison with every drift term set to zero.
+
+The model's own noisy search (search_tb, seed of the sample) is printed beside it. At ss_hot and
+ss_cold the bench also runs record_tb with the searched codes and the corner's parameters,
+4096 samples of a -1 dBFS tone at 120.06 MHz (1967 cycles, prime to the length), and prints
+model.sndr_db and model.sndr_ideal_db, the ideal 3-bit quantizer on the same input. The FFT is
+`tools/spectrum.py`: a rectangular window on a coherent record, the tone's bin against every
+other bin but DC.
+
+### What the agreement row sees
+
+The fit and the comparison share the converter, so some errors cancel and the row cannot see
+them:
+
+- The taps. They are measured in the converter, so a faulty ladder (the planted fault
+  ladder_segment_long) goes into the model as it is and the row does not see it; the SNDR row
+  does. A tap of the model that is wrong by x moves the fitted offset by -x, and at 1.2 V and
+  27 C the prediction does not change. Away from that point the wrong part of the offset
+  drifts with it, so the row sees x times one less the offset law's ratio, about 0.16 x at
+  1.32 V and -40 C.
+- The pedestal at 1.2 V and 27 C. It is taken out in the fit and put back in the prediction. A
+  wrong pedestal_gain of g moves slice 7 by 150 mV times g in the fit and back again. What the
+  row does see is the difference between the pedestal at the corner and at 1.2 V and 27 C, as
+  the track bench gives it. A sample's points away from 1.2 V and 27 C use the pedestal of
+  1.2 V and 27 C, because the track bench costs about 2 min of CPU a run.
+- The units. Each slice's unit between codes 0 and 31 is measured, and the row compares at
+  the searched code in between, so it sees the DAC's departure from a straight line at that
+  code, and the spread of the unit between slices.
+- The drift. This is the row's main content. At a point away from 1.2 V and 27 C a wrong or
+  missing drift law shows as roughly offset_k times the error of the two ratios. A model with
+  no drift term misses a slice trimmed far from mid-code by several millivolts (make mc's
+  sample 33: 21.6 mV before trim, -9.1 mV after at 1.32 V and -40 C), and
+  threshold_agreement_no_drift_mv shows what that costs on the run's own dice.
+
+The nominal corners search to within a code or two of mid-code, where the offset and the unit
+term are both small, so their drift is nearly invisible and they chiefly check the taps'
+drift, the pedestal at the corner and the DAC's shape. The three mismatch samples, whose
+searched codes run from 9 to 20, are the ones that test the drift law.
 
 ## Testbenches
 
