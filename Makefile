@@ -140,7 +140,7 @@ model-fit: netlist cosim-link
 sndr:
 	@test -f $(MODEL_DIR)/model.params || { echo "no fit at $(SIM_CORNER): run make model-fit CORNER=$(CORNER) first"; exit 1; }
 	$(PYTHON) tools/sndr_sweep.py $(MODEL_DIR)/model.params $(MODEL_DIR)/model_codes.txt \
-	  --folder $(MODEL_DIR)/records --run '$(MODEL_RUN)' \
+	  --folder $(MODEL_DIR)/records --run '$(MODEL_RUN)' --commit $$(git rev-parse --short HEAD) \
 	  --markdown doc/sndr_$(SIM_CORNER).md --plot doc/sndr_$(SIM_CORNER).png
 
 # dervish_logic through the stock OpenROAD flow, timed at slow and fast (build/flow)

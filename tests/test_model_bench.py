@@ -260,9 +260,10 @@ def test_header_at_another_point():
 
 
 def test_stage_arguments_with_negative_values():
-    taps = [-0.15, -0.1, 0.0, 0.05]
+    taps = np.array([-0.15, -0.1, 0.0, 0.05])
+    assert [float(value) for value in model_bench.number_list(taps).split(",")] == taps.tolist()
     arguments = model_bench.argument_parser().parse_args(
-        ["--stage=trimmed", "--supply=1.32", "--temp=-40.0", f"--taps={','.join(map(repr, taps))}",
+        ["--stage=trimmed", "--supply=1.32", "--temp=-40.0", f"--taps={model_bench.number_list(taps)}",
          "--pedestal-offset=-0.000158", "--word=0101"])
     assert arguments.taps.split(",")[0] == "-0.15" and arguments.temp == -40.0
     assert arguments.pedestal_offset == pytest.approx(-0.158e-3)

@@ -255,6 +255,11 @@ def point_header(text, supply, temp):
     return "\n".join(lines) + "\n"
 
 
+def number_list(values):
+    """Numbers as a comma-separated argument that reads back exactly."""
+    return ",".join(repr(float(value)) for value in values)
+
+
 def point_name(supply, temp):
     return f"{supply:g}V_{temp:+g}C".replace("+", "p").replace("-", "m").replace(".", "p")
 
@@ -627,7 +632,7 @@ def main(argv=None):
             # a value that starts with a minus sign is only read as a value in the --name=value form
             result = run_stage(folder, f"trimmed_{point_name(*point)}", "trimmed",
                                f"--supply={point[0]!r}", f"--temp={point[1]!r}",
-                               f"--word={''.join(map(str, word))}", f"--taps={','.join(map(repr, taps))}")
+                               f"--word={''.join(map(str, word))}", f"--taps={number_list(taps)}")
             if result["fingerprint"] != search["fingerprint"]:
                 raise BenchError(f"the mismatch sample at {point[0]} V {point[1]:+.0f} C differs from the search's")
             measured[point] = np.array(result["trimmed"])

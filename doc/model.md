@@ -137,8 +137,15 @@ signs) give 18 decisions, and t0 and tau are the least-squares line of the decis
 against ln(1 mV / overdrive). The floor is the fastest decision, which is at 10 mV. The bench
 bisects in 0.094 mV bins, so the fit refuses any overdrive under two bins. The copy runs with a
 20 ps maximum step, which took 77 s of CPU against 243 s with the deck's 5 ps and moved no
-decision time by more than 5 ps at ss_cold. At ss_cold the fit gives 1.142 ns at 1 mV and a tau
-of 160 ps, against 0.66 ns and ... from the converter at 1.2 V and 27 C in the earlier bench.
+decision time by more than 5 ps at ss_cold. The fitted laws are below (bench of commit e65edfa).
+At ss_cold the decision at 1 mV takes 1.14 ns, where the earlier bench had fitted 0.66 ns from
+the converter at 1.2 V and 27 C and used it at every corner.
+
+| corner | decision_t0 (1 mV) | decision_tau | decision_min (10 mV) |
+|---|---|---|---|
+| tt | 0.469 ns | 43 ps | 0.367 ns |
+| ss_cold | 1.142 ns | 160 ps | 0.771 ns |
+| ff_cold | 0.274 ns | 23 ps | 0.221 ns |
 
 ### Comparison
 
@@ -178,11 +185,13 @@ them:
   27 C the prediction does not change. Away from that point the wrong part of the offset
   drifts with it, so the row sees x times one less the offset law's ratio, about 0.16 x at
   1.32 V and -40 C.
-- The pedestal at 1.2 V and 27 C. It is taken out in the fit and put back in the prediction. A
-  wrong pedestal_gain of g moves slice 7 by 150 mV times g in the fit and back again. What the
-  row does see is the difference between the pedestal at the corner and at 1.2 V and 27 C, as
-  the track bench gives it. A sample's points away from 1.2 V and 27 C use the pedestal of
-  1.2 V and 27 C, because the track bench costs about 2 min of CPU a run.
+- The pedestal at 1.2 V and 27 C. It is taken out in the fit and put back in the prediction, so
+  a pedestal that is wrong by the same amount at both ends cancels. What the row does see is
+  the change of the pedestal between 1.2 V and 27 C and the compared point: a wrong change of
+  pedestal_gain by g moves slices 1 and 7 by 150 mV times g. A sample's points away from 1.2 V
+  and 27 C use the pedestal of 1.2 V and 27 C, because the track bench costs about 2 min of
+  CPU a run, so there the row takes the pedestal's drift (a few tenths of a millivolt) as
+  model error.
 - The units. Each slice's unit between codes 0 and 31 is measured, and the row compares at
   the searched code in between, so it sees the DAC's departure from a straight line at that
   code, and the spread of the unit between slices.
