@@ -206,6 +206,8 @@ def test_decision_deck_runs_each_overdrive():
     assert "foreach level 0.0003 0.001 0.01" in deck
     assert deck.count("tran 5p 7.4n 0 20p") == 1 and deck.count("tran 5p 11.5n 0 20p") == 1
     assert "t_decide_ns" not in deck and deck.rstrip().endswith(".end")
+    assert "const.guess[index] - 24m" in deck and "const.step < 9" in deck and "> 23.9m" in deck
+    assert 48e-3 / 2**9 == pytest.approx(model_bench.DECISION_BIN)
     with pytest.raises(model_bench.BenchError):
         model_bench.decision_deck(open("benches/decision.sp").read().replace("* 1 mV past", "* one mV past"))
 

@@ -440,6 +440,14 @@ def decision_deck(source):
     head, count = re.subn(r"^(\s*tran 5p 7\.4n)\s*$", r"\1 0 20p", head, flags=re.M)
     if count != 1:
         raise BenchError(f"the decision bench has {count} bisection transients, not one")
+    # The deck's +-3 mV window holds the nominal dice only, since its first guess from an operating
+    # point misses the StrongARM's own offset; a mismatch sample gets +-24 mV in nine steps, which
+    # keeps the deck's 0.094 mV bins.
+    for old, new in (("- 3m\n", "- 24m\n"), ("+ 3m\n", "+ 24m\n"), ("const.step < 6\n", "const.step < 9\n"),
+                     ("> 2.9m\n", "> 23.9m\n")):
+        if head.count(old) != 1:
+            raise BenchError(f"the decision bench's bisection has no single line ending in {old.strip()!r}")
+        head = head.replace(old, new)
     levels = " ".join(f"{level:g}" for level in DECISION_OVERDRIVES)
     tail = f"""* decision time at each overdrive of the model's fit, one cycle after a full-scale sample on the other side
 alterparam hist=1
