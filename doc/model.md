@@ -192,9 +192,10 @@ them:
   and 27 C use the pedestal of 1.2 V and 27 C, because the track bench costs about 2 min of
   CPU a run, so there the row takes the pedestal's drift (a few tenths of a millivolt) as
   model error.
-- The units. Each slice's unit between codes 0 and 31 is measured, and the row compares at
-  the searched code in between, so it sees the DAC's departure from a straight line at that
-  code, and the spread of the unit between slices.
+- The units. Each slice's unit between codes 0 and 31 is measured, so the spread of the unit
+  between slices is fitted rather than seen. The row compares at the searched code in between
+  and sees the DAC's departure from a straight line there, together with the bins of the three
+  bisections (up to 0.56 mV).
 - The drift. This is the row's main content. At a point away from 1.2 V and 27 C a wrong or
   missing drift law shows as roughly offset_k times the error of the two ratios. A model with
   no drift term misses a slice trimmed far from mid-code by several millivolts (make mc's
@@ -202,9 +203,47 @@ them:
   threshold_agreement_no_drift_mv shows what that costs on the run's own dice.
 
 The nominal corners search to within a code or two of mid-code, where the offset and the unit
-term are both small, so their drift is nearly invisible and they chiefly check the taps'
-drift, the pedestal at the corner and the DAC's shape. The three mismatch samples, whose
-searched codes run from 9 to 20, are the ones that test the drift law.
+term are both small, so their drift is nearly invisible and they chiefly check the pedestal at
+the corner and the DAC's shape. The three mismatch samples, whose searched codes run from 9 to
+20, are the ones that test the drift law.
+
+### Results
+
+The runs below used the bench of commit 90f0454 or of f370897 before it, which differ only in
+the decision copy's window for mismatch samples. The agreement is the largest difference over
+the seven slices and the compared points.
+
+| run | searched codes | threshold_agreement_mv | without drift terms | CPU |
+|---|---|---|---|---|
+| tt, nominal | 16 16 16 16 16 16 16 | 1.18 mV (1.2 V 27 C) | 1.18 mV | see below |
+| tt, sample 1 | 15 14 16 19 17 16 9 | 1.81 mV (1.16, 1.81, 1.81 mV at 1.2 V 27 C, 1.32 V -40 C, 1.08 V 85 C) | 4.25 mV | see below |
+SAMPLES| ss_cold | 15 16 16 16 16 16 16 | 1.36 mV (1.08 V -40 C) | 1.83 mV | 23.3 min |
+| ss_hot, ladder fault | 15 15 15 16 16 16 16 | 1.54 mV (1.08 V 85 C) | 1.52 mV | 22.5 min |
+
+Sample 1 is the large correction that the drift law is there for: slice 7 has 25.9 mV of offset
+and is trimmed to code 9. At 1.32 V and -40 C its threshold moved by -4.0 mV from 1.2 V and
+27 C, the model with its drift terms moved it by -5.3 mV, and the model without them did not
+move it, a miss of 4.25 mV that the row would fail. The law's error there (1.3 mV, the model
+drifting a third too far) is in line with the offset sitting mostly, not wholly, in the latch.
+ff_cold was not run with this bench. CPU
+
+At ss_cold the corner's own decision law gives model.sndr_db = 19.16 dB against 19.72 dB for the
+ideal quantizer, with one decision lost in 4096. With the planted ladder fault
+(tests/faults/ladder_segment_long.patch, applied to a copy of the tree, `make netlist`) the bench
+at ss_hot gave 9.73 dB, so the fault still fails the sndr row, while the agreement stayed at
+1.54 mV because the fitted taps follow the faulty ladder.
+
+At 500 MS/s the hold phase at ss_cold is about 0.85 ns from LCK to the closing switches, less
+than the 1.14 ns that a decision at 1 mV takes, so every decision under about 6 mV is lost.
+doc/sndr_ss_cold.md shows 774 to 1163 lost decisions in each record of 4096 and the SNDR falling
+from 19.2 dB at 10 MHz to 14.3 dB near Nyquist. At 250 MS/s the same law loses one to four
+decisions a record and the SNDR stays within 0.6 dB of the ideal quantizer.
+
+`make model-fit CORNER=ss_cold` runs the bench at one corner and copies the parameter file, the
+searched codes and the decision points to build/model/ss_cold/. `make sndr CORNER=ss_cold` then
+runs records at 250 and 500 MS/s over input frequency on those parameters and writes
+doc/sndr_ss_cold.md and doc/sndr_ss_cold.png. `python3 tools/plot_decision.py` draws
+doc/decision_overdrive.png from model_decision.json and model.params of the same run.
 
 ## Testbenches
 
