@@ -217,7 +217,9 @@ the seven slices and the compared points.
 |---|---|---|---|---|
 | tt, nominal | 16 16 16 16 16 16 16 | 1.18 mV (1.2 V 27 C) | 1.18 mV | see below |
 | tt, sample 1 | 15 14 16 19 17 16 9 | 1.81 mV (1.16, 1.81, 1.81 mV at 1.2 V 27 C, 1.32 V -40 C, 1.08 V 85 C) | 4.25 mV | see below |
-SAMPLES| ss_cold | 15 16 16 16 16 16 16 | 1.36 mV (1.08 V -40 C) | 1.83 mV | 23.3 min |
+| tt, sample 2 | 17 20 14 16 15 15 16 | 2.45 mV (1.84, 2.45, 2.00 mV) | 4.03 mV | see below |
+| tt, sample 3 | 16 18 18 17 18 19 17 | 2.69 mV (0.91, 1.62, 2.69 mV) | 2.51 mV | see below |
+| ss_cold | 15 16 16 16 16 16 16 | 1.36 mV (1.08 V -40 C) | 1.83 mV | 23.3 min |
 | ss_hot, ladder fault | 15 15 15 16 16 16 16 | 1.54 mV (1.08 V 85 C) | 1.52 mV | 22.5 min |
 
 Sample 1 is the large correction that the drift law is there for: slice 7 has 25.9 mV of offset
@@ -225,7 +227,12 @@ and is trimmed to code 9. At 1.32 V and -40 C its threshold moved by -4.0 mV fro
 27 C, the model with its drift terms moved it by -5.3 mV, and the model without them did not
 move it, a miss of 4.25 mV that the row would fail. The law's error there (1.3 mV, the model
 drifting a third too far) is in line with the offset sitting mostly, not wholly, in the latch.
-ff_cold was not run with this bench. CPU
+In sample 3, whose largest correction is three codes, the drift terms cost 0.19 mV at 1.08 V and
+85 C. ff_cold was not run with this bench. `signoff sim signoff/dervish.toml model --corner tt
+-j 2` (the nominal run and its three samples) took 98 min of CPU (/usr/bin/time, 5877 s) and
+54 min of wall time on a shared machine, about 24 min a run, of which the converter's search
+stage (93 edges of search, 90 cycles of end codes, 45 of compared thresholds) takes about 14 min,
+each further compared point about 3.5 min, the track bench 2 min and the decision copy 1.5 min.
 
 At ss_cold the corner's own decision law gives model.sndr_db = 19.16 dB against 19.72 dB for the
 ideal quantizer, with one decision lost in 4096. With the planted ladder fault
