@@ -209,8 +209,9 @@ the corner and the DAC's shape. The three mismatch samples, whose searched codes
 
 ### Results
 
-The runs below used the bench of commit 90f0454 or of f370897 before it, which differ only in
-the decision copy's window for mismatch samples. The agreement is the largest difference over
+The tt runs used the bench of commit 90f0454 and the others that of f370897, which differ only
+in the decision copy's bisection window (+-3 mV in six steps before, +-24 mV in nine after, the
+same 0.094 mV bins). The agreement is the largest difference over
 the seven slices and the compared points.
 
 | run | searched codes | threshold_agreement_mv | without drift terms | CPU |
