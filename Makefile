@@ -171,7 +171,7 @@ define model_fit
 $(call MODEL_RUN,$(1)) > build/model/$(1).log 2>&1 || status=$$?; \
 echo "[$(now)] end model at corner $(1), exit $$status"; cat build/model/$(1).log; \
 cp build/model/$(1)/spec/model/$(1)/model.params build/model/$(1)/spec/model/$(1)/model_codes.txt \
-  build/model/$(1)/ || status=1; \
+  build/model/$(1)/spec/model/$(1)/model_decision.json build/model/$(1)/ || status=1; \
 grep -h '^fit_' build/model/$(1)/spec/model/$(1)/command.log || status=1; \
 echo "parameters in build/model/$(1)/model.params"; exit $$status
 endef
@@ -185,7 +185,7 @@ build/model/%/model.params: $(SIM_INPUTS) tools/model_bench.py $(wildcard model/
 
 sndr: $(MODEL_DIR)/model.params
 	$(PYTHON) tools/sndr_sweep.py $(MODEL_DIR)/model.params $(MODEL_DIR)/model_codes.txt \
-	  --folder $(MODEL_DIR)/records --run '$(call MODEL_RUN,$(SIM_CORNER))' \
+	  --folder $(MODEL_DIR)/records --run '$(call MODEL_RUN,$(SIM_CORNER))' --commit $$(git rev-parse --short HEAD) \
 	  --markdown doc/sndr_$(SIM_CORNER).md --plot doc/sndr_$(SIM_CORNER).png
 
 # dervish_logic through the stock OpenROAD flow, timed at slow and fast (build/flow)

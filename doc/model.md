@@ -23,13 +23,22 @@ overdrive:
 
 | mode | overdrive |
 |---|---|
-| mission (TEST low) | v + n - (tap_k + offset_k + unit_k(T) * (2c - 31)) |
-| test (TEST high) | n - (offset_k + unit_k(T) * (2c - 32)) |
+| mission (TEST low) | v + n - (tap_k + offset_k(T, V) + unit_k(T, V) * (2c - 31)) |
+| test (TEST high) | n - (offset_k(T, V) + unit_k(T, V) * (2c - 32)) |
 
-with unit_k(T) = unit_k * (1 + unit_tc1 * (T - 27) + unit_tc2 * (T - 27)^2). In test mode the
-tgmux ties the preamp to its own taps, so the track-and-hold is not in the path, and the extra
-DAC unit lowers the threshold by one unit so that the search rounds. D[k-1] is 1 when the
-overdrive is positive.
+where offset_k and unit_k are the values at 1.2 V and 27 C, the point where the tester trims,
+and each drifts away from there with the supply V and the temperature T:
+
+    offset_k(T, V) = offset_k * (1 + offset_tc1 dT + offset_tc2 dT^2 + offset_vc dV + offset_tvc dT dV)
+    unit_k(T, V)   = unit_k   * (1 + unit_tc1 dT + unit_tc2 dT^2 + unit_vc dV + unit_tvc dT dV)
+
+with dT = T - 27 and dV = V - 1.2. At the searched code the unit term nearly cancels the
+offset, so after the trim a slice moves by about offset_k times the difference of the two
+ratios. For a slice trimmed far from mid-code that is several millivolts at the ends of the
+supply and temperature range (finding 36 of the design review). In test mode the tgmux ties
+the preamp to its own taps, so the track-and-hold is not in the path, and the extra DAC unit
+lowers the threshold by one unit so that the search rounds. D[k-1] is 1 when the overdrive is
+positive.
 
 The decision takes max(decision_min, decision_t0 + decision_tau * ln(1 mV / |overdrive|)). It
 reaches the SR latch, and so D, only if it is done before LCK falls, which happens when the
@@ -52,10 +61,13 @@ read as a number stops the simulation with `$fatal`. There are no defaults.
 | pedestal_offset | V | 0 |
 | pedestal_gain | 1 | 0.012 |
 | offset1 to offset7 | V | 0.5, -0.8, 1.2, 0.3, -1.5, 2.0, -0.4 mV |
-| unit1 to unit7 | V per DAC unit at 27 C | 2.03e-3 |
-| unit_tc1 | 1/K | 1.0e-3 |
-| unit_tc2 | 1/K^2 | 1.0e-6 |
+| unit1 to unit7 | V per DAC unit at 1.2 V and 27 C | 2.03e-3 |
+| unit_tc1, offset_tc1 | 1/K | 1.0e-3, -2.2e-3 |
+| unit_tc2, offset_tc2 | 1/K^2 | 1.0e-6, 0 |
+| unit_vc, offset_vc | 1/V | 0.9, -0.2 |
+| unit_tvc, offset_tvc | 1/(K V) | 0, 0 |
 | temp | C | 27 |
+| supply | V | 1.2 |
 | noise_rms | V | 1.35e-3 |
 | lck_delay | s | 0.55e-9 |
 | decision_t0 | s | 0.48e-9 |
@@ -70,62 +82,176 @@ off, and so does the module parameter NOISE = 0.
 
 The model bench (`tools/model_bench.py`, bench `model` of signoff/dervish.toml) fits every
 parameter at the run's corner and mismatch sample and then holds the model against the
-transistors. The parameters that carry the mismatch sample come from the converter itself, in the
-same ngspice process as the transistor trim, so they see the same draw:
+transistors. The converter is trimmed as the tester trims it, at 1.2 V and 27 C whatever the
+corner, and the parameters that carry the mismatch sample come from that same ngspice process,
+so they see the same draw. No threshold that the bench compares enters the fit.
 
-| parameter | block run | conditions |
+| parameter | run | conditions |
 |---|---|---|
 | tap1 to tap7 | the converter: each slice's tap difference, averaged over the search | 1.2 V, 27 C |
-| offset1 to offset7 | the converter: thresholds at mid-code (16), bisected through the track-and-hold in mission mode | 1.2 V, 27 C |
-| decision_t0, decision_tau, decision_min | the converter: LCK to the StrongARM's split in every slice at every bisection trial, plus the SR latch delay | 1.2 V, 27 C |
-| unit1 to unit7 | the trim_step bench (benches/trim_step.sp): half of slice 4's threshold step for one code, from DC operating points with its inputs fed by ideal sources, the same for every slice | 1.2 V, 27 C |
-| unit_tc1, unit_tc2 | the same bench at -40, 27 and 85 C, a parabola through the three | 1.2 V |
+| offset1 to offset7, unit1 to unit7 | the converter: each slice's thresholds at codes 0 and 31, bisected through the track-and-hold in mission mode | 1.2 V, 27 C |
+| offset_tc1 to offset_tvc | the trim_step bench: the inverse of slice 4's preamp gain, relative to 1.2 V and 27 C, least squares over nine points | 1.08, 1.2, 1.32 V at -40, 27, 85 C |
+| unit_tc1 to unit_tvc | the trim_step bench: slice 4's threshold step for one code, relative to 1.2 V and 27 C, the same nine points | as above |
+| decision_t0, decision_tau, decision_min | a copy of the decision bench with one run at each of 0.3, 1 and 10 mV of overdrive | corner |
 | track_bandwidth, track_delay, lck_delay | the track bench (benches/track.sp) | corner |
-| pedestal_offset, pedestal_gain | the track bench's held differences at -150, 0 and +150 mV, a line | corner |
+| pedestal_offset, pedestal_gain | the track bench's held differences at -150, 0 and +150 mV, a line | 1.2 V and 27 C for the fit, the corner for the records |
 | noise_rms | the noise bench (benches/noise.sp), an estimate from .noise | corner |
 
-The offsets are the slices' own, with the pedestal taken out: a threshold t seen at the input
-is t (1 + pedestal_gain) + pedestal_offset at the preamp, and the offset is that less the tap
-and the one unit that code 16 adds. The unit comes from a block of its own, so each mismatch
-sample gets the unit of that block's draw and not each slice's own. The DAC unit spreads by
-about 5% from slice to slice (trimref, doc/failures.md), which is about 1.4 mV at the 14 units
-between mid-code and the farthest searched code of the three samples. Two ways of reading each
-slice's own unit from the converter were tried and dropped (doc/failures.md).
+### Offsets and units
 
-The transistor part is one ngspice process, which runs the search in test mode from reset
-(93 clock edges), takes the word from SDO, drives it back on TRIM_FUSE and bisects the
-thresholds at mid-code and at the searched codes, five steps each. The window at mid-code lies
-+-12 mV about the threshold that the searched code foretells (0.75 mV resolution), and the
-window after trim +-16 mV about the tap. A threshold in the outermost bin of its window fails
-the run.
+At the preamp a slice's threshold is tap + offset + unit (2c - 31), so its thresholds at
+codes 0 and 31 lie 62 units apart, centred on tap + offset. The bench takes the pedestal out
+first (a threshold t at the input is t (1 + pedestal_gain) + pedestal_offset at the preamp)
+and then reads each slice's unit as the distance over 62 and its offset as the centre less the
+tap. Every slice gets its own unit from its own two codes, so the spread of the DAC unit
+between slices (about 5%, doc/failures.md) is in the model.
 
-The model then runs threshold_tb at the searched codes with its noise off, and the bench prints
-model.threshold_agreement_mv, the largest difference from the transistors' thresholds over the
-seven slices. The model's own noisy search (search_tb, seed of the sample) is printed beside it.
-At ss_hot and ss_cold it also runs record_tb with the searched codes and the corner's
-temperature, 4096 samples of a -1 dBFS tone at 120.06 MHz (1967 cycles, prime to the length),
-and prints model.sndr_db and model.sndr_ideal_db, the ideal 3-bit quantizer on the same input.
-The FFT is `tools/spectrum.py`: a rectangular window on a coherent record, the tone's bin against
-every other bin but DC.
+The windows of the two end codes lie +-20 mV about the threshold that the searched code and the
+trim_step unit foretell, six steps each (0.625 mV bins). Interpolated to a searched code, the
+two bins leave at most 0.31 mV of error.
 
-In the CI run of commit 80e2236 the model agreed with the transistors within 0.63 mV at tt,
-1.13 mV at ss_hot, 1.14 mV at ss_cold and 0.88 mV at ff_cold, and within 1.48 to 1.71 mV over
-the three mismatch samples, whose searched codes run from 9 to 20. The model's errors were mostly
-a few tenths of a millivolt low. Its SNDR was 19.17 dB at ss_hot and 19.09 dB at ss_cold, against
-19.72 dB for the ideal quantizer, and it lost no decision. Each run took 10.7 to 11.0 min of CPU,
-of which the converter's 170 or so clock cycles take about 9.5 min. With the planted ladder fault
-(tests/faults/ladder_segment_long.patch) the same bench gave 9.72 dB at ss_hot and 9.88 dB at
-ss_cold, while the agreement stayed under 1 mV, because the fitted taps follow the faulty ladder.
+### Drift over supply and temperature
 
-At 500 MS/s the track phase is 1 ns less the 0.67 ns that clkgen takes to close the switches at
-ss_cold, so the held value keeps about a fifth of the one before, and the hold phase is too
-short for decisions under about 0.1 mV. doc/sndr_ss_cold.md shows the SNDR falling to about
-15.6 dB near Nyquist there, with 6 to 15 lost decisions in each record of 4096.
+The offset drift law takes each slice's offset to be the StrongARM's own, referred to the input
+through the preamp, so it scales with the inverse of the preamp's gain. The make mc run of
+finding 36 supports it: the error after trim moved by -0.177 mV per mV of offset at 1.32 V and
+-40 C and by +0.154 mV/mV at 1.08 V and 85 C, where the trim_step bench at tt gives -0.22 and
++0.20 for a slice whose whole offset sits in the latch. A slice whose offset sits partly in the
+preamp pair drifts less than the law says, so the law errs on the side of too much drift. The
+unit follows the trim_step bench's own step. Both laws are fitted as quadratics in temperature
+and lines in supply, with a cross term, through the nine points; the bench prints the largest
+residual as `drift_fit_residual`.
 
-`make model-fit CORNER=ss_cold` runs the bench at one corner and copies the parameter file to
-build/model/ss_cold/model.params. `make sndr CORNER=ss_cold` then runs records at 250 and
-500 MS/s over input frequency on those parameters and writes doc/sndr_ss_cold.md and
-doc/sndr_ss_cold.png.
+benches/trim_step.sp sets its supply itself (alterparam vdd) at each of its nine points, so the
+header's supply of the corner is not used; its process is the corner's. It feeds slice 4 and
+trimref from ideal 10 uA sources, so the bias block's own drift (within -12% and +9%) is left
+out of both laws.
+
+### Decision law
+
+The law is fitted at the corner from a copy of benches/decision.sp that the model bench writes
+into its run folder. The copy keeps the deck's bisection of each instance's dynamic threshold
+and replaces its one run at 1 mV by three, at 0.3, 1 and 10 mV past the threshold, each one
+cycle after a full-scale sample on the other side. The six instances (slices 1, 4 and 7, both
+signs) give 18 decisions, and t0 and tau are the least-squares line of the decision time
+against ln(1 mV / overdrive). The floor is the fastest decision, which is at 10 mV. The bench
+bisects in 0.094 mV bins, so the fit refuses any overdrive under two bins. The copy runs with a
+20 ps maximum step, which took 77 s of CPU against 243 s with the deck's 5 ps and moved no
+decision time by more than 5 ps at ss_cold. The fitted laws are below (bench of commit e65edfa).
+At ss_cold the decision at 1 mV takes 1.14 ns, where the earlier bench had fitted 0.66 ns from
+the converter at 1.2 V and 27 C and used it at every corner.
+
+| corner | decision_t0 (1 mV) | decision_tau | decision_min (10 mV) |
+|---|---|---|---|
+| tt | 0.469 ns | 43 ps | 0.367 ns |
+| ss_cold | 1.142 ns | 160 ps | 0.771 ns |
+| ff_cold | 0.274 ns | 23 ps | 0.221 ns |
+
+### Comparison
+
+After the search the converter bisects each slice's threshold at the searched word at the
+compared points, +-16 mV about the tap in six steps (0.5 mV bins). Each point other than
+1.2 V and 27 C runs in an ngspice process of its own, because the compiled logic runs only
+once in a process, and the bench checks that the matched devices carry the same draw in every
+process.
+
+| run | compared points |
+|---|---|
+| nominal corner | the corner's own: tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -40 C, ff_cold 1.32 V -40 C |
+| mismatch sample (SIGNOFF_SEED set) | 1.2 V 27 C, 1.32 V -40 C and 1.08 V 85 C |
+
+A run is a sample when signoff sets SIGNOFF_SEED, and the bench fails if the header's MOS models
+are not the mismatch ones exactly then. The model runs threshold_tb with its noise off at each
+point, with temp and supply set there and the pedestal of that point, and
+model.threshold_agreement_mv is the largest difference over every slice and every point. The
+bench also prints the figure for each point (agreement_mv_1p32V_m40C and so on) and
+threshold_agreement_no_drift_mv, the same comparison with every drift term set to zero.
+
+The model's own noisy search (search_tb, seed of the sample) is printed beside it. At ss_hot and
+ss_cold the bench also runs record_tb with the searched codes and the corner's parameters,
+4096 samples of a -1 dBFS tone at 120.06 MHz (1967 cycles, prime to the length), and prints
+model.sndr_db and model.sndr_ideal_db, the ideal 3-bit quantizer on the same input. The FFT is
+`tools/spectrum.py`: a rectangular window on a coherent record, the tone's bin against every
+other bin but DC.
+
+### What the agreement row sees
+
+The fit and the comparison share the converter, so some errors cancel and the row cannot see
+them:
+
+- The taps. They are measured in the converter, so a faulty ladder (the planted fault
+  ladder_segment_long) goes into the model as it is and the row does not see it; the SNDR row
+  does. A tap of the model that is wrong by x moves the fitted offset by -x, and at 1.2 V and
+  27 C the prediction does not change. Away from that point the wrong part of the offset
+  drifts with it, so the row sees x times one less the offset law's ratio, about 0.16 x at
+  1.32 V and -40 C.
+- The pedestal at 1.2 V and 27 C. It is taken out in the fit and put back in the prediction, so
+  a pedestal that is wrong by the same amount at both ends cancels. What the row does see is
+  the change of the pedestal between 1.2 V and 27 C and the compared point: a wrong change of
+  pedestal_gain by g moves slices 1 and 7 by 150 mV times g. A sample's points away from 1.2 V
+  and 27 C use the pedestal of 1.2 V and 27 C, because the track bench costs about 2 min of
+  CPU a run, so there the row takes the pedestal's drift (a few tenths of a millivolt) as
+  model error.
+- The units. Each slice's unit between codes 0 and 31 is measured, so the spread of the unit
+  between slices is fitted rather than seen. The row compares at the searched code in between
+  and sees the DAC's departure from a straight line there, together with the bins of the three
+  bisections (up to 0.56 mV).
+- The drift. This is the row's main content. At a point away from 1.2 V and 27 C a wrong or
+  missing drift law shows as roughly offset_k times the error of the two ratios. A model with
+  no drift term misses a slice trimmed far from mid-code by several millivolts (make mc's
+  sample 33: 21.6 mV before trim, -9.1 mV after at 1.32 V and -40 C), and
+  threshold_agreement_no_drift_mv shows what that costs on the run's own dice.
+
+The nominal corners search to within a code or two of mid-code, where the offset and the unit
+term are both small, so their drift is nearly invisible and they chiefly check the pedestal at
+the corner and the DAC's shape. The three mismatch samples, whose searched codes run from 9 to
+20, are the ones that test the drift law.
+
+### Results
+
+The tt runs used the bench of commit 90f0454 and the others that of f370897, which differ only
+in the decision copy's bisection window (+-3 mV in six steps before, +-24 mV in nine after, the
+same 0.094 mV bins). The agreement is the largest difference over
+the seven slices and the compared points.
+
+| run | searched codes | threshold_agreement_mv | without drift terms | CPU |
+|---|---|---|---|---|
+| tt, nominal | 16 16 16 16 16 16 16 | 1.18 mV (1.2 V 27 C) | 1.18 mV | see below |
+| tt, sample 1 | 15 14 16 19 17 16 9 | 1.81 mV (1.16, 1.81, 1.81 mV at 1.2 V 27 C, 1.32 V -40 C, 1.08 V 85 C) | 4.25 mV | see below |
+| tt, sample 2 | 17 20 14 16 15 15 16 | 2.45 mV (1.84, 2.45, 2.00 mV) | 4.03 mV | see below |
+| tt, sample 3 | 16 18 18 17 18 19 17 | 2.69 mV (0.91, 1.62, 2.69 mV) | 2.51 mV | see below |
+| ss_cold | 15 16 16 16 16 16 16 | 1.36 mV (1.08 V -40 C) | 1.83 mV | 23.3 min |
+| ss_hot, ladder fault | 15 15 15 16 16 16 16 | 1.54 mV (1.08 V 85 C) | 1.52 mV | 22.5 min |
+
+Sample 1 is the large correction that the drift law is there for: slice 7 has 25.9 mV of offset
+and is trimmed to code 9. At 1.32 V and -40 C its threshold moved by -4.0 mV from 1.2 V and
+27 C, the model with its drift terms moved it by -5.3 mV, and the model without them did not
+move it, a miss of 4.25 mV that the row would fail. The law's error there (1.3 mV, the model
+drifting a third too far) is in line with the offset sitting mostly, not wholly, in the latch.
+In sample 3, whose largest correction is three codes, the drift terms cost 0.19 mV at 1.08 V and
+85 C. ff_cold was not run with this bench. `signoff sim signoff/dervish.toml model --corner tt
+-j 2` (the nominal run and its three samples) took 98 min of CPU (/usr/bin/time, 5877 s) and
+54 min of wall time on a shared machine, about 24 min a run, of which the converter's search
+stage (93 edges of search, 90 cycles of end codes, 45 of compared thresholds) takes about 14 min,
+each further compared point about 3.5 min, the track bench 2 min and the decision copy 1.5 min.
+
+At ss_cold the corner's own decision law gives model.sndr_db = 19.16 dB against 19.72 dB for the
+ideal quantizer, with one decision lost in 4096. With the planted ladder fault
+(tests/faults/ladder_segment_long.patch, applied to a copy of the tree, `make netlist`) the bench
+at ss_hot gave 9.73 dB, so the fault still fails the sndr row, while the agreement stayed at
+1.54 mV because the fitted taps follow the faulty ladder.
+
+At 500 MS/s the hold phase at ss_cold is about 0.85 ns from LCK to the closing switches, less
+than the 1.14 ns that a decision at 1 mV takes, so every decision under about 6 mV is lost.
+doc/sndr_ss_cold.md shows 774 to 1163 lost decisions in each record of 4096 and the SNDR falling
+from 19.2 dB at 10 MHz to 14.3 dB near Nyquist. At 250 MS/s the same law loses one to four
+decisions a record and the SNDR stays within 0.6 dB of the ideal quantizer.
+
+`make model-fit CORNER=ss_cold` runs the bench at one corner and copies the parameter file, the
+searched codes and the decision points to build/model/ss_cold/. `make sndr CORNER=ss_cold` then
+runs records at 250 and 500 MS/s over input frequency on those parameters and writes
+doc/sndr_ss_cold.md and doc/sndr_ss_cold.png. `python3 tools/plot_decision.py` draws
+doc/decision_overdrive.png from model_decision.json and model.params of the same run.
 
 ## Testbenches
 
