@@ -286,10 +286,91 @@ Each block's section in doc/design.md names the rows that concern it.
        and the slices' offsets and units are mostly mismatch, so the agreement over samples would
        compare two different circuits.
      - serious
-     - Taps, offsets, units and decision times are read from the converter run that also makes
-       the transistor trim. Only the track, noise and step-drift parameters come from blocks of
-       their own, and none of them depends much on the sample.
+     - Taps, offsets and units are read from the converter run that also makes the transistor
+       trim. Only the track, noise, step-drift and decision-law parameters come from blocks of
+       their own (the decision law since row 40), and none of them depends much on the sample.
      - model bench (model_agreement_mismatch)
+   * - 39
+     - The model bench set each slice's offset from its own threshold at mid-code, so at code c
+       the model's threshold was that threshold plus 2u(c - 16)/(1 + g). Taps and pedestal
+       cancelled, a slice searched to code 16 compared a transistor threshold with itself, and
+       ss_cold repeated ss_hot because both compared at 1.2 V and 27 C. Taps 1.5 times too
+       large plus 20 mV of random error, or no taps, moved the model's thresholds by 4 uV.
+     - serious
+     - Each slice's offset and its own unit come from its thresholds at codes 0 and 31, measured
+       at 1.2 V and 27 C in the process that makes the search. The model predicts the thresholds
+       at the searched codes, and the bench compares them at the corner's own supply and
+       temperature after the trim at 1.2 V and 27 C. No compared threshold enters the fit.
+       doc/model.md says what the row can and cannot see.
+     - model_agreement at four corners, model_agreement_mismatch; tests/test_model_bench.py
+   * - 40
+     - The decision law was fitted at 1.2 V and 27 C and used at every corner: 0.66 ns at 1 mV
+       against 1.16 ns for the extracted slice at ss_cold, so the 500 MS/s curve of
+       doc/sndr_ss_cold.md described another slice. benches/trim_step.sp ran at the corner's
+       supply while doc/model.md gave 1.2 V.
+     - moderate
+     - t0, tau and the floor are fitted at the corner from a copy of the decision bench at 0.3, 1
+       and 10 mV of overdrive (1.14 ns at 1 mV at ss_cold). trim_step sets its own supply at
+       1.08, 1.2 and 1.32 V, and doc/model.md says so. ``make sndr`` was redrawn with the
+       ss_cold law: 774 to 1163 of 4096 decisions are lost at 500 MS/s, and SNDR falls to
+       14.3 dB near Nyquist.
+     - model bench; ``make sndr`` (doc/sndr_ss_cold.md)
+   * - 42
+     - On a clean clone ``make tb`` stopped in two seconds, because no rule made
+       build/layout/slice_pex.spice, and so did testmode, stress, mc, crossings, model-fit and
+       signoff. The environment's PDK=sky130A won over ``export PDK ?=``. ``make testmode``
+       printed seven codes but neither the search steps nor the SDO word. The README left out
+       Magic, Netgen, the KLayout module, numpy, pytest and matplotlib, and a bench ran for
+       minutes without a line.
+     - serious
+     - File rules make the slice's GDS and extraction and the logic's co-simulation build behind
+       every simulating target (``make slice-pex`` stays as a name). The Makefile overrides PDK
+       with ihp-sg13g2. The testmode bench saves TRIM, and tools/testmode_report.py prints the
+       codes after each step, DONE's edge and the 35 SDO bits as the tester reads them, and fails
+       when SDO and the search disagree. ``make tb`` prints the ideal code under each output code.
+       Each signoff run prints a timed start and end line. The README lists every prerequisite
+       and the measured time of both commands.
+     - a clean clone with an empty HOME and PDK=sky130A: ``make tb`` (8 min 15 s) and ``make test``
+       (29 s); ``make testmode CORNER=ff TEMP=27``; tests/test_testmode_report.py
+   * - 43
+     - CI_ROW_43_FAILING
+     - moderate
+     - CI_ROW_43_FIX
+     - CI_ROW_43_COVER
+   * - 44
+     - Figures were copied into four documents from three runs, and some disagreed: CLK to LCK at
+       ss_cold read 0.82 ns (track bench) in two places and 0.76 ns (decision bench, counted from
+       the start of its CLK edge, without th_switch on clkgen) in two others. doc/design.md said
+       that the logic bench and the flow were not built, and doc/schematics.md called the
+       redrawn srlatch and clkgen compared. The trim bench reported bin centres, so a true
+       12.9 mV would read 12.5 mV.
+     - moderate
+     - tools/results_table.py writes one table from one run's values.csv into README and the
+       datasheet (``make results``), and fails on a missing row, corner, sample or unreadable
+       line. Other documents quote only what they argue from, each with its run. doc/schematics.md
+       says the comparison covers the sheets of 4012ab3, and that srlatch, trimref and clkgen
+       were redesigned after it. The trim and mc benches report the pessimistic edge of each bin
+       and print its width (1 mV for the error, 2.34 mV for the reach, 0.625 mV for the offset).
+     - tests/test_results_table.py, tests/test_trim_bench.py, tests/test_mc.py; the results table
+       of the clean-clone CI run
+   * - 46
+     - The changed agreement row would still not see drift: the nominal dice search to within a
+       code of 16, where drift hardly shows, and the mismatch samples ran at tt only. A model
+       without drift predicts make mc's sample 33 (-9.1 mV after trim at 1.32 V and -40 C) about
+       6 mV wrong.
+     - serious
+     - The three samples are compared at 1.2 V and 27 C, at 1.32 V and -40 C and at 1.08 V and
+       85 C, each point in its own ngspice process. The model carries offset and unit drift in
+       temperature and supply, fitted from trim_step. In sample 1 (slice 7 trimmed to code 9) the
+       figure is 1.81 mV with the drift law and 4.25 mV without it, which the row would fail.
+     - model_agreement_mismatch; threshold_agreement_no_drift_mv in the bench's output
+   * - 50
+     - The decision bench bisects +-3 mV in six steps (0.094 mV bins), so a 0.1 mV point is 0.053
+       to 0.147 mV and tau carries -17% to +27% of error.
+     - low
+     - The law is fitted from 0.3, 1 and 10 mV, and the fit refuses any point under two bins
+       (0.19 mV).
+     - model bench; tests/test_model_bench.py
 
 Threshold budget
 ----------------

@@ -65,8 +65,9 @@ same figures, row for row.
 
 The trim bench runs its search at 1.2 V and 27 C for each process and then measures at 1.08 and
 1.32 V, -40 and 85 C, so its ss_hot column stands for ss_cold too. The model bench likewise trims
-at 1.2 V and 27 C, and its agreement compares thresholds there; its SNDR uses the track, noise and
-temperature of the corner. The logic and flow rows run once, with no corner of supply or
+at 1.2 V and 27 C, then compares its thresholds with the transistors' at the corner's own supply
+and temperature (a mismatch sample at 1.2 V and 27 C, 1.32 V and -40 C, and 1.08 V and 85 C);
+its SNDR uses the track, noise, decision law and temperature of the corner. The logic and flow rows run once, with no corner of supply or
 temperature; the flow times its own slow and fast Liberty corners.
 
 ## Testbenches
@@ -85,7 +86,7 @@ the verification cost table below.
 | track | th_switch, clkgen, seven slices | track bandwidth at all fourteen preamp gates, pedestal, clock phases and EQ | 1.4 min | `signoff sim signoff/dervish.toml track --corner tt` |
 | noise | slice | input-referred comparator noise, an estimate from .noise | 2 s | `signoff sim signoff/dervish.toml noise --corner tt` |
 | startup | bias | settling after a 10 ns and a 10 us supply ramp | 1 s | `signoff sim signoff/dervish.toml startup --corner tt` |
-| model | whole converter with dervish_logic, track, noise and trim_step benches, the real-number model | fit of the model at the corner and sample, the transistor search and thresholds at mid-code and after trim at 1.2 V and 27 C, the model's thresholds at the same codes, and at ss_hot and ss_cold the model's SNDR | 11.0 min | `signoff sim signoff/dervish.toml model --corner tt` |
+| model | whole converter with dervish_logic, track, noise and trim_step benches, the real-number model | fit of the model at the corner and sample from thresholds at codes 0 and 31 and a copy of the decision bench, the transistor search at 1.2 V and 27 C, thresholds at the searched codes at the corner's own supply and temperature against the model's, and at ss_hot and ss_cold the model's SNDR | 11.0 min | `signoff sim signoff/dervish.toml model --corner tt` |
 | logic | dervish_logic, alone and inside the model | unknown outputs during and after reset in Icarus, and the self-checking bench around the model | 1 s | `signoff sim signoff/dervish.toml logic --corner tt` |
 | flow | dervish_logic | the stock OpenROAD flow on sg13g2_stdcell at 4 ns, then route violations and setup and hold slack at the slow and fast corners with a 5% derate | 2.0 min on two cores | `signoff sim signoff/dervish.toml flow --corner tt` |
 

@@ -237,11 +237,11 @@ that clone by `python3 tools/plot_ramp.py build/signoff/dervish/spec/ramp/tt/cod
 
 ![decision time against overdrive](decision_overdrive.png)
 
-Each point is the time from LCK to D of one slice in one bisection trial of the model bench's
-converter run (ss process, 1.2 V, 27 C), and the line is the decision law that the model fitted
-through the trials up to 20 mV. The run is `make model-fit CORNER=ss_cold`, and
-`python3 tools/plot_decision.py` drew the plot from the model_transistor.json and
-model_27C.params that it left in build/model/ss_cold/spec/model/ss_cold.
+Each point is the time from LCK to D at one overdrive in the model bench's copy of the decision
+bench at ss_cold (ss process, 1.08 V, -40 C), and the line is the decision law that the model
+fitted through the points at 0.3, 1 and 10 mV. The run is `make model-fit CORNER=ss_cold`, and
+`python3 tools/plot_decision.py` drew the plot from the model_decision.json and model.params that
+it left in build/model/ss_cold.
 
 ![SNDR against input frequency](sndr_ss_cold.png)
 
