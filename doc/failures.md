@@ -277,3 +277,24 @@ did not see it, but over the three mismatch samples, whose codes reach 9 and 20,
 unit and its drift now come from a block bench of one slice fed by ideal DC sources
 (benches/trim_step.sp, 2.04 mV at tt). On the same transistor runs that unit gives 0.63 mV at tt
 and 1.5 to 1.7 mV over the three samples.
+
+## Decision bench window too narrow for a mismatch sample
+
+The model bench fits the decision law from a copy of the decision bench. The deck bisects the
+slice's threshold over +-3 mV, and mismatch sample 1 at tt puts the latch offset of one slice
+outside that window, so the bisection ended in its outermost bin and the fit failed. The copy now
+bisects +-24 mV in nine steps, which keeps the deck's 0.094 mV bins.
+
+## Negative stage values read as options
+
+The model bench passes the fitted unit and pedestal to its converter stages on the command line.
+A value that starts with a minus sign was taken by argparse for an option, and the first ff_cold
+run stopped in its trimmed stage. The bench now passes every such value as --name=value.
+
+## Logic power in mission mode exceeds the converter's
+
+OpenSTA on the routed logic (tools/logic_power.py, doc/datasheet.md) estimates 2.41 mW on VDDD in
+mission mode and 3.46 mW in test mode at typical, against 1.57 mW for the whole converter on VDDA.
+All 111 flops are clocked in mission mode although no search register moves there. The power row
+excludes the idle test logic, so it still holds, but a clock gate on the search registers would
+remove most of this. It is not fixed yet.
