@@ -72,23 +72,23 @@ temperature; the flow times its own slow and fast Liberty corners.
 
 ## Testbenches
 
-Each bench of the sign-off runs alone with the command in the last column. The times are those of
-the verification cost table below.
+Each bench of the sign-off runs alone with the command in the last column. The times are the wall
+times of one run at tt in the CI run of the verification cost table below.
 
 | bench | block | what it measures | CPU time at tt | command |
 |---|---|---|---|---|
-| trim | whole converter with dervish_logic | test-mode search, offset before trim, reach at codes 0 and 31, thresholds after trim at 1.08 and 1.32 V, -40 and 85 C | 22.3 min | `signoff sim signoff/dervish.toml trim --corner tt` |
-| sine | whole converter | largest code error on a -1 dBFS tone near 120 MHz | 5.3 min | `signoff sim signoff/dervish.toml sine --corner tt` |
-| ramp | whole converter, ladder, clkgen | missing codes and bubbles on a 64-clock ramp | 5.1 min | `signoff sim signoff/dervish.toml ramp --corner tt` |
-| ramp_fast | whole converter | the ramp at 500 MS/s | 3.1 min | `signoff sim signoff/dervish.toml ramp_fast --corner tt` |
-| power | whole converter | VDDA power on the sine at 250 MS/s | 2.3 min | `signoff sim signoff/dervish.toml power --corner tt` |
-| decision | slice, clocked by clkgen | decision time at 1 mV at the operating points of slices 1, 4 and 7 | 1.6 min | `signoff sim signoff/dervish.toml decision --corner tt` |
-| track | th_switch, clkgen, seven slices | track bandwidth at all fourteen preamp gates, pedestal, clock phases and EQ | 1.4 min | `signoff sim signoff/dervish.toml track --corner tt` |
-| noise | slice | input-referred comparator noise, an estimate from .noise | 2 s | `signoff sim signoff/dervish.toml noise --corner tt` |
-| startup | bias | settling after a 10 ns and a 10 us supply ramp | 1 s | `signoff sim signoff/dervish.toml startup --corner tt` |
-| model | whole converter with dervish_logic, track, noise and trim_step benches, the real-number model | fit of the model at the corner and sample from thresholds at codes 0 and 31 and a copy of the decision bench, the transistor search at 1.2 V and 27 C, thresholds at the searched codes at the corner's own supply and temperature against the model's, and at ss_hot and ss_cold the model's SNDR | 11.0 min | `signoff sim signoff/dervish.toml model --corner tt` |
+| trim | whole converter with dervish_logic | test-mode search, offset before trim, reach at codes 0 and 31, thresholds after trim at 1.08 and 1.32 V, -40 and 85 C | 21.0 min | `signoff sim signoff/dervish.toml trim --corner tt` |
+| sine | whole converter | largest code error on a -1 dBFS tone near 120 MHz | 4.2 min | `signoff sim signoff/dervish.toml sine --corner tt` |
+| ramp | whole converter, ladder, clkgen | missing codes and bubbles on a 64-clock ramp | 4.1 min | `signoff sim signoff/dervish.toml ramp --corner tt` |
+| ramp_fast | whole converter | the ramp at 500 MS/s | 2.4 min | `signoff sim signoff/dervish.toml ramp_fast --corner tt` |
+| power | whole converter | VDDA power on the sine at 250 MS/s | 1.3 min | `signoff sim signoff/dervish.toml power --corner tt` |
+| decision | slice, clocked by clkgen | decision time at 1 mV at the operating points of slices 1, 4 and 7 | 2.6 min | `signoff sim signoff/dervish.toml decision --corner tt` |
+| track | th_switch, clkgen, seven slices | track bandwidth at all fourteen preamp gates, pedestal, clock phases and EQ | 2.4 min | `signoff sim signoff/dervish.toml track --corner tt` |
+| noise | slice | input-referred comparator noise, an estimate from .noise | 6 s | `signoff sim signoff/dervish.toml noise --corner tt` |
+| startup | bias | settling after a 10 ns and a 10 us supply ramp | 6 s | `signoff sim signoff/dervish.toml startup --corner tt` |
+| model | whole converter with dervish_logic, track, noise, trim_step and decision benches, the real-number model | fit of the model at the corner and sample from thresholds at codes 0 and 31 and a copy of the decision bench, the transistor search at 1.2 V and 27 C, thresholds at the searched codes at the corner's own supply and temperature against the model's, and at ss_hot and ss_cold the model's SNDR | 14.8 min | `signoff sim signoff/dervish.toml model --corner tt` |
 | logic | dervish_logic, alone and inside the model | unknown outputs during and after reset in Icarus, and the self-checking bench around the model | 1 s | `signoff sim signoff/dervish.toml logic --corner tt` |
-| flow | dervish_logic | the stock OpenROAD flow on sg13g2_stdcell at 4 ns, then route violations and setup and hold slack at the slow and fast corners with a 5% derate | 2.0 min on two cores | `signoff sim signoff/dervish.toml flow --corner tt` |
+| flow | dervish_logic | the stock OpenROAD flow on sg13g2_stdcell at 4 ns, then route violations and setup and hold slack at the slow and fast corners with a 5% derate | 2.6 min on two cores | `signoff sim signoff/dervish.toml flow --corner tt` |
 
 The benches of the make targets are in benches/extra.toml, outside the sign-off. Their times were
 not recorded.
@@ -102,30 +102,26 @@ not recorded.
 
 ## Verification cost
 
-Wall time of one run at tt in the CI run of commit 80e2236 on a clean clone, where about eight
-runs shared the eight cores, so each is close to its CPU time. The extracted slice was in every
-bench that includes a slice.
+Wall time of each run in the CI run of commit 359ee02 on a clean clone (`bash .ci/run` with an
+empty HOME), where about eight runs shared the eight cores, so each run is close to its CPU time.
+The converter benches bound their time step at 40 ps with trtol at 7 (doc/step_control.md), which
+about halved their CPU in runs side by side on this machine. The extracted slice was in every bench
+that includes a slice.
 
-| bench | clock cycles | time |
+| bench | clock cycles | time of one run |
 |---|---|---|
-| trim | 387 | 22.3 min |
-| model | about 170 of the converter, plus the track, noise and trim_step benches | 11.0 min (10.7 to 11.1 min over its seven runs) |
-| sine | 69 | 5.3 min |
-| ramp | 69 | 5.1 min |
-| ramp_fast | 69 | 3.1 min |
-| power | 24 | 2.3 min |
-| flow | | 2.0 min on two cores |
-| decision | 2 | 1.6 min |
-| track | 6 | 1.4 min |
-| noise | | 2 s |
-| logic | | 1 s |
-| startup | | 1 s |
+| trim | 387 | 20.8 to 22.1 min (at tt: search 12.8 min, then 2 min for each of four points) |
+| model | the trim's search and thresholds at codes 0 and 31, then one or three compared points, plus the track, noise, trim_step and decision benches | 14.8 min at tt, 17.8 to 18.5 min at the other corners, 20 min for each mismatch sample |
+| sine | 69 | 3.8 to 4.8 min |
+| ramp | 69 | 3.4 to 4.4 min |
+| ramp_fast | 69 | 2.4 min |
+| power | 24 | 1.3 min |
+| flow | | 2.6 min on two cores |
+| decision | 2 | 2.3 to 2.7 min |
+| track | 6 | 2.1 to 2.4 min |
+| noise, startup, logic | | seconds |
 
-The whole CI took 53.3 min of wall time and 346 CPU minutes on eight cores, against the 30 min
-that the specification aims at. The eight trim runs (three processes and five mismatch samples)
-and the seven model runs (four corners and three samples) set the wall time, and the planted
-ladder fault adds two more model runs after them. The converter with the extracted slices costs
-about 3.5 s of CPU per clock cycle in the trim and model benches at tt.
+CI_TOTAL
 
 ## Getting started
 
@@ -171,12 +167,12 @@ codes, the ideal 3-bit code of the input difference at each sampling edge below 
 codes differ from the ideal ones. A bench prints nothing while it simulates, so each signoff run
 starts and ends with a line that gives the time, the bench, the corner and the exit status.
 
-On a clean clone of commit 35d9740 with an empty HOME (`git clone`, then `env -i
-HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT PDK=sky130A make tb`), `make tb` took 8 min 15 s
-of wall time and 8.1 min of CPU. The build of the netlists, the slice and the logic took about
-15 s of that wall time, the ramp 3.5 min and the sine 4.6 min. `make test` took 29 s of wall time
-and 25 s of CPU. Both were measured with /usr/bin/time on the 8-core development machine while
-other simulations shared it (load average about 12).
+On a clean clone of commit 3c86d23 with an empty HOME (`git clone`, then `env -i
+HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT PDK=sky130A make tb`), `make tb` took 6 min 31 s
+of wall time and 6.7 min of CPU: about 15 s for the netlists, the slice and the logic, then the
+ramp and the sine at about 3 min each. `make test` on another clean clone of that commit took 25 s
+of wall time and 26 s of CPU. Both were measured with /usr/bin/time on an 8-core machine while
+the last part of a CI run shared it.
 
 ### Other targets
 
