@@ -333,10 +333,19 @@ Each block's section in doc/design.md names the rows that concern it.
      - a clean clone with an empty HOME and PDK=sky130A: ``make tb`` (8 min 15 s) and ``make test``
        (29 s); ``make testmode CORNER=ff TEMP=27``; tests/test_testmode_report.py
    * - 43
-     - CI_ROW_43_FAILING
+     - ``tran 10p`` (20p in the sessions) made the print step the maximum step, so 84% of the
+       time points sat at 10 ps, and the XSPICE bridges made ngspice cut trtol to 1 for the whole
+       circuit. CI took 53 to 57 min against the 30 that the specification aims at.
      - moderate
-     - CI_ROW_43_FIX
-     - CI_ROW_43_COVER
+     - Every converter bench and session bounds the step at 40 ps and sets ``xtrtol=7``; the
+       stress bench keeps its 10 ps step for its 51 mV margin. Side by side at tt, ss_cold and
+       ff_cold every figure stayed within one code or one bisection bin, at 0.38 to 0.62 of the
+       CPU (doc/step_control.md). The clean-clone CI of 359ee02 still took 67.0 min on a slower
+       machine, because the model bench now fits and compares more (rows 39 and 46) and
+       repeats the trim bench's search. Sharing that search is the next cut; the 30 minutes are
+       not met yet.
+     - doc/step_control.md (every converter bench before and after); wall time of the clean-clone
+       CI run (README, verification cost)
    * - 44
      - Figures were copied into four documents from three runs, and some disagreed: CLK to LCK at
        ss_cold read 0.82 ns (track bench) in two places and 0.76 ns (decision bench, counted from

@@ -24,42 +24,50 @@ The comparator slices are simulated as extracted from their drawn layout (doc/sl
 th_switch, the ladder, bias, trimref and clkgen are schematics with estimated wire loads. The
 model rows come from the real-number model fitted in the same runs (doc/model.md), the logic rows
 from Icarus and the flow rows from the routed logic. The figures come from one `bash .ci/run` on a
-clean clone of commit 80e2236 (its `signoff run signoff/dervish.toml` leaves spec/table.md and
-spec/values.csv in build/signoff/dervish). Every row of the specification was met there, the four
-planted faults failed their rows, and both configurations ended SIGNOFF PASS: signoff/dervish.toml
-and signoff/slice.toml, which holds DRC, LVS and extraction of the slice, its planted layout fault,
-and its decision time at tt, ss_cold and ff_cold. The CI run of commit 9fec9f0 before it gave the
-same figures, row for row.
+clean clone of commit 359ee02 with an empty HOME (its `signoff run signoff/dervish.toml` leaves
+spec/table.md and spec/values.csv in build/signoff/dervish), and `make results` wrote the table
+from that values.csv. Every row of the specification was met there, the three planted faults of
+signoff/dervish.toml failed their rows, and both configurations ended SIGNOFF PASS:
+signoff/dervish.toml and signoff/slice.toml, which holds DRC, LVS and extraction of the slice,
+its planted layout fault, and its decision time at tt, ss_cold and ff_cold. The trim figures are
+the pessimistic edges of their bisection bins (1 mV for the error, 2.34 mV for the reach, 0.625 mV
+for the offset). The netlist column is signoff's label, which names the schematic of the blocks
+around the slice even where the slice is the extracted one.
 
 <!-- results table: begin, written by tools/results_table.py -->
 
-| row | limit | from | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|
-| sine, max code error (convert_typical, convert_corners) | 1 LSB or less | extracted slice | 1 | 1 | 1 | 1 |
-| ramp, missing codes | 0 | extracted slice | 0 | 0 | 0 | 0 |
-| ramp, bubbles | 0 | extracted slice | 0 | 0 | 0 | 0 |
-| threshold error after trim | 12.5 mV or less | extracted slice | 4.5 mV | 4.5 mV | (as ss_hot) | 4.5 mV |
-| threshold error, five mismatch samples at tt | 12.5 mV or less | extracted slice | 4.5 to 7.5 mV | | | |
-| trim reach, either way | 40 mV or more | extracted slice | 60.9 mV | 55.4 mV | (as ss_hot) | 66.5 mV |
-| trim reach, five mismatch samples at tt | 40 mV or more | extracted slice | 51.3 to 63.4 mV | | | |
-| offset before trim (reported) | none | extracted slice | 4.1 mV; 10.9 to 29.1 mV over samples | | | |
-| decision time at 1 mV | 1.6 ns or less | extracted slice | 0.48 ns | 0.94 ns | 1.16 ns | 0.29 ns |
-| track bandwidth, worst of 14 gates and both levels | 600 MHz or more | th_switch schematic, extracted slices | | 1238 MHz | 787 MHz | |
-| comparator noise, an estimate from .noise | 3 mV rms or less | extracted slice | 1.35 mV | | | |
-| power at 1.2 V, 27 C, 250 MS/s | 3 mW or less | extracted slice | 1.57 mW | | | |
-| bias start-up | 1 us or less | schematic | 0.12 us | 0.18 us | 0.09 us | 0.09 us |
-| pedestal of the track-and-hold (the project's own row) | 2.6 mV or less | th_switch schematic, extracted slices | 1.84 mV | 1.85 mV | 1.90 mV | 1.09 mV |
-| SNDR, -1 dBFS at 120.06 MHz | 16 dB or more | model | | 19.17 dB | 19.09 dB | |
-| SNDR of the ideal 3-bit quantizer, same record (reported) | none | ideal | | 19.72 dB | 19.72 dB | |
-| model agreement, post-trim thresholds | 3 mV or less | model against extracted slice | 0.63 mV | 1.13 mV | 1.14 mV | 0.88 mV |
-| model agreement, three mismatch samples at tt | 3 mV or less | model against extracted slice | 1.48 to 1.71 mV | | | |
-| logic bench around the model, failures | 0 | RTL in Icarus | 0 | | | |
-| reset test, unknown outputs | 0 | RTL in Icarus | 0 | | | |
-| flow, route violations | 0 | routed logic | 0 | | | |
-| flow, setup slack, slow and fast, 5% derate | 0 ns or more | routed logic | 0.53 ns | | | |
-| flow, hold slack, slow and fast, 5% derate | 0 ns or more | routed logic | 0.088 ns | | | |
-| ramp at 500 MS/s (stretch) | 0 and 0 | extracted slice | 0 and 0 | | | |
-| threshold error 5 mV (stretch, missed) | 5 mV or less | extracted slice | 4.5 mV; 7.5 mV worst sample | 4.5 mV | | 4.5 mV |
+From `bash .ci/run, which runs signoff run signoff/dervish.toml` on commit 359ee02 (build/signoff/dervish/spec/values.csv), every row of signoff/dervish.toml with its figure at each corner and mismatch sample.
+
+| row | figure | netlist | limit | unit | worst | tt | ss_hot | ss_cold | ff_cold | samples |
+|---|---|---|---|---|---|---|---|---|---|---|
+| convert_typical | sine.max_code_error_lsb | schematic | at most 1 | LSB | 1.0 | 1.0 |  |  |  |  |
+| convert_corners | sine.max_code_error_lsb | schematic | at most 1 | LSB | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |  |
+| ramp_missing_codes | ramp.missing_codes | schematic | at most 0 |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |
+| ramp_bubbles | ramp.bubbles | schematic | at most 0 |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |
+| threshold_error | trim.threshold_error_mv | schematic | at most 12.5 | mV | 5.0 | 5.0 | 5.0 |  | 5.0 |  |
+| threshold_error_mismatch | trim.threshold_error_mv | schematic | at most 12.5 | mV | 8.0 |  |  |  |  | tt: 8.0, 5.0, 5.0, 5.0, 7.0 |
+| trim_reach | trim.reach_mv | schematic | at least 40 | mV | 54.219 | 59.688 | 54.219 |  | 65.312 |  |
+| trim_reach_mismatch | trim.reach_mv | schematic | at least 40 | mV | 50.156 |  |  |  |  | tt: 56.094, 62.031, 55.313, 50.156, 62.188 |
+| offset_before_trim | trim.offset_before_mv | schematic | reported | mV | 11.875 to 29.375 |  |  |  |  | tt: 29.375, 18.125, 11.875, 20.0, 12.5 |
+| decision_time | decision.t_decide_ns | schematic | at most 1.6 | ns | 1.15756 | 0.477331 | 0.944704 | 1.15756 | 0.287212 |  |
+| comparator_noise | noise.vn_in_mv | schematic | at most 3 | mV rms | 1.35104 | 1.35104 |  |  |  |  |
+| track_bandwidth | track.bw_mhz | schematic | at least 600 | MHz | 787.342 |  | 1238.49 | 787.342 |  |  |
+| power | power.p_mw | schematic | at most 3 | mW | 1.56739 | 1.56739 |  |  |  |  |
+| bias_startup | startup.settle_us | schematic | at most 1 | us | 0.175033 | 0.121437 | 0.175033 | 0.0873909 | 0.0858003 |  |
+| sndr | model.sndr_db | schematic | at least 16 | dB | 19.162 |  | 19.204 | 19.162 |  |  |
+| sndr_ideal | model.sndr_ideal_db | schematic | reported | dB | 19.721 |  | 19.721 | 19.721 |  |  |
+| model_agreement | model.threshold_agreement_mv | schematic | at most 3 | mV | 1.836 | 1.183 | 1.836 | 1.36 | 1.718 |  |
+| model_agreement_mismatch | model.threshold_agreement_mv | schematic | at most 3 | mV | 2.694 |  |  |  |  | tt: 1.808, 2.446, 2.694 |
+| logic_bench | logic.failures | configured | at most 0 |  | 0.0 | 0.0 |  |  |  |  |
+| logic_reset | logic.unknown_outputs | configured | at most 0 |  | 0.0 | 0.0 |  |  |  |  |
+| flow_violations | flow.route_violations | configured | at most 0 |  | 0.0 | 0.0 |  |  |  |  |
+| flow_setup_slack | flow.setup_slack_ns | configured | at least 0 | ns | 0.5325 | 0.5325 |  |  |  |  |
+| flow_hold_slack | flow.hold_slack_ns | configured | at least 0 | ns | 0.0877 | 0.0877 |  |  |  |  |
+| ramp_500_missing_codes | ramp_fast.missing_codes | schematic | at most 0 (stretch) |  | 0.0 | 0.0 |  |  |  |  |
+| ramp_500_bubbles | ramp_fast.bubbles | schematic | at most 0 (stretch) |  | 0.0 | 0.0 |  |  |  |  |
+| threshold_error_5mv | trim.threshold_error_mv | schematic | at most 5 (stretch) | mV | 5.0 | 5.0 | 5.0 |  | 5.0 |  |
+| threshold_error_5mv_mismatch | trim.threshold_error_mv | schematic | at most 5 (stretch) | mV | 8.0 |  |  |  |  | tt: 8.0, 5.0, 5.0, 5.0, 7.0 |
+| pedestal | track.pedestal_mv | schematic | at most 2.6 | mV | 1.90107 | 1.83567 | 1.85096 | 1.90107 | 1.09007 |  |
 
 <!-- results table: end -->
 
@@ -67,8 +75,8 @@ The trim bench runs its search at 1.2 V and 27 C for each process and then measu
 1.32 V, -40 and 85 C, so its ss_hot column stands for ss_cold too. The model bench likewise trims
 at 1.2 V and 27 C, then compares its thresholds with the transistors' at the corner's own supply
 and temperature (a mismatch sample at 1.2 V and 27 C, 1.32 V and -40 C, and 1.08 V and 85 C);
-its SNDR uses the track, noise, decision law and temperature of the corner. The logic and flow rows run once, with no corner of supply or
-temperature; the flow times its own slow and fast Liberty corners.
+its SNDR uses the track, noise, decision law and temperature of the corner. The logic and flow
+rows run once, with no corner of supply or temperature; the flow times its own slow and fast Liberty corners.
 
 ## Testbenches
 
@@ -121,7 +129,15 @@ that includes a slice.
 | track | 6 | 2.1 to 2.4 min |
 | noise, startup, logic | | seconds |
 
-CI_TOTAL
+The whole CI took 67.0 min of wall time and 396 CPU minutes on eight cores, against the 30 min
+that the specification aims at, so that aim is not met. The eight trim runs (three processes and
+five mismatch samples) come first and take 21 min, the seven model runs (four corners and three
+samples, now with thresholds at codes 0 and 31 and, for the samples, two more compared points)
+take 15 to 20 min after them, and the planted ladder fault adds two more model runs, 15.6 min of
+faults in all. This machine is slower than the one of the 53-minute CI run of 80e2236: the trim
+run there took 22.3 min before the step control, and here 21 min with at most 0.62 of the CPU of
+the old setting. The model bench repeats the trim bench's search at every corner and sample, so
+one search shared by both benches is the largest cut left.
 
 ## Getting started
 

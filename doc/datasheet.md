@@ -116,9 +116,9 @@ logic may add up to about 0.5 ns before the timing must be run again.
 The results table is written by `make results` (tools/results_table.py) from the values.csv of
 one `signoff run signoff/dervish.toml`, and the same table goes into README.md. It names the
 commit and the command of its run, and the generator stops on a missing row, corner or sample
-or on a line that it cannot read. The table in place now was typed in by hand before the
-generator existed, from one `bash .ci/run` on a clean clone of commit 80e2236, and the next CI
-run replaces it. In every bench that contains a comparator slice, the slice is the netlist
+or on a line that it cannot read. The table below comes from one `bash .ci/run` on a clean
+clone of commit 359ee02 with an empty HOME, which ended SIGNOFF PASS on both configurations.
+In every bench that contains a comparator slice, the slice is the netlist
 extracted from its drawn layout and the other blocks are schematics with estimated wire loads.
 The model rows come from the real-number model, fitted in the same run at the same corner and
 sample (doc/model.md). Each row can be run alone with `signoff sim signoff/dervish.toml BENCH
@@ -134,42 +134,40 @@ figure (trim.threshold_error_resolution_mv and the like):
 | trim_reach, trim_reach_mismatch | edge nearer zero (a difference of two bisected thresholds) | 2.34 mV |
 | offset_before_trim | larger magnitude | 0.625 mV |
 
-The trim figures of commit 80e2236 below are bin centres. Its 4.5 mV error was anywhere from 4 to
-5 mV and its 7.5 mV from 7 to 8 mV, so their pessimistic edges are 5.0 and 8.0 mV, and the reach
-edges are 1.17 mV lower than the centres shown (59.7 mV at tt, 54.2 mV at ss_hot).
-
 <!-- results table: begin, written by tools/results_table.py -->
 
-| row | limit | corners | netlist | bench | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|---|---|
-| convert_typical, sine, max code error | 1 LSB or less | tt | extracted slice | sine | 1 | | | |
-| convert_corners, sine, max code error | 1 LSB or less | all | extracted slice | sine | 1 | 1 | 1 | 1 |
-| ramp_missing_codes | 0 | all | extracted slice | ramp | 0 | 0 | 0 | 0 |
-| ramp_bubbles | 0 | all | extracted slice | ramp | 0 | 0 | 0 | 0 |
-| threshold_error, after trim | 12.5 mV or less | tt, ss_hot, ff_cold | extracted slice | trim | 4.5 mV | 4.5 mV | (as ss_hot) | 4.5 mV |
-| threshold_error_mismatch, five samples | 12.5 mV or less | tt | extracted slice | trim | 4.5 to 7.5 mV | | | |
-| trim_reach, either way | 40 mV or more | tt, ss_hot, ff_cold | extracted slice | trim | 60.9 mV | 55.4 mV | (as ss_hot) | 66.5 mV |
-| trim_reach_mismatch, five samples | 40 mV or more | tt | extracted slice | trim | 51.3 to 63.4 mV | | | |
-| offset_before_trim, five samples (reported) | none | tt | extracted slice | trim | 10.9 to 29.1 mV | | | |
-| decision_time at 1 mV | 1.6 ns or less | all | extracted slice | decision | 0.48 ns | 0.94 ns | 1.16 ns | 0.29 ns |
-| comparator_noise, an estimate from .noise | 3 mV rms or less | tt | extracted slice | noise | 1.35 mV | | | |
-| track_bandwidth, worst preamp gate | 600 MHz or more | ss_hot, ss_cold | extracted slice, th_switch schematic | track | | 1238 MHz | 787 MHz | |
-| power at 250 MS/s | 3 mW or less | tt | extracted slice | power | 1.57 mW | | | |
-| bias_startup | 1 us or less | all | schematic | startup | 0.12 us | 0.18 us | 0.09 us | 0.09 us |
-| pedestal of the track-and-hold (the project's own row) | 2.6 mV or less | all | extracted slice, th_switch schematic | track | 1.84 mV | 1.85 mV | 1.90 mV | 1.09 mV |
-| sndr, -1 dBFS at 120.06 MHz | 16 dB or more | ss_hot, ss_cold | model | model | | 19.17 dB | 19.09 dB | |
-| sndr_ideal (reported) | none | ss_hot, ss_cold | ideal 3-bit quantizer | model | | 19.72 dB | 19.72 dB | |
-| model_agreement, post-trim thresholds | 3 mV or less | all | model against extracted slice | model | 0.63 mV | 1.13 mV | 1.14 mV | 0.88 mV |
-| model_agreement_mismatch, three samples | 3 mV or less | tt | model against extracted slice | model | 1.48 to 1.71 mV | | | |
-| logic_bench, failures | 0 | tt | RTL with the model | logic | 0 | | | |
-| logic_reset, unknown outputs | 0 | tt | RTL in Icarus | logic | 0 | | | |
-| flow_violations | 0 | tt | routed logic | flow | 0 | | | |
-| flow_setup_slack, slow and fast, 5% derate | 0 ns or more | tt | routed logic | flow | 0.53 ns | | | |
-| flow_hold_slack, slow and fast, 5% derate | 0 ns or more | tt | routed logic | flow | 0.088 ns | | | |
-| ramp_500_missing_codes (stretch) | 0 | tt | extracted slice | ramp_fast | 0 | | | |
-| ramp_500_bubbles (stretch) | 0 | tt | extracted slice | ramp_fast | 0 | | | |
-| threshold_error_5mv (stretch) | 5 mV or less | tt, ss_hot, ff_cold | extracted slice | trim | 4.5 mV | 4.5 mV | | 4.5 mV |
-| threshold_error_5mv_mismatch (stretch, missed) | 5 mV or less | tt | extracted slice | trim | 4.5 to 7.5 mV, three of five samples over | | | |
+From `bash .ci/run, which runs signoff run signoff/dervish.toml` on commit 359ee02 (build/signoff/dervish/spec/values.csv), every row of signoff/dervish.toml with its figure at each corner and mismatch sample.
+
+| row | figure | netlist | limit | unit | worst | tt | ss_hot | ss_cold | ff_cold | samples |
+|---|---|---|---|---|---|---|---|---|---|---|
+| convert_typical | sine.max_code_error_lsb | schematic | at most 1 | LSB | 1.0 | 1.0 |  |  |  |  |
+| convert_corners | sine.max_code_error_lsb | schematic | at most 1 | LSB | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |  |
+| ramp_missing_codes | ramp.missing_codes | schematic | at most 0 |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |
+| ramp_bubbles | ramp.bubbles | schematic | at most 0 |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |
+| threshold_error | trim.threshold_error_mv | schematic | at most 12.5 | mV | 5.0 | 5.0 | 5.0 |  | 5.0 |  |
+| threshold_error_mismatch | trim.threshold_error_mv | schematic | at most 12.5 | mV | 8.0 |  |  |  |  | tt: 8.0, 5.0, 5.0, 5.0, 7.0 |
+| trim_reach | trim.reach_mv | schematic | at least 40 | mV | 54.219 | 59.688 | 54.219 |  | 65.312 |  |
+| trim_reach_mismatch | trim.reach_mv | schematic | at least 40 | mV | 50.156 |  |  |  |  | tt: 56.094, 62.031, 55.313, 50.156, 62.188 |
+| offset_before_trim | trim.offset_before_mv | schematic | reported | mV | 11.875 to 29.375 |  |  |  |  | tt: 29.375, 18.125, 11.875, 20.0, 12.5 |
+| decision_time | decision.t_decide_ns | schematic | at most 1.6 | ns | 1.15756 | 0.477331 | 0.944704 | 1.15756 | 0.287212 |  |
+| comparator_noise | noise.vn_in_mv | schematic | at most 3 | mV rms | 1.35104 | 1.35104 |  |  |  |  |
+| track_bandwidth | track.bw_mhz | schematic | at least 600 | MHz | 787.342 |  | 1238.49 | 787.342 |  |  |
+| power | power.p_mw | schematic | at most 3 | mW | 1.56739 | 1.56739 |  |  |  |  |
+| bias_startup | startup.settle_us | schematic | at most 1 | us | 0.175033 | 0.121437 | 0.175033 | 0.0873909 | 0.0858003 |  |
+| sndr | model.sndr_db | schematic | at least 16 | dB | 19.162 |  | 19.204 | 19.162 |  |  |
+| sndr_ideal | model.sndr_ideal_db | schematic | reported | dB | 19.721 |  | 19.721 | 19.721 |  |  |
+| model_agreement | model.threshold_agreement_mv | schematic | at most 3 | mV | 1.836 | 1.183 | 1.836 | 1.36 | 1.718 |  |
+| model_agreement_mismatch | model.threshold_agreement_mv | schematic | at most 3 | mV | 2.694 |  |  |  |  | tt: 1.808, 2.446, 2.694 |
+| logic_bench | logic.failures | configured | at most 0 |  | 0.0 | 0.0 |  |  |  |  |
+| logic_reset | logic.unknown_outputs | configured | at most 0 |  | 0.0 | 0.0 |  |  |  |  |
+| flow_violations | flow.route_violations | configured | at most 0 |  | 0.0 | 0.0 |  |  |  |  |
+| flow_setup_slack | flow.setup_slack_ns | configured | at least 0 | ns | 0.5325 | 0.5325 |  |  |  |  |
+| flow_hold_slack | flow.hold_slack_ns | configured | at least 0 | ns | 0.0877 | 0.0877 |  |  |  |  |
+| ramp_500_missing_codes | ramp_fast.missing_codes | schematic | at most 0 (stretch) |  | 0.0 | 0.0 |  |  |  |  |
+| ramp_500_bubbles | ramp_fast.bubbles | schematic | at most 0 (stretch) |  | 0.0 | 0.0 |  |  |  |  |
+| threshold_error_5mv | trim.threshold_error_mv | schematic | at most 5 (stretch) | mV | 5.0 | 5.0 | 5.0 |  | 5.0 |  |
+| threshold_error_5mv_mismatch | trim.threshold_error_mv | schematic | at most 5 (stretch) | mV | 8.0 |  |  |  |  | tt: 8.0, 5.0, 5.0, 5.0, 7.0 |
+| pedestal | track.pedestal_mv | schematic | at most 2.6 | mV | 1.90107 | 1.83567 | 1.85096 | 1.90107 | 1.09007 |  |
 
 <!-- results table: end -->
 
@@ -346,8 +344,8 @@ Warning: the macro has no default trim of its own. A part whose fuses are not bl
 every slice at code 0, with every threshold about 63 mV (1.3 LSB) below its place. Code 0 is 31
 units below the untrimmed threshold, 63 mV at 2.04 mV per unit at tt, and 32 units (about 65 mV)
 below code 16. The trim bench measures the same step from code 16 to code 0 as part of the reach,
-at least 60.9 mV at tt, 55.4 mV at ss_hot and 66.5 mV at ff_cold over the seven slices (bin
-centres, CI run of 80e2236). Such a part reads every input more than one code high, so
+at least 59.7 mV at tt, 54.2 mV at ss_hot and 65.3 mV at ff_cold over the seven slices (lower
+bin edges, CI run of 359ee02). Such a part reads every input more than one code high, so
 the fuses must be blown before the part is used.
 
 ## Area

@@ -120,3 +120,13 @@ At ss_cold and ff_cold the ratios were 0.38 to 0.62 for the same benches.
 The machine was loaded throughout (load 9 to 13 on eight cores), which makes each run's CPU time
 about 1.8 times that of the same run in a CI run with one run per core: the sine bench took
 5.3 min in the CI run of 80e2236 and 9.5 min here before the change.
+
+## The whole CI
+
+The clean-clone CI run of commit 359ee02 (`bash .ci/run` with an empty HOME) took 67.0 min of
+wall time and 396 CPU minutes on eight cores, with SIGNOFF PASS on both configurations. The
+trim runs there took 20.8 to 22.1 min each, against 22.3 min in the CI run of 80e2236 on a faster
+machine before the change. The model bench of that commit fits from codes 0 and 31 and compares
+at the corner's own supply and temperature (doc/model.md), and its runs took 14.8 to 20.1 min, so
+the CI does not reach the 30 minutes that the specification aims at. The README's verification
+cost table gives every bench's time in that run.
