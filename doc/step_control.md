@@ -106,7 +106,7 @@ them, in the same runs:
 
 | bench | runs | before | after | after / before |
 |---|---|---|---|---|
-| trim | tt and five samples | at least 247.0 min (four runs stopped by the time-out) | 153.9 min | 0.62 or less |
+| trim | tt and five samples | at least 247.0 min (five of the six runs stopped by the time-out) | 153.9 min | 0.62 or less |
 | trim | ff_cold, one run, both complete | 49.4 min | 26.0 min | 0.53 |
 | model, the bench of those commits | tt and three samples | 89.7 min | 51.8 min | 0.58 |
 | sine | tt | 9.5 min | 4.7 min | 0.49 |
