@@ -51,18 +51,14 @@ def first_edge_after_test(edges, t, test):
 
 
 def read_trim(t, trim_waves, instant, level):
-    """The 35 TRIM bits at one instant, as a word with TRIM[0] in bit 0."""
-    word = 0
+    """The 35 TRIM bits at one instant, TRIM[0] first."""
+    bits = []
     for bit, wave in enumerate(trim_waves):
         value = measure.sample(t, wave, instant)
         if abs(value - level) < 0.4 * level:
             raise SequenceError(f"TRIM[{bit}] is undecided at t={instant:.6g} s ({value:.3g} V)")
-        word |= int(value > level) << bit
-    return word
-
-
-def slice_codes(word):
-    return [(word >> (BITS * index)) & (2 ** BITS - 1) for index in range(SLICES)]
+        bits.append(int(value > level))
+    return bits
 
 
 def check_step(before, after, bit, step):
@@ -98,8 +94,8 @@ def sequence(data):
     steps = []
     for step in range(BITS + 1):
         launch = done_index - (BITS - step) * STEP_EDGES
-        word = read_trim(t, trim_waves, edges[launch + 1] - STROBE * period, trim_level)
-        steps.append({"step": step, "edge": launch - zero, "codes": slice_codes(word)})
+        bits = read_trim(t, trim_waves, edges[launch + 1] - STROBE * period, trim_level)
+        steps.append({"step": step, "edge": launch - zero, "codes": codes.slice_codes(bits)})
     if steps[0]["codes"] != [1 << (BITS - 1)] * SLICES:
         raise SequenceError(f"the search starts from codes {steps[0]['codes']}, not 16 on every slice")
     for before, after in zip(steps, steps[1:]):
