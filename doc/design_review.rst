@@ -174,7 +174,8 @@ Each block's section in doc/design.md names the rows that concern it.
        and 2 gave 620 and 617 MHz at ss_cold against 693 MHz printed.
      - moderate
      - The bench reads all fourteen preamp gates at both levels and prints the worst. The tgmux
-       signal gates are twice as wide, which gives 787 MHz at ss_cold with the extracted slice.
+       signal gates are twice as wide, which gives 787 MHz at ss_cold with the extracted slice,
+       for a common-mode step.
      - track bench at ss_hot and ss_cold
    * - 22
      - The decision bench clocked the latch with 50 ps edges, while clkgen's LCK rose in 500 ps

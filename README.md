@@ -77,6 +77,8 @@ at 1.2 V and 27 C, then compares its thresholds with the transistors' at the cor
 and temperature (a mismatch sample at 1.2 V and 27 C, 1.32 V and -40 C, and 1.08 V and 85 C);
 its SNDR uses the track, noise, decision law and temperature of the corner. The logic and flow
 rows run once, with no corner of supply or temperature; the flow times its own slow and fast Liberty corners.
+track_bandwidth comes from a common-mode step, 10 mV on both inputs at once; for a differential
+input the extracted slice's track bandwidth falls below 600 MHz at ss_cold.
 
 ## Testbenches
 

@@ -27,7 +27,7 @@ is met at every crossing.
 | figure | limit | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | decision.t_decide_ns | 1.6 ns or less | 0.661 | 0.697 | 1.415 | 0.430 |
-| track.bw_mhz | 600 MHz or more | 1937 | 1702 | 790 | 2178 |
+| track.bw_mhz, 10 mV common-mode step | 600 MHz or more | 1937 | 1702 | 790 | 2178 |
 | track.pedestal_mv | 2.6 mV or less | 1.10 | 1.86 | 1.53 | 1.14 |
 | startup.settle_us | 1 us or less | 0.084 | 0.221 | 0.072 | 0.089 |
 | ramp.missing_codes | 0 | 0 | 0 | 0 | 0 |
@@ -40,7 +40,7 @@ The figures without a limit, from the same runs:
 | decision, fastest to slowest of the six cases (ns) | 0.566 to 0.661 | 0.600 to 0.697 | 1.254 to 1.415 | 0.365 to 0.430 |
 | decision, dynamic threshold shift (mV) | 0.14 | 0.05 to 0.14 | -0.05 to 0.23 | 0.05 to 0.14 |
 | decision, LCK rise (ns) | 0.090 | 0.102 | 0.130 | 0.070 |
-| track, bandwidth at 0.6 V and 0.8 V (MHz) | 1937, 2047 | 1702, 1808 | 790, 1684 | 2178, 2219 |
+| track, bandwidth at 0.6 V and 0.8 V, common-mode step (MHz) | 1937, 2047 | 1702, 1808 | 790, 1684 | 2178, 2219 |
 | clkgen, hold phase (ns) | 2.43 | 2.31 | 2.42 | 2.38 |
 | clkgen, EQ width and its margin to the sampling edge (ns) | 0.45, 1.05 | 0.39, 1.21 | 0.52, 0.94 | 0.37, 1.19 |
 | clkgen, EQ peak (V) | 1.35 | 1.08 | 1.04 | 1.35 |
@@ -112,7 +112,7 @@ ss_bcs,ss_cold_hv,ff_hot_lv,ff_wcs -j 4` (2026-12-25), and every row is met:
 | figure | limit | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | decision.t_decide_ns | 1.6 ns or less | 0.458 | 0.493 | 1.080 | 0.296 |
-| track.bw_mhz | 600 MHz or more | 1937 | 1702 | 790 | 2178 |
+| track.bw_mhz, 10 mV common-mode step | 600 MHz or more | 1937 | 1702 | 790 | 2178 |
 | track.pedestal_mv | 2.6 mV or less | 1.10 | 1.86 | 1.52 | 1.14 |
 | clkgen, EQ width and its margin to the sampling edge (ns) | | 0.45, 1.05 | 0.39, 1.21 | 0.53, 0.93 | 0.37, 1.19 |
 | clkgen, EQ peak (V) | | 1.34 | 1.09 | 1.11 | 1.33 |

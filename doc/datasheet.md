@@ -50,6 +50,8 @@ each. The hold node accounts for 450 to 550 fF of the track figure (the 100 fF h
 seven tgmux and preamp gates). Most of the rest is probably BOT, the boost capacitor's bottom plate
 with CBN (150 fF), which follows the input through MBI during track. The driver of VINP and VINN must
 therefore deliver a charge step of about 750 fF times the input change in each track phase.
+These figures are taken from a 10 mV common-mode step on both inputs at once; a differential
+change of the input draws more charge.
 
 The logic inputs switch at 0.4 and 0.6 of VDDD in the benches. D[k-1] is 1 when VINP - VINN is
 above the threshold of slice k, (k - 4) x 50 mV, so D[0] rises first as the input goes up. The
@@ -177,6 +179,9 @@ each run folder is the extracted one. The same CI run also signed off the drawn 
 (`signoff run signoff/slice.toml`, SIGNOFF PASS): DRC, LVS and extraction are clean, and its
 decision time on the extracted netlist is 0.48 ns at tt, 1.16 ns at ss_cold and 0.29 ns at
 ff_cold.
+
+track_bandwidth comes from a common-mode step, 10 mV on both inputs at once; for a differential
+input the extracted slice's track bandwidth falls below 600 MHz at ss_cold.
 
 Outside the sign-off, `make stress` found at most 1.449 V across any two terminals of any device
 at ff, 1.32 V, -40 and 85 C with 100 mV of overrange, against 1.5 V (doc/stress.md). `make mc`

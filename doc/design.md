@@ -119,7 +119,7 @@ transient, never from .ac.
 
 | figure | bench | row |
 |---|---|---|
-| track bandwidth, worst of fourteen preamp gates at 0.6 V and 0.8 V | track | track_bandwidth, 600 MHz or more |
+| track bandwidth, worst of fourteen preamp gates at 0.6 V and 0.8 V, read from a 10 mV common-mode step | track | track_bandwidth, 600 MHz or more |
 | pedestal, shift of slices 1 and 7 against slice 4 | track | pedestal, 2.6 mV or less |
 | largest voltage across two terminals | stress (`make stress`) | outside the sign-off, 1.5 V (doc/stress.md) |
 
@@ -222,7 +222,10 @@ around 0.6 V both halves of the gate are near threshold (review row 10). When th
 read all fourteen preamp gates instead of slice 7's only, the worst was 634 MHz, so the signal
 gates were doubled to their present size (review row 21). They give 787 MHz at ss_cold with the
 extracted slice (`signoff sim signoff/dervish.toml track --corner ss_cold` on commit 394d458,
-the same as in the CI run of 5fd96d7). The trim bench exercises both modes.
+the same as in the CI run of 5fd96d7). That figure is for a common-mode step, 10 mV on both
+inputs at once. For a differential input the extracted slice's track bandwidth at ss_cold falls
+below 600 MHz, failing that level; the specification's row is set on the schematic. The trim
+bench exercises both modes.
 
 ## preamp
 

@@ -298,3 +298,15 @@ mission mode and 3.46 mW in test mode at typical, against 1.57 mW for the whole 
 All 111 flops are clocked in mission mode although no search register moves there. The power row
 excludes the idle test logic, so it still holds, but a clock gate on the search registers would
 remove most of this. It is not fixed yet.
+
+## Track bandwidth quoted from a common-mode step
+
+The documents gave the track bench's 787 MHz at ss_cold as the extracted slice's track bandwidth
+without saying how it was read. benches/track.sp steps both inputs by 10 mV at once. In the preamp
+the drains of pairs A and B are crossed, so a common-mode step leaves the preamp output still and
+the input devices' gate-drain capacitance is not Miller-multiplied. A differential input swings the
+preamp output, and near balance the gate sees the larger capacitance: for a differential input the
+extracted slice's track bandwidth falls below 600 MHz at ss_cold, in a differential run of the
+whole macro that no bench of the sign-off repeats. The specification's row is set on the schematic
+and is met; the circuit did not change. The documents now name the figure a common-mode step
+(README, datasheet, design, crossings, model and design review row 21).

@@ -93,7 +93,7 @@ so they see the same draw. No threshold that the bench compares enters the fit.
 | offset_tc1 to offset_tvc | the trim_step bench: the inverse of slice 4's preamp gain, relative to 1.2 V and 27 C, least squares over nine points | 1.08, 1.2, 1.32 V at -40, 27, 85 C |
 | unit_tc1 to unit_tvc | the trim_step bench: slice 4's threshold step for one code, relative to 1.2 V and 27 C, the same nine points | as above |
 | decision_t0, decision_tau, decision_min | a copy of the decision bench with one run at each of 0.3, 1 and 10 mV of overdrive | corner |
-| track_bandwidth, track_delay, lck_delay | the track bench (benches/track.sp) | corner |
+| track_bandwidth, track_delay, lck_delay | the track bench (benches/track.sp); track_bandwidth from its 10 mV common-mode step | corner |
 | pedestal_offset, pedestal_gain | the track bench's held differences at -150, 0 and +150 mV, a line | 1.2 V and 27 C for the fit, the corner for the records |
 | noise_rms | the noise bench (benches/noise.sp), an estimate from .noise | corner |
 
