@@ -309,5 +309,4 @@ preamp output, and near balance the gate sees the larger capacitance: for a diff
 extracted slice's track bandwidth falls below 600 MHz at ss_cold, in a differential run of the
 whole macro that no bench of the sign-off repeats. The specification's row is set on the schematic
 and is met; the circuit did not change. The documents now name the figure a common-mode step
-(README, datasheet, design,
-crossings, model, schematics and design review row 21).
+(README, datasheet, design, crossings, model, schematics and design review row 21).
