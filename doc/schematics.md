@@ -106,9 +106,9 @@ same xschem command as `make netlist` and compared by sorted lines with build/ne
 So seven cells are the compared circuits, apart from the wire loads that the extracted slice now
 carries, and srlatch, trimref and clkgen are not.
 
-Two benches were run again on the drawn schematics of 4012ab3 on 2026-12-25, on one core. `signoff
-sim signoff/dervish.toml decision --corner tt --out build/sch_sim/decision` gave a decision time of
-0.547 ns (limit 1.6 ns), and `signoff sim signoff/dervish.toml track --corner ss_cold --out
-build/sch_sim/track` gave a worst track bandwidth of 807 MHz for its 10 mV common-mode step (limit
-600 MHz) and a pedestal of 1.07 mV (limit 2.6 mV). Both runs predate the drawn slice and the three
-redesigns, so they describe those sheets and not the present converter.
+Two benches were run again on the drawn schematics of 4012ab3 on 2026-12-25, on one core.
+`signoff sim signoff/dervish.toml decision --corner tt --out build/sch_sim/decision` gave a
+decision time of 0.547 ns (limit 1.6 ns), and `signoff sim signoff/dervish.toml track --corner
+ss_cold --out build/sch_sim/track` gave a worst track bandwidth of 807 MHz for its 10 mV
+common-mode step (limit 600 MHz) and a pedestal of 1.07 mV (limit 2.6 mV). Both runs predate the
+drawn slice and the three redesigns, so they describe those sheets and not the present converter.
